@@ -1,0 +1,14 @@
+goodwake_lna noise
+.param en_delay=5n en_high=1 supply_at_zero=1
+.include board.inc
+
+* noiseless source and load, the source's own noise is added at 290 K
+vsource source 0 dc 0 ac 1
+rsource source rfin 50 noisy=0
+rload port2 0 50 noisy=0
+
+.control
+noise v(port2) vsource lin 3 3.9g 4.1g
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,15 @@
+goodwake_lna startup
+.param en_delay=10n en_high=1 supply_at_zero=0
+.include board.inc
+
+* quiet source and load
+rsource rfin 0 50
+rload port2 0 50
+
+* Start with every node discharged and ramp the board supply, as at the first power-up.
+.control
+save en xdut.xcore.xinput.gate xdut.xcore.nbias xdut.xcore.vcas
+tran 20p 115n 0 20p uic
+wrdata startup.txt v(en) v(xdut.xcore.xinput.gate) v(xdut.xcore.nbias) v(xdut.xcore.vcas)
+.endc
+.end

@@ -1,0 +1,15 @@
+goodwake_lna wake
+.param en_delay=5n en_high=1 supply_at_zero=1
+.include board.inc
+
+* -40 dBm tone at 4 GHz, 6.32 mV EMF behind 50 ohm
+vsource source 0 dc 0 sin(0 6.3246m 4g)
+rsource source rfin 50
+rload port2 0 50
+
+.control
+save en port2
+tran 2p 210n 0 2p
+wrdata wake.txt v(en) v(port2)
+.endc
+.end

@@ -1,0 +1,246 @@
+"""Measurement code on known-answer signals"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goodwake import measure
+from goodwake.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+TONE = 4e9
+SUPPLY = 1.2
+
+
+def write_real(path, scale, *vectors):
+    with open(path, "w") as file:
+        for index, point in enumerate(scale):
+            file.write(" ".join(f"{point:.12e} {vector[index]:.12e}" for vector in vectors) + "\n")
+
+
+def write_complex(path, frequency, *vectors):
+    with open(path, "w") as file:
+        for index, point in enumerate(frequency):
+            file.write(" ".join(f"{point:.12e} {vector[index].real:.12e} {vector[index].imag:.12e}" for vector in vectors) + "\n")
+
+
+def enable_wave(time, edge, rise=200e-12, falling=False):
+    ramp = np.clip((time - edge) / rise, 0, 1)
+    return SUPPLY * (1 - ramp if falling else ramp)
+
+
+def settling_tone(time, edge, final, tau, start_fraction=0.0):
+    """A 4 GHz tone whose amplitude rises from start_fraction of final with time constant tau after edge."""
+    grow = np.where(time < edge, start_fraction, 1 - (1 - start_fraction) * np.exp(-np.maximum(time - edge, 0) / tau))
+    return final * grow * np.sin(2 * math.pi * TONE * time)
+
+
+# small-signal figures
+
+def test_sparam_figures_pick_band_worst_in_both_orders():
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    low, high = 10 ** (12 / 20), 10 ** (15 / 20)
+    rising = np.where(frequency < 4e9, low, high).astype(complex)
+    falling = rising[::-1].copy()
+    flat = np.full(frequency.size, 0.1 + 0j)
+    for s21 in (rising, falling):
+        figures = measure.sparam_figures(frequency, flat, s21, flat * 0.01, flat)
+        assert figures["s21_min_db"] == pytest.approx(20 * math.log10(np.abs(s21[(frequency >= 3e9) & (frequency <= 5e9)]).min()), abs=1e-9)
+    s11 = np.where(frequency < 4.5e9, 0.1, 0.4).astype(complex)
+    assert measure.sparam_figures(frequency, s11, rising, flat * 0.01, flat)["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+    assert measure.sparam_figures(frequency, s11[::-1].copy(), rising, flat * 0.01, flat)["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+
+
+def test_s11_outside_band_is_ignored():
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    s11 = np.where((frequency >= 3e9) & (frequency <= 5e9), 0.2, 0.9).astype(complex)
+    flat = np.full(frequency.size, 0.1 + 0j)
+    assert measure.sparam_figures(frequency, s11, flat * 10, flat * 0.01, flat)["s11_max_db"] == pytest.approx(20 * math.log10(0.2))
+
+
+def test_mu_of_matched_unilateral_amplifier_is_one_over_s22():
+    # With S12 = 0 and S11 = 0, mu = 1 / |S22|.
+    one = np.ones(3, dtype=complex)
+    assert measure.mu_factor(0 * one, 0 * one, 5 * one, 0.5 * one) == pytest.approx(2.0 * np.ones(3))
+
+
+def test_mu_below_one_for_potentially_unstable_case_and_minimum_taken():
+    frequency = np.array([1e9, 3e9, 4e9, 5e9, 10e9])
+    s11 = np.array([0.1, 0.1, 0.1, 0.1, 0.1], dtype=complex)
+    s22 = np.array([0.5, 0.5, 0.5, 0.5, 1.25], dtype=complex)
+    zero = np.zeros(5, dtype=complex)
+    for order in (slice(None), slice(None, None, -1)):
+        figures = measure.sparam_figures(frequency, s11, s11 * 30, zero, s22[order].copy())
+        assert figures["mu_min"] == pytest.approx((1 - 0.01) / 1.25)
+
+
+def test_band_must_be_covered():
+    frequency = np.linspace(3.5e9, 5e9, 10)
+    flat = np.ones(10, dtype=complex)
+    with pytest.raises(MeasureError):
+        measure.sparam_figures(frequency, flat, flat, flat, flat)
+
+
+def test_noise_figure_of_matched_resistive_attenuator():
+    # A noiseless source of 50 ohm into a circuit whose input noise equals the source's own gives 3.01 dB.
+    source = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50)
+    assert measure.noise_figure_db(source, 50) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert measure.noise_figure_db(2 * source, 50) == pytest.approx(10 * math.log10(5), abs=1e-9)
+
+
+# waveforms
+
+def test_amplitude_of_known_tone_with_offset():
+    time = np.linspace(0, 20e-9, 40001)
+    wave = 0.3 + 0.0125 * np.sin(2 * math.pi * TONE * time + 0.7)
+    assert measure.amplitude(time, wave, TONE, 5e-9, 15e-9) == pytest.approx(0.0125, rel=1e-3)
+
+
+def test_transducer_gain_counts_emf():
+    # An output of half the source EMF is 0 dB into a matched load.
+    assert measure.transducer_gain_db(0.5, 1.0) == pytest.approx(0.0)
+    assert measure.transducer_gain_db(1.0, 1.0) == pytest.approx(20 * math.log10(2))
+
+
+def test_rising_edge_found_and_swapped_edge_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    assert measure.rising_edge(time, enable_wave(time, 5e-9), SUPPLY) == pytest.approx(5.1e-9, abs=2e-11)
+    with pytest.raises(MeasureError, match="starts high"):
+        measure.rising_edge(time, enable_wave(time, 5e-9, falling=True), SUPPLY)
+
+
+def test_wake_time_of_exponential_envelope():
+    # Within 1 dB means amplitude above 10^(-1/20) of final: t = -tau ln(1 - 0.8913) = 2.219 tau.
+    time = np.linspace(0, 210e-9, 210 * 1000 + 1)
+    edge, tau = 5e-9, 8e-9
+    enable = enable_wave(time, edge)
+    output = settling_tone(time, edge + 0.1e-9, 0.02, tau)
+    expected = 0.1e-9 + tau * -math.log(1 - 10 ** (-1 / 20))
+    assert measure.wake_time(time, enable, output, TONE, SUPPLY) == pytest.approx(expected, abs=0.6e-9)
+
+
+def test_wake_time_doubles_with_tau():
+    time = np.linspace(0, 210e-9, 210 * 1000 + 1)
+    enable = enable_wave(time, 5e-9)
+    short = measure.wake_time(time, enable, settling_tone(time, 5e-9, 0.02, 5e-9), TONE, SUPPLY)
+    long = measure.wake_time(time, enable, settling_tone(time, 5e-9, 0.02, 10e-9), TONE, SUPPLY)
+    assert long / short == pytest.approx(2.0, rel=0.1)
+
+
+def test_wake_with_overshooting_envelope_counts_last_exit():
+    # The envelope starts 2 dB high and decays to final: it is inside 1 dB once 10^(1/20) - 1 of excess is left.
+    time = np.linspace(0, 210e-9, 210 * 1000 + 1)
+    edge, tau = 5e-9, 6e-9
+    enable = enable_wave(time, edge)
+    start = 10 ** (2 / 20)
+    output = settling_tone(time, edge, 0.02, tau, start_fraction=start)
+    expected = tau * math.log((start - 1) / (10 ** (1 / 20) - 1))
+    assert measure.wake_time(time, enable, output, TONE, SUPPLY) == pytest.approx(expected, abs=0.6e-9)
+
+
+def test_wake_fails_on_slowly_settling_envelope():
+    # A 75 ns recharge leaves the envelope moving between 100 and 200 ns after the edge.
+    time = np.linspace(0, 210e-9, 210 * 1000 + 1)
+    enable = enable_wave(time, 5e-9)
+    output = settling_tone(time, 5e-9, 0.02, 75e-9, start_fraction=0.8)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.wake_time(time, enable, output, TONE, SUPPLY)
+
+
+def test_wake_fails_on_swapped_enable_edge():
+    time = np.linspace(0, 210e-9, 210 * 1000 + 1)
+    output = settling_tone(time, 5e-9, 0.02, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, enable_wave(time, 5e-9, falling=True), output, TONE, SUPPLY)
+
+
+def test_settle_time_takes_slowest_line_in_both_orders():
+    time = np.linspace(0, 115e-9, 11501)
+    edge = 10e-9
+    enable = enable_wave(time, edge)
+    after = np.maximum(time - edge, 0)
+    fast = 0.6 * (1 - np.exp(-after / 1e-9))
+    slow = 0.8 * (1 - np.exp(-after / 4e-9))
+    expected = 4e-9 * math.log(0.8 / 0.010)
+    for lines in ({"a": fast, "b": slow}, {"b": slow, "a": fast}):
+        assert measure.settle_time(time, enable, lines, SUPPLY) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_mean_between_window():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, 1.0, 3.0)
+    assert measure.mean_between(time, value, 6e-9, 9e-9) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, value, 6e-9, 12e-9)
+
+
+# bench files
+
+def test_tone_bench_file(tmp_path):
+    time = np.arange(0, 75e-9, 2e-12)
+    enable = enable_wave(time, 5e-9)
+    output = settling_tone(time, 5e-9, 0.0126, 3e-9)
+    write_real(tmp_path / "tone.txt", time, enable, output)
+    assert measure.main(["tone", str(tmp_path)]) == 0
+    figures = measure.bench_tone(tmp_path, measure_options())
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 0.0126 / 6.3246e-3), abs=0.01)
+
+
+def test_power_bench_adds_reference(tmp_path):
+    time = np.linspace(0, 75e-9, 7501)
+    enable = enable_wave(time, 5e-9)
+    supply = np.where(time > 6e-9, 8e-3, 1e-6)
+    reference = np.full(time.size, 100e-6)
+    write_real(tmp_path / "power.txt", time, enable, supply, reference)
+    assert measure.bench_power(tmp_path, measure_options())["active_mw"] == pytest.approx(1.2 * 8.1, rel=1e-6)
+
+
+def test_powerdown_bench_waits_for_falling_edge(tmp_path):
+    time = np.linspace(0, 265e-9, 26501)
+    enable = np.where((time > 5e-9) & (time < 50e-9), SUPPLY, 0.0)
+    supply = np.where(time < 60e-9, 5e-3, 1.5e-6)
+    write_real(tmp_path / "powerdown.txt", time, enable, supply)
+    assert measure.bench_powerdown(tmp_path, measure_options())["idd_ua"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_powerdown_with_swapped_edge_fails(tmp_path):
+    time = np.linspace(0, 265e-9, 26501)
+    enable = np.where(time > 50e-9, SUPPLY, 0.0)
+    write_real(tmp_path / "powerdown.txt", time, enable, np.full(time.size, 1e-6))
+    with pytest.raises(MeasureError):
+        measure.bench_powerdown(tmp_path, measure_options())
+
+
+def test_sparam_bench_file(tmp_path):
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    flat = np.full(frequency.size, 0.2 + 0.1j)
+    write_complex(tmp_path / "sparam.txt", frequency, flat, flat * 20, flat * 0.01, flat)
+    figures = measure.bench_sparam(tmp_path, measure_options())
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(abs(4 + 2j)))
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(abs(0.2 + 0.1j)))
+
+
+def test_noise_bench_needs_point_at_4_ghz(tmp_path):
+    write_real(tmp_path / "noise.txt", np.array([3.9e9, 4.1e9]), np.array([1e-9, 1e-9]))
+    with pytest.raises(MeasureError, match="no noise point"):
+        measure.bench_noise(tmp_path, measure_options())
+
+
+@pytest.mark.parametrize("case", ["garbled_tone.txt", "short_tone.txt", "columns_tone.txt"])
+def test_garbled_inputs_fail(tmp_path, case):
+    (tmp_path / "tone.txt").write_text((CASES / case).read_text())
+    with pytest.raises(MeasureError):
+        measure.bench_tone(tmp_path, measure_options())
+
+
+def test_missing_file_fails_with_exit_code(tmp_path, capsys):
+    assert measure.main(["wake", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().out
+
+
+def measure_options(**changes):
+    values = {"supply": SUPPLY, "frequency": TONE, "source": 6.3246e-3, "source_ohms": 50.0, "window": 10e-9, "branches": []}
+    values.update(changes)
+    return type("Options", (), values)()
