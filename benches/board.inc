@@ -23,7 +23,8 @@ vref_supply ref_supply 0 dc {vdd}
 iref ref_supply iref dc 100u
 
 * enable driver with 50 ohm source
-ven en_drive 0 dc {vdd} pulse(0 {vdd} {en_delay} 200p 200p {en_high} 1)
+* The small-signal benches hold EN high through en_dc, and every transient starts from power-down.
+ven en_drive 0 dc {en_dc} pulse(0 {vdd} {en_delay} 200p 200p {en_high} 1)
 ren en_drive en 50
 
 * amplifier, mixer input and test set DC block

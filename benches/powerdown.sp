@@ -1,14 +1,19 @@
 goodwake_lna powerdown
-.param en_delay=5n en_high=50n supply_at_zero=1
+.param en_dc=0 en_delay=5n en_high=50n supply_at_zero=1
 .include board.inc
 
 rsource rfin 0 50
 rload port2 0 50
 
+* Save the top device of each branch beside the supply current.
 .control
-save en vboard#branch
-tran 50p 265n 0 50p
+save en vboard#branch l.xdut.xpeak.l1#branch
+save @n.xdut.xcore.xinput.xheader.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuffer.xheader_top.nsg13_lv_pmos[ids]
+tran 50p 270n 0 50p
 let supply = -vboard#branch
-wrdata powerdown.txt v(en) supply
+let input = @n.xdut.xcore.xinput.xheader.nsg13_lv_pmos[ids]
+let gain = l.xdut.xpeak.l1#branch
+let buffer = @n.xdut.xcore.xbuffer.xheader_top.nsg13_lv_pmos[ids]
+wrdata powerdown.txt v(en) supply input gain buffer
 .endc
 .end

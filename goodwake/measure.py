@@ -288,6 +288,11 @@ def bench_powerdown(folder, options):
     for name, current in zip(names, currents):
         key = "idd_ua" if name == "vdd" else f"branch_{name}_ua"
         figures[key] = 1e6 * mean_between(time, current, start, stop)
+
+    # Give what the named branches leave of the supply current (bias block, clamps, decoupling).
+    if options.branches:
+        named = sum(figures[f"branch_{name}_ua"] for name in options.branches)
+        figures["branch_rest_ua"] = figures["idd_ua"] - named
     return figures
 
 

@@ -73,7 +73,8 @@ def test_mu_below_one_for_potentially_unstable_case_and_minimum_taken():
     zero = np.zeros(5, dtype=complex)
     for order in (slice(None), slice(None, None, -1)):
         figures = measure.sparam_figures(frequency, s11, s11 * 30, zero, s22[order].copy())
-        assert figures["mu_min"] == pytest.approx((1 - 0.01) / 1.25)
+        # With S12 = 0, mu = 1 / |S22| at each point, so the least is 1 / 1.25.
+        assert figures["mu_min"] == pytest.approx(1 / 1.25)
 
 
 def test_band_must_be_covered():
