@@ -28,3 +28,7 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Draw the datasheet plots from the last sign-off runs
+plots:
+	$(PYTHON) -m goodwake.plots

@@ -9,6 +9,7 @@ rload port2 0 50 noisy=0
 
 .control
 noise v(port2) vsource lin 3 3.9g 4.1g
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end

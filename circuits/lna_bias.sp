@@ -18,9 +18,9 @@ XcasRef CASP NBIAS VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1      $ half a unit, 50 
 XcasPd CASP CASP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XcasPm VCAS CASP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1        $ copies 50 uA into the VCAS load
 XcasPOff CASP ENI VDD VDD sg13_lv_pmos w=1u l=0.13u           $ holds the PMOS mirror off in power-down
-XcasRes VCAS CASD VSS rppd w=0.5u l=11u                        $ about 6 kohm at 50 uA lifts VCAS one drain swing above a VGS
+XcasRes VCAS CASD VSS rppd w=0.5u l=15u                        $ about 8 kohm at 50 uA holds MID 0.1 V above the fast_hot VDSAT
 XcasDiode CASD CASD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1     $ VGS tracks the cascode's own threshold
-XvcasCap VCAS VSS cap_cmim w=12u l=12u                        $ 0.2 pF holds the cascode gate at RF and settles in a few ns
+XvcasCap VCAS VSS cap_cmim w=40u l=40u                        $ 2.4 pF, ten times the cascode gate, so VCAS is an RF ground
 XvcasOff VCAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u           $ turns the cascode branch off in power-down
 
 * start-up kick for VCAS

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit was built, by reading
+and hand calculation against the specification. The table keeps each fault
+that held, the fix, and the test or run that covers it now. A row marked
+pending names the open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The TIA's gain follows the inverter's A0. At 55 mS and 50 ohm input
+       resistance the bare inverter gives 21 dB or more, which the IIP3
+       budget cannot carry, and lowering gm to cut it costs noise.
+     - high
+     - Budget the TIA from A0 of about 10 (about 16 dB, Rf about 400 ohm),
+       set with a small self-biased load inverter on the output.
+     - ``make sizing`` prints Rin, gain and gm·RL in closed form beside
+       ngspice at each corner, and ``tests/test_sizing.py`` holds the two
+       together at tt. Rows s11_band and s21_band at every corner.
+   * - DR2
+     - The first noise budget left the worst corner at 5.3 to 6.0 dB.
+     - high
+     - 16 dB in the TIA shrinks the gain stage's share, the inverter runs at
+       3.5 mA, and the ladder is budgeted at 1.0 dB.
+     - Row noise_figure at every corner, and ``make sizing`` printing each
+       contribution beside ``.noise``.
+   * - DR3
+     - Both gain stages follow the inverter's gm, which falls to about a
+       third of typical at slow_cold at minimum length, so S21 falls 5 to 7 dB.
+     - high
+     - Choose the two gate lengths apart, keep each enable switch at or
+       below 15 mV, scale the gain stage's footer from the inverter's, add
+       an rppd source resistor, and budget S21 stage by stage.
+     - Rows s21_band and tone_gain at slow_cold, and the stage gains of
+       ``make sizing``. The crossing run at ss, -40 C and 1.14 V with bcs
+       passives is pending.
+   * - DR4
+     - A DC fit of the follower without its 50 ohm load overstates its
+       intercept about a hundredfold, so the model would pass an amplifier
+       whose IIP3 is close to the limit.
+     - high
+     - Run the follower at 4 mA, and fit its DC sweep with 50 ohm returned
+       to its own output level.
+     - The cascade of ``make sizing``. Row iip3 and its planted fault are
+       pending, because the model is not built yet.
+   * - DR5
+     - Above about 1 pF of Cin no third-order ladder holds S11 at -7 dB.
+     - high
+     - Budget Cin at 0.6 pF or less and size the ladder against the stage's
+       simulated input admittance.
+     - Cin at 5 GHz in ``make sizing``, and row s11_band at every corner.
+   * - DR6
+     - A nF-class DC block at the test port recharges in about 75 ns, so
+       the envelope at 100 ns is itself unsettled.
+     - medium
+     - Use a 20 pF block in every bench, and fail the wake measurement
+       unless the envelope at 100 ns and 200 ns agree within 0.1 dB.
+     - The wake bench, and ``test_wake_fails_on_slowly_settling_envelope``.
+   * - DR7
+     - Lone off devices across the supply leak about 5 µA at fast_hot.
+     - medium
+     - Put two off devices in series on every power-down path, give the gain
+       stage its footer, float the inverter, and stack the follower's header.
+     - Row powerdown_current at fast_hot, with the bench printing each
+       branch's current beside idd_ua.
+   * - SR1
+     - The S21 budget leaves out the inverter's output capacitance. At
+       slow_cold the TIA measured 4.9 dB at 5 GHz against 10.7 dB at tt
+       (``lna_input`` with its gain-stage load, schematic).
+     - high
+     - Add a series peaking coil between the inverter's output and the gain
+       stage's gate, outside the drawn core, through two core ports.
+     - Rows s21_band and tone_gain at slow_cold.
+   * - SR2
+     - No bench had supply or ground bond wires, so feedback through the
+       chip's ground was never simulated.
+     - high
+     - Every bench feeds VDD through two bond wires and returns VSS through
+       three, 1 nH each, with both RF ports on board ground.
+     - Rows stability, s21_band and s11_band at every corner, on the common
+       test board.
+   * - SR3
+     - Every binding row is judged on the schematic, and no run puts the
+       extracted core into the amplifier.
+     - high
+     - A configuration of kind analog for ``lna_core`` that runs every bench
+       with the extracted core inside ``goodwake_lna``.
+     - Pending, because the core is not drawn yet.
