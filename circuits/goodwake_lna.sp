@@ -8,5 +8,5 @@ Xcore RFI RFOUT PEAK VX VG EN IREF VDD VSS lna_core
 Xgate VX VG coil l=0.7n                            $ about 14 GHz with the gate, lifts the gate 1.6 dB at 5 GHz
 
 * shunt-peaking coil of the gain stage
-Xpeak VDD PEAK coil l=3n                           $ tunes the 0.35 pF on GOUT near 5 GHz, where the TIA has fallen
+Xpeak VDD PEAK coil l=3.5n                         $ tunes the 0.35 pF on GOUT near 5 GHz, where the TIA has fallen; 4 nH pulls mu to 1.05
 .ends goodwake_lna

@@ -18,7 +18,7 @@ XcasRef CASP NBIAS VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1      $ half a unit, 50 
 XcasPd CASP CASP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XcasPm VCAS CASP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4       $ four times the reference, 200 uA, so VCAS settles in a few ns
 XcasPOff CASP ENI VDD VDD sg13_lv_pmos w=1u l=0.13u           $ holds the PMOS mirror off in power-down
-XcasRes VCAS CASD VSS rppd w=2u l=15u                          $ about 2 kohm at 200 uA holds MID 0.1 V above the fast_hot VDSAT
+XcasRes VCAS CASD VSS rppd w=2u l=15u                          $ about 2 kohm at 200 uA, MID near 0.34 V; more lifts fast_hot gain but pulls mu below 1
 XcasDiode CASD CASD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2     $ VGS tracks the cascode's own threshold
 XvcasCap VCAS VSS cap_cmim w=28u l=28u                        $ 1.2 pF, five times the cascode gate, keeps VCAS an RF ground
 XvcasOff VCAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u           $ turns the cascode branch off in power-down

@@ -77,14 +77,20 @@ pending names the open item in ``signoff/pending``.
        (``lna_input`` with its gain-stage load, schematic).
      - high
      - Add a series peaking coil between the inverter's output and the gain
-       stage's gate, outside the drawn core, through two core ports.
-     - Rows s21_band and tone_gain at slow_cold.
+       stage's gate, outside the drawn core, through two core ports, and
+       re-split the current into a 3.5 mA gain stage. This recovers about
+       1.5 dB, and the corner still misses.
+     - Rows s21_band and tone_gain at slow_cold, both pending (6.19 dB and
+       8.47 dB on the schematic). The design note *Gain at slow_cold* keeps
+       each attempt.
    * - SR2
      - No bench had supply or ground bond wires, so feedback through the
        chip's ground was never simulated.
      - high
-     - Every bench feeds VDD through two bond wires and returns VSS through
-       three, 1 nH each, with both RF ports on board ground.
+     - Every bench feeds VDD and returns VSS through bond wires of 1 nH,
+       with both RF ports on board ground. With two VDD and three VSS wires
+       mu fell to 0.42 at fast_hot, so three VDD and six VSS pads are bonded
+       and the ladder was retuned for mu.
      - Rows stability, s21_band and s11_band at every corner, on the common
        test board.
    * - SR3

@@ -53,8 +53,8 @@ INVERTER_A0 = 10.0
 FEEDBACK_OHM = 400.0
 INPUT_OHM = 50.0
 CIN_MAX = 0.6e-12
-# The gain stage runs at 2.5 mA rather than the first budget of 1.2 mA, because 1.2 mA gave too little band gain.
-GAIN_STAGE_CURRENT = 2.5e-3
+# The gain stage runs at 3.5 mA rather than the first budget of 1.2 mA, because 1.2 mA gave too little band gain.
+GAIN_STAGE_CURRENT = 3.5e-3
 GAIN_STAGE_LENGTH = 0.3e-6
 BUFFER_CURRENT = 4.0e-3
 BUFFER_GAIN_DB = -4.5

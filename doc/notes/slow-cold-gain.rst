@@ -1,0 +1,65 @@
+Gain at slow_cold
+=================
+
+S21 at slow_cold misses the specification's 10 dB by about 4 dB, and the
+tone gain and noise figure there follow it. This note keeps the analysis
+and each attempt. The row stays in ``signoff/pending``.
+
+Cause
+-----
+
+At ss, 1.14 V and -40 C the inverter's two thresholds take almost the whole
+supply. The inverter runs at 0.76 mA against 3.57 mA at tt, in weak
+inversion, and its gm falls to 0.40 of typical. Its output resistance rises
+as its current falls, so the DC gain of the TIA holds (14.0 dB against
+16.6 dB), but the pole at VX falls below the band. The gain-bandwidth at VX
+is the inverter's gm over the capacitance there, and most of that
+capacitance is the inverter's own, so widening it changes nothing. A longer
+gate does not help either. A check of an inverter of the kit at its trip
+point (gm at tt times its slow_cold share, over Cgg at 5 GHz) gives about
+the same gm/Cgg at slow_cold for 0.13 µm and 0.2 µm (0.045 and 0.041 mS/fF). With
+an ideal 50 ohm source the TIA gives 7.9 dB at 5 GHz unloaded and 2.5 dB
+with the 90u gain stage's gate on VX, against 13.4 dB and 8.8 dB at tt.
+
+Attempts
+--------
+
+Each figure is S21 least over 3.0 to 5.0 GHz from a small-signal run of
+the whole amplifier on the test board, schematic, as slow_cold / tt /
+fast_hot, with mu at fast_hot where it moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Kept
+   * - Gain stage at 2.5 mA with a 3 nH coil, 0.7 nH series coil from VX
+       to the gain stage's gate, faster VCAS bias
+     - 4.73 / 10.83 / 11.23 dB, from 2.8 / 8.4 / 7.3 dB
+     - yes
+   * - Inverter, switches and load inverter 1.3 times wider, Rf 3.1 µm long
+     - 4.76 / 10.20 / 10.30 dB, S11 -8.7 dB at tt, 1 mA more at tt
+     - no
+   * - Gate coil 1.0 nH
+     - 5.15 / 11.37 / 11.92 dB, mu 1.006 at fast_hot
+     - no
+   * - Gain stage 60u at 0.2 µm and at 0.3 µm, to unload VX
+     - 1.13 and 2.49 dB at slow_cold
+     - no
+   * - Gain stage 120u/0.3u at 3.5 mA with a 3.5 nH coil
+     - 6.19 / 12.23 / 12.51 dB, mu 1.095 at fast_hot
+     - yes
+   * - VCAS raised by about 0.1 V
+     - 6.29 / 12.46 / 13.48 dB, mu 0.96 at fast_hot
+     - no
+   * - Inverter PMOS n-well forward-biased by 0.35 V (TIA alone, ideal
+       well supply)
+     - TIA gain at 5 GHz up 2.1 dB at slow_cold
+     - no, because no well bias that stays safe at fast_hot and settles
+       within the wake-up time is designed yet
+
+The best figure is 6.19 dB at slow_cold. The remaining 4 dB needs more
+gm per capacitance at VX at slow_cold, which this supply and device leave
+only to a change of the input stage (for example a body-biased or split-gate
+inverter), and that is a change of the architecture.

@@ -17,18 +17,18 @@ Figures are from the schematic with estimated wire loads, on the test board of `
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 10.83 dB | 4.86 dB (unmet) | 11.50 dB |
-| S11, most over the band | at most -7 dB | -13.79 dB | -11.57 dB | -7.92 dB |
-| noise figure at 4 GHz | at most 5.5 dB | 4.52 dB | 6.61 dB (unmet) | 4.78 dB |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | 12.68 dB | 6.12 dB (unmet) | 12.55 dB |
-| wake-up | at most 40 ns | 9.25 ns | 10.5 ns | 16.5 ns |
-| start-up from a discharged state | at most 40 ns | 18.0 ns | 13.2 ns | 23.0 ns |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.23 | 1.22 | 1.11 |
-| active power | at most 16 mW, tt only | 12.31 mW | | |
-| power-down current | at most 5 µA, fast_hot only | | | 2.74 µA |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.23 dB | 6.19 dB (unmet) | 12.51 dB |
+| S11, most over the band | at most -7 dB | -13.73 dB | -10.60 dB | -8.58 dB |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.19 | 1.21 | 1.10 |
+| noise figure at 4 GHz | at most 5.5 dB | 4.18 dB | 6.05 dB (unmet) | 4.38 dB |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.31 dB | 8.47 dB (unmet) | 15.40 dB |
+| wake-up | at most 40 ns | 9.5 ns | 6.75 ns | 17.25 ns |
+| start-up from a discharged state | at most 40 ns | 18.5 ns | 13.6 ns | 23.6 ns |
+| active power | at most 16 mW, tt only | 13.22 mW | | |
+| power-down current | at most 5 µA, fast_hot only | | | 2.90 µA |
 | IIP3 at 4 GHz (model) | at least -12 dBm | not built | not built | not built |
 
-Each figure comes from `signoff sim signoff/goodwake_lna.toml BENCH --corner CORNER` on 2026-12-23, schematic.
+Each figure comes from `signoff run signoff/goodwake_lna.toml`, made by `make check` on 2026-12-23, and is from the schematic.
 
 The rows that are not met, and the parts that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
