@@ -105,13 +105,17 @@ Performance
      -
      - 2.90 µA
 
-Ten fixed-seed mismatch samples at each corner give S21 from 12.02 to
-12.36 dB at tt and least mu of 1.03 at fast_hot.
+Ten fixed-seed mismatch samples at tt give S21 from 12.02 to 12.36 dB.
+A ``signoff sim`` of the sparam bench at fast_hot on the same day, which
+runs ten samples there too, gave a least mu of 1.03 over its samples.
 
 The IIP3 at 4 GHz is not yet measured. The sizing script's cascade of
 cubic fits of each stage's DC transfer (``make sizing``) estimates
 -9.6 dBm at tt, which is an estimate from DC fits and is not the model
 bench that the specification asks for.
+
+The plots are drawn by ``make plots`` (``goodwake/plots.py``) from the
+same run.
 
 .. image:: plots/sparam.png
 
