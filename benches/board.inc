@@ -10,18 +10,23 @@
 .include ../circuits/goodwake_lna.sp
 
 * supply through bond wires
-* Three VDD and six VSS pads are bonded, because with two and three the shared ground wires pull mu to 0.4 at fast_hot.
+* Each supply wire is supply_wire long (1 nH estimated). Three VDD and ten VSS pads are bonded, because fewer ground
+* wires pull mu below 1 near 8 GHz (0.42 at fast_hot with two and three, 0.86 with three and six at 1.5 nH).
 * Both RF ports return to board ground (node 0), so the test port's current flows back through these wires.
 vboard board_vdd 0 dc {vdd} pwl(0 {vdd*supply_at_zero} 2n {vdd})
-Xwire_vdd1 board_vdd vdd coil l=1n
-Xwire_vdd2 board_vdd vdd coil l=1n
-Xwire_vdd3 board_vdd vdd coil l=1n
-Xwire_vss1 vss 0 coil l=1n
-Xwire_vss2 vss 0 coil l=1n
-Xwire_vss3 vss 0 coil l=1n
-Xwire_vss4 vss 0 coil l=1n
-Xwire_vss5 vss 0 coil l=1n
-Xwire_vss6 vss 0 coil l=1n
+Xwire_vdd1 board_vdd vdd coil l={supply_wire}
+Xwire_vdd2 board_vdd vdd coil l={supply_wire}
+Xwire_vdd3 board_vdd vdd coil l={supply_wire}
+Xwire_vss1 vss 0 coil l={supply_wire}
+Xwire_vss2 vss 0 coil l={supply_wire}
+Xwire_vss3 vss 0 coil l={supply_wire}
+Xwire_vss4 vss 0 coil l={supply_wire}
+Xwire_vss5 vss 0 coil l={supply_wire}
+Xwire_vss6 vss 0 coil l={supply_wire}
+Xwire_vss7 vss 0 coil l={supply_wire}
+Xwire_vss8 vss 0 coil l={supply_wire}
+Xwire_vss9 vss 0 coil l={supply_wire}
+Xwire_vss10 vss 0 coil l={supply_wire}
 
 * bench reference from its own supply
 vref_supply ref_supply 0 dc {vdd}

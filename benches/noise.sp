@@ -1,5 +1,5 @@
 goodwake_lna noise
-.param en_dc={vdd} en_delay=5n en_high=1 supply_at_zero=1
+.param en_dc={vdd} en_delay=5n en_high=1 supply_at_zero=1 supply_wire=1n
 .include board.inc
 
 * noiseless source and load, the source's own noise is added at 290 K

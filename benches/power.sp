@@ -1,5 +1,5 @@
 goodwake_lna power
-.param en_dc=0 en_delay=5n en_high=1 supply_at_zero=1
+.param en_dc=0 en_delay=5n en_high=1 supply_at_zero=1 supply_wire=1n
 .include board.inc
 
 rsource rfin 0 50

@@ -1,5 +1,5 @@
 goodwake_lna sparam
-.param en_dc={vdd} en_delay=5n en_high=1 supply_at_zero=1
+.param en_dc={vdd} en_delay=5n en_high=1 supply_at_zero=1 supply_wire=1n
 .include board.inc
 
 * test set ports

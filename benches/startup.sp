@@ -1,5 +1,5 @@
 goodwake_lna startup
-.param en_dc=0 en_delay=10n en_high=1 supply_at_zero=0
+.param en_dc=0 en_delay=10n en_high=1 supply_at_zero=0 supply_wire=1n
 .include board.inc
 
 * quiet source and load

@@ -1,5 +1,5 @@
 goodwake_lna wake
-.param en_dc=0 en_delay=5n en_high=1 supply_at_zero=1
+.param en_dc=0 en_delay=5n en_high=1 supply_at_zero=1 supply_wire=1n
 .include board.inc
 
 * -40 dBm tone at 4 GHz, 6.32 mV EMF behind 50 ohm

@@ -43,7 +43,7 @@ Operating conditions
      - bcs
 
 The test board feeds VDD through three 1 nH bond wires and returns VSS
-through six, with both RF ports on board ground. RFIN has its own 0.5 nH
+through ten, with both RF ports on board ground. RFIN has its own 0.5 nH
 wire as the first element of the input ladder. IREF is 100 µA from a bench
 supply of its own, and RFOUT drives 150 fF and a 50 ohm port behind a
 20 pF DC block.
@@ -61,42 +61,47 @@ Performance
      - fast_hot
    * - S21, least over 3.0 to 5.0 GHz
      - at least 10 dB
-     - 12.23 dB
-     - 6.19 dB, unmet
-     - 12.51 dB
+     - 12.62 dB
+     - 6.45 dB, unmet
+     - 12.85 dB
    * - S11, most over the band
      - at most -7 dB
-     - -13.73 dB
-     - -10.60 dB
-     - -8.58 dB
+     - -17.39 dB
+     - -9.59 dB
+     - -10.88 dB
    * - least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.19
+     - 1.22
      - 1.21
-     - 1.10
+     - 1.24
+   * - least mu with every supply wire at 1.5 nH
+     - at least 1 (project row)
+     - 1.21
+     - 1.20
+     - 1.08
    * - noise figure at 4 GHz, 290 K source
      - at most 5.5 dB
-     - 4.18 dB
+     - 4.17 dB
      - 6.05 dB, unmet
-     - 4.38 dB
+     - 4.36 dB
    * - gain of a -40 dBm tone at 4 GHz
      - at least 10 dB
-     - 15.31 dB
-     - 8.47 dB, unmet
-     - 15.40 dB
+     - 15.33 dB
+     - 8.70 dB, unmet
+     - 15.35 dB
    * - wake-up to within 1 dB
      - at most 40 ns
      - 9.5 ns
      - 6.75 ns
-     - 17.25 ns
+     - 17.0 ns
    * - start-up from a discharged state
      - at most 40 ns
      - 18.5 ns
-     - 13.6 ns
+     - 13.5 ns
      - 23.6 ns
    * - active power, IREF counted
      - at most 16 mW at tt
-     - 13.22 mW
+     - 13.27 mW
      -
      -
    * - power-down current, IREF excluded
@@ -105,9 +110,7 @@ Performance
      -
      - 2.90 µA
 
-Ten fixed-seed mismatch samples at tt give S21 from 12.02 to 12.36 dB.
-A ``signoff sim`` of the sparam bench at fast_hot on the same day, which
-runs ten samples there too, gave a least mu of 1.03 over its samples.
+Ten fixed-seed mismatch samples at tt give S21 from 12.42 to 12.74 dB.
 
 The IIP3 at 4 GHz is not yet measured. The sizing script's cascade of
 cubic fits of each stage's DC transfer (``make sizing``) estimates
@@ -133,7 +136,7 @@ Power-down
 With EN low, every path from VDD to VSS holds two off devices in series.
 The power-down bench prints each branch's current beside the total. At
 fast_hot the input stage's header carries 1.96 µA, the gain stage
-0.34 µA, the buffer's stacked header 0.30 µA, and the bias block,
+0.35 µA, the buffer's stacked header 0.30 µA, and the bias block,
 clamps and decoupling together 0.29 µA.
 
 Open items

@@ -80,8 +80,8 @@ pending names the open item in ``signoff/pending``.
        stage's gate, outside the drawn core, through two core ports, and
        re-split the current into a 3.5 mA gain stage. This recovers about
        1.5 dB, and the corner still misses.
-     - Rows s21_band and tone_gain at slow_cold, both pending (6.19 dB and
-       8.47 dB on the schematic). The design note *Gain at slow_cold* keeps
+     - Rows s21_band and tone_gain at slow_cold, both pending (6.45 dB and
+       8.70 dB on the schematic). The design note *Gain at slow_cold* keeps
        each attempt.
    * - SR2
      - No bench had supply or ground bond wires, so feedback through the
@@ -89,10 +89,11 @@ pending names the open item in ``signoff/pending``.
      - high
      - Every bench feeds VDD and returns VSS through bond wires of 1 nH,
        with both RF ports on board ground. With two VDD and three VSS wires
-       mu fell to 0.42 at fast_hot, so three VDD and six VSS pads are bonded
-       and the ladder was retuned for mu.
-     - Rows stability, s21_band and s11_band at every corner, on the common
-       test board.
+       mu fell to 0.42 at fast_hot, so three VDD and ten VSS pads are bonded,
+       the IP carries 20 pF of decoupling, and the ladder was retuned for mu.
+     - Rows stability, s21_band and s11_band at every corner on the common
+       test board, and the project's row stability_wire_margin, which runs
+       the sparam bench with every supply wire at 1.5 nH.
    * - SR3
      - Every binding row is judged on the schematic, and no run puts the
        extracted core into the amplifier.

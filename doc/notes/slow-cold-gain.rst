@@ -1,7 +1,7 @@
 Gain at slow_cold
 =================
 
-S21 at slow_cold misses the specification's 10 dB by about 4 dB, and the
+S21 at slow_cold misses the specification's 10 dB by about 3.6 dB, and the
 tone gain and noise figure there follow it. This note keeps the analysis
 and each attempt. The row stays in ``signoff/pending``.
 
@@ -58,8 +58,11 @@ fast_hot, with mu at fast_hot where it moved.
      - TIA gain at 5 GHz up 2.1 dB at slow_cold
      - no, because no well bias that stays safe at fast_hot and settles
        within the wake-up time is designed yet
+   * - Ten VSS pads and 20 pF of decoupling, for stability
+     - 6.45 / 12.62 / 12.85 dB, mu 1.24 at fast_hot
+     - yes
 
-The best figure is 6.19 dB at slow_cold. The remaining 4 dB needs more
+The best figure is 6.45 dB at slow_cold. The remaining 3.6 dB needs more
 gm per capacitance at VX at slow_cold, which this supply and device leave
 only to a change of the input stage (for example a body-biased or split-gate
 inverter), and that is a change of the architecture.

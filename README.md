@@ -17,14 +17,15 @@ Figures are from the schematic with estimated wire loads, on the test board of `
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.23 dB | 6.19 dB (unmet) | 12.51 dB |
-| S11, most over the band | at most -7 dB | -13.73 dB | -10.60 dB | -8.58 dB |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.19 | 1.21 | 1.10 |
-| noise figure at 4 GHz | at most 5.5 dB | 4.18 dB | 6.05 dB (unmet) | 4.38 dB |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.31 dB | 8.47 dB (unmet) | 15.40 dB |
-| wake-up | at most 40 ns | 9.5 ns | 6.75 ns | 17.25 ns |
-| start-up from a discharged state | at most 40 ns | 18.5 ns | 13.6 ns | 23.6 ns |
-| active power | at most 16 mW, tt only | 13.22 mW | | |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.62 dB | 6.45 dB (unmet) | 12.85 dB |
+| S11, most over the band | at most -7 dB | -17.39 dB | -9.59 dB | -10.88 dB |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.21 | 1.24 |
+| least mu with 1.5 nH supply wires (project row) | at least 1 | 1.21 | 1.20 | 1.08 |
+| noise figure at 4 GHz | at most 5.5 dB | 4.17 dB | 6.05 dB (unmet) | 4.36 dB |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.33 dB | 8.70 dB (unmet) | 15.35 dB |
+| wake-up | at most 40 ns | 9.5 ns | 6.75 ns | 17.0 ns |
+| start-up from a discharged state | at most 40 ns | 18.5 ns | 13.5 ns | 23.6 ns |
+| active power | at most 16 mW, tt only | 13.27 mW | | |
 | power-down current | at most 5 µA, fast_hot only | | | 2.90 µA |
 | IIP3 at 4 GHz (model) | at least -12 dBm | not built | not built | not built |
 
@@ -40,7 +41,7 @@ The rows that are not met, and the parts that are not built yet, are listed with
 | RFOUT | output | drives the mixer (150 fF) and, on the test chip, a 50 ohm port through a 20 pF DC block |
 | EN | input | enable, CMOS level, high is on |
 | IREF | input | 100 µA reference current sunk by the IP |
-| VDD, VSS | supply | 1.14 to 1.32 V, -40 to 105 C; three VDD and six VSS pads are bonded |
+| VDD, VSS | supply | 1.14 to 1.32 V, -40 to 105 C; three VDD and ten VSS pads are bonded |
 
 ## Tools
 
