@@ -113,9 +113,9 @@ Performance
 Ten fixed-seed mismatch samples at tt give S21 from 12.42 to 12.74 dB.
 
 The IIP3 at 4 GHz is not yet measured. The sizing script's cascade of
-cubic fits of each stage's DC transfer (``make sizing``) estimates
--9.6 dBm at tt, which is an estimate from DC fits and is not the model
-bench that the specification asks for.
+cubic fits of each stage's DC transfer (``make sizing`` on 2026-12-23,
+schematic) estimates -9.6 dBm at tt, which is an estimate from DC fits and
+is not the model bench that the specification asks for.
 
 The plots are drawn by ``make plots`` (``goodwake/plots.py``) from the
 same run.

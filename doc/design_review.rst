@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before the first circuit was built, by reading
 and hand calculation against the specification. The table keeps each fault
 that held, the fix, and the test or run that covers it now. A row marked
-pending names the open item in ``signoff/pending``.
+pending names the open item in ``signoff/pending``. The figures of a failing
+case are the reviewers' hand calculations unless a simulation is named.
 
 .. list-table::
    :header-rows: 1
