@@ -75,7 +75,8 @@ case are the reviewers' hand calculations unless a simulation is named.
    * - SR1
      - The S21 budget leaves out the inverter's output capacitance. At
        slow_cold the TIA measured 4.9 dB at 5 GHz against 10.7 dB at tt
-       (``lna_input`` with its gain-stage load, schematic).
+       (an .ac run of ``lna_input`` loaded by the first gain stage, plain
+       ngspice on 2026-12-23, schematic).
      - high
      - Add a series peaking coil between the inverter's output and the gain
        stage's gate, outside the drawn core, through two core ports, and
@@ -90,8 +91,10 @@ case are the reviewers' hand calculations unless a simulation is named.
      - high
      - Every bench feeds VDD and returns VSS through bond wires of 1 nH,
        with both RF ports on board ground. With two VDD and three VSS wires
-       mu fell to 0.42 at fast_hot, so three VDD and ten VSS pads are bonded,
-       the IP carries 20 pF of decoupling, and the ladder was retuned for mu.
+       mu fell to 0.42 at fast_hot (an .sp run of the sparam bench's deck,
+       plain ngspice on 2026-12-23, schematic), so three VDD and ten VSS
+       pads are bonded, the IP carries 20 pF of decoupling, and the ladder
+       was retuned for mu.
      - Rows stability, s21_band and s11_band at every corner on the common
        test board, and the project's row stability_wire_margin, which runs
        the sparam bench with every supply wire at 1.5 nH.

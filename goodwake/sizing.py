@@ -14,14 +14,14 @@ from pathlib import Path
 
 import numpy as np
 
+from goodwake.measure import BOLTZMANN, T0, db
+
 PROJECT = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
 CIRCUIT_FILES = ("coil.sp", "lna_match.sp", "lna_input.sp", "lna_gain.sp",
                  "lna_buffer.sp", "lna_bias.sp", "lna_core.sp", "goodwake_lna.sp")
 DEFAULT_KIT = "ihp-sg13g2"
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 SOURCE_OHM = 50.0
 NOISE_HZ = 4e9
 LOW_HZ = 0.25e9
@@ -606,10 +606,6 @@ def dbm_at_source(peak):
     # The matched input node sees half the source EMF, so the available source power is
     # (2 A)^2 / (8 * 50) = A^2 / 100 W for a peak amplitude A at that node.
     return 10 * math.log10((2 * peak) ** 2 / (8 * SOURCE_OHM) / 1e-3)
-
-
-def db(value):
-    return 20 * math.log10(abs(value))
 
 
 # corner runs

@@ -24,5 +24,5 @@ A 2.4 pF bypass on the 50 µA branch first took the start-up bench to 73 ns
 at tt, because VCAS then settled with a time constant of about 20 ns after
 the kick. The 200 µA branch brought it back under 25 ns at every corner.
 
-Figures are from small-signal runs of the whole amplifier on the test
-board, schematic, at the three corners.
+Figures are from plain ngspice runs of the sparam bench's deck (.sp from 0.1 to 20 GHz) on the test board, made on 2026-12-23 while the blocks were sized, schematic, at the three corners. The start-up
+times are from ``signoff sim`` of the startup bench on the same day.

@@ -40,5 +40,4 @@ tt and fast_hot:
      - ten
 
 The board now bonds three VDD and ten VSS pads, and the IP carries 20 pF
-of decoupling. Figures are from small-signal runs of the whole amplifier
-on the test board, schematic.
+of decoupling. Figures are from plain ngspice runs of the sparam bench's deck (.sp from 0.1 to 20 GHz) on the test board, made on 2026-12-23 while the blocks were sized, schematic.

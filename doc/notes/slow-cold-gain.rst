@@ -15,18 +15,19 @@ as its current falls, so the DC gain of the TIA holds (14.0 dB against
 16.6 dB), but the pole at VX falls below the band. The gain-bandwidth at VX
 is the inverter's gm over the capacitance there, and most of that
 capacitance is the inverter's own, so widening it changes nothing. A longer
-gate does not help either. A check of an inverter of the kit at its trip
-point (gm at tt times its slow_cold share, over Cgg at 5 GHz) gives about
-the same gm/Cgg at slow_cold for 0.13 µm and 0.2 µm (0.045 and 0.041 mS/fF). With
-an ideal 50 ohm source the TIA gives 7.9 dB at 5 GHz unloaded and 2.5 dB
+gate does not help either. The kit check of the goodwake-lna architecture
+(section Budgets, Headroom) gives, as gm at tt times its slow_cold share
+over Cgg at 5 GHz, about the same gm/Cgg at slow_cold for 0.13 µm and
+0.2 µm (0.045 and 0.041 mS/fF). In .ac runs of lna_input alone from an
+ideal 50 ohm source (plain ngspice, 2026-12-23, schematic) the TIA gives 7.9 dB at 5 GHz unloaded and 2.5 dB
 with the 90u gain stage's gate on VX, against 13.4 dB and 8.8 dB at tt.
 
 Attempts
 --------
 
-Each figure is S21 least over 3.0 to 5.0 GHz from a small-signal run of
-the whole amplifier on the test board, schematic, as slow_cold / tt /
-fast_hot, with mu at fast_hot where it moved.
+Each figure is S21 least over 3.0 to 5.0 GHz from plain ngspice runs of the sparam bench's deck (.sp from 0.1 to 20 GHz) on the test board, made on 2026-12-23 while the blocks were sized, schematic, as slow_cold / tt /
+fast_hot, with mu at fast_hot where it moved. The body-bias row is from
+the .ac runs of lna_input alone.
 
 .. list-table::
    :header-rows: 1
