@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_BENCHES := sparam noise startup powerdown loopgain junctions
 
-.PHONY: setup check test signoff sizing plots clean
+.PHONY: setup check test layout signoff sizing plots crossings clean
 
 # Install the Python packages
 setup:
@@ -15,8 +17,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Draw the core's blocks into build/gds
+layout:
+	$(PYTHON) -m goodwake.layout build/gds
+
 # Run sign-off on every configuration
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -26,9 +32,18 @@ signoff:
 sizing:
 	$(PYTHON) -m goodwake.sizing
 
+# Run the shortest benches at the crossings of the specification's ranges, outside CI
+crossings:
+	@mkdir -p build
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  echo "signoff sim $(CROSSINGS) $$bench"; \
+	  signoff sim $(CROSSINGS) $$bench --samples 0; \
+	done 2>&1 | tee build/crossings.log
+
 clean:
 	rm -rf build
 
 # Draw the datasheet plots from the last sign-off runs
-plots:
+plots: layout
 	$(PYTHON) -m goodwake.plots
+	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/lna_input_layout.png

@@ -8,8 +8,8 @@ rsource source rfin 50
 rload port2 0 50
 
 .control
-save en port2
+save en port2 xdut.xcore.vnw xdut.xcore.vpw
 tran 2p 210n 0 2p
-wrdata wake.txt v(en) v(port2)
+wrdata wake.txt v(en) v(port2) v(xdut.xcore.vnw) v(xdut.xcore.vpw)
 .endc
 .end

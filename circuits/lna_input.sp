@@ -1,5 +1,5 @@
 * lna_input: inverter TIA input stage
-.subckt lna_input RFI VX ENI ENB VDD VSS
+.subckt lna_input RFI VX ENI ENB VNW VPW VDD VSS
 
 * DC block
 * Place the bottom plates on RFI so their substrate capacitance stays off the gate.
@@ -20,15 +20,11 @@ Xheader VDD_SWITCHED ENB VDD VDD sg13_lv_pmos w=520u l=0.13u ng=104 $ 14 mV drop
 Xfooter VSS_SWITCHED ENI VSS VSS sg13_lv_nmos w=170u l=0.13u ng=34 $ 13 mV drop at 3.6 mA
 
 * main inverter
-Xinverter_pmos VX GATE VDD_SWITCHED VDD sg13_lv_pmos w=270u l=0.13u ng=54 $ Wp/Wn 1.5 keeps the trip point in 0.55 to 0.65 V
-Xinverter_nmos VX GATE VSS_SWITCHED VSS sg13_lv_nmos w=180u l=0.13u ng=36 $ 3.5 mA and 68 mS at tt, minimum L for Cin
+Xinverter_pmos VX GATE VDD_SWITCHED VNW sg13_lv_pmos w=270u l=0.13u ng=54 $ Wp/Wn 1.5 keeps the trip point in 0.55 to 0.65 V
+Xinverter_nmos VX GATE VSS_SWITCHED VPW sg13_lv_nmos w=180u l=0.13u ng=36 $ 3.5 mA and 68 mS at tt, minimum L for Cin
 
 * self-biased load
-Xload_pmos VX VX VDD_SWITCHED VDD sg13_lv_pmos w=10.2u l=0.13u ng=4 $ same ratio as the main inverter
-Xload_nmos VX VX VSS_SWITCHED VSS sg13_lv_nmos w=6.8u l=0.13u ng=2 $ 0.12 mA, sets A0 to 10
+Xload_pmos VX VX VDD_SWITCHED VNW sg13_lv_pmos w=10.2u l=0.13u ng=4 $ same ratio as the main inverter
+Xload_nmos VX VX VSS_SWITCHED VPW sg13_lv_nmos w=6.8u l=0.13u ng=2 $ 0.12 mA, sets A0 to 10
 
-* wire loads
-Xwire_input RFI VSS cparasitic c=40f $ includes the DC block bottom plates
-Xwire_gate GATE VSS cparasitic c=10f
-Xwire_output VX VSS cparasitic c=10f
 .ends lna_input

@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit was built, by reading
-and hand calculation against the specification. The table keeps each fault
+The plan was reviewed twice before the first circuit was built, and again
+when the input stage's wells were given a forward-bias loop (rows RV1 to
+RV3), each time by reading and hand calculation against the specification.
+The table keeps each fault
 that held, the fix, and the test or run that covers it now. A row marked
 pending names the open item in ``signoff/pending``. The figures of a failing
 case are the reviewers' hand calculations unless a simulation is named.
@@ -105,3 +107,37 @@ case are the reviewers' hand calculations unless a simulation is named.
      - A configuration of kind analog for ``lna_core`` that runs every bench
        with the extracted core inside ``goodwake_lna``.
      - Pending, because the core is not drawn yet.
+   * - RV1
+     - Wires side by side couple (k of 0.3 to a neighbour, 0.1 to the next
+       but one), so ten 1 nH ground wires act as 0.168 nH and three supply
+       wires as 0.484 nH. On that board mu fell to 0.96 at fast_hot and to
+       0.68 with 1.5 nH wires (the sparam and sparam_wires benches, wells
+       at their rails, schematic, 2026-12-24).
+     - high
+     - The board couples its wires. The three VDD pads are bonded one pad
+       apart, and eight VSS pads are down-bonded one pad apart to a grounded
+       paddle, 11 pads in all. The design note *Feedback through the supply
+       bond wires* keeps every board that was tried.
+     - Rows stability and stability_wire_margin at every corner, on the
+       coupled board of ``benches/board.inc``.
+   * - RV2
+     - The well loop's phase margin cannot be seen at slow_cold or fast_hot,
+       where the loop rests on its clamp or its rails, and its gain is
+       about twice tt's at a cold crossing.
+     - medium
+     - Break the loop at its high-gain node at tt and at the coldest and
+       hottest conditions where both wells are inside their range, and fail
+       if a well sits on a rail or a clamp there. Class-A well drivers with
+       a pull-back, and a 0.4 mA budget for the block.
+     - The loopgain bench and the project's row well_loop_margin (at least
+       45 degrees), and VNW and VPW among the lines of the startup row and
+       in the wake bench's wells_ns.
+   * - RV3
+     - The model would take the TIA from a block run with its wells on the
+       rails, about 4 dB low at slow_cold.
+     - medium
+     - Characterise lna_input together with lna_wellbias and the bias
+       branches that feed it, and give the model a second settling time
+       constant for the wells.
+     - Row model_s21 at every corner. Pending, because the model is not
+       built yet.

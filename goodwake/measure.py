@@ -18,7 +18,7 @@ class MeasureError(Exception):
 
 # file reading
 
-def read_columns(path, count):
+def read_columns(path, count, least_rows=2):
     """Read a wrdata file of `count` vectors, keeping the first as the scale."""
     path = Path(path)
     if not path.is_file():
@@ -35,8 +35,8 @@ def read_columns(path, count):
         if len(values) != 2 * count:
             raise MeasureError(f"{path}:{number}: {len(values)} columns where {2 * count} were expected")
         rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < least_rows:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows")
     data = np.array(rows)
     scale = data[:, 0]
     if not np.all(np.diff(scale) > 0):
@@ -109,6 +109,35 @@ def noise_figure_db(input_noise, source_ohms):
     if input_noise <= 0 or source_ohms <= 0:
         raise MeasureError("input noise and source resistance must be positive")
     return 10.0 * math.log10(1.0 + input_noise ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
+
+
+def phase_margin(frequency, loop_gain):
+    """Unity-gain frequency and phase margin of a negative-feedback loop gain, positive at DC."""
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 30.0:
+        raise MeasureError(f"the loop gain's phase at {frequency[0]:.3g} Hz is {phase[0]:.1f} degrees, so the loop is not negative feedback")
+    if magnitude[0] <= 1.0:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so the loop is dead")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below one in the sweep")
+    index = below[0]
+    ratio = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossing = math.exp(math.log(frequency[index - 1]) + ratio * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+    phase_at = phase[index - 1] + ratio * (phase[index] - phase[index - 1])
+    return crossing, 180.0 + phase_at
+
+
+def well_bias(supply, nwell, pwell, rail=0.02, clamp=0.42):
+    """Forward bias of each well, failing when either sits on its rail or its clamp."""
+    forward = {"nwell": supply - nwell, "pwell": pwell}
+    for name, value in forward.items():
+        if value < rail:
+            raise MeasureError(f"the {name} sits on its rail ({1e3 * value:.0f} mV of forward bias), so the loop is open")
+        if value > clamp:
+            raise MeasureError(f"the {name} sits on its clamp ({1e3 * value:.0f} mV of forward bias), so the loop is open")
+    return forward
 
 
 # waveforms
@@ -256,13 +285,17 @@ def bench_tone(folder, options):
 
 
 def bench_wake(folder, options):
-    time, (enable, output) = read_columns(folder / "wake.txt", 2)
-    return {"wake_ns": 1e9 * wake_time(time, enable, output, options.frequency, options.supply)}
+    time, (enable, output, nwell, pwell) = read_columns(folder / "wake.txt", 4)
+    wells = {"VNW": nwell, "VPW": pwell}
+    return {
+        "wake_ns": 1e9 * wake_time(time, enable, output, options.frequency, options.supply),
+        "wells_ns": 1e9 * settle_time(time, enable, wells, options.supply),
+    }
 
 
 def bench_startup(folder, options):
-    time, (enable, trip, nbias, vcas) = read_columns(folder / "startup.txt", 4)
-    lines = {"trip point": trip, "NBIAS": nbias, "VCAS": vcas}
+    time, (enable, trip, nbias, vcas, nwell, pwell) = read_columns(folder / "startup.txt", 6)
+    lines = {"trip point": trip, "NBIAS": nbias, "VCAS": vcas, "VNW": nwell, "VPW": pwell}
     return {"settle_ns": 1e9 * settle_time(time, enable, lines, options.supply)}
 
 
@@ -296,6 +329,19 @@ def bench_powerdown(folder, options):
     return figures
 
 
+def bench_loopgain(folder, options):
+    _, (supply, nwell, pwell) = read_columns(folder / "wells.txt", 3, least_rows=1)
+    forward = well_bias(float(supply[-1]), float(nwell[-1]), float(pwell[-1]))
+    frequency, (returned,) = read_complex(folder / "loopgain.txt", 1)
+    crossing, margin = phase_margin(frequency, -returned)
+    return {
+        "phase_margin_deg": margin,
+        "unity_mhz": crossing / 1e6,
+        "nwell_forward_mv": 1e3 * forward["nwell"],
+        "pwell_forward_mv": 1e3 * forward["pwell"],
+    }
+
+
 BENCHES = {
     "sparam": bench_sparam,
     "noise": bench_noise,
@@ -304,6 +350,7 @@ BENCHES = {
     "startup": bench_startup,
     "power": bench_power,
     "powerdown": bench_powerdown,
+    "loopgain": bench_loopgain,
 }
 
 

@@ -19,7 +19,7 @@ from goodwake.measure import BOLTZMANN, T0, db
 PROJECT = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
 CIRCUIT_FILES = ("coil.sp", "lna_match.sp", "lna_input.sp", "lna_gain.sp",
-                 "lna_buffer.sp", "lna_bias.sp", "lna_core.sp", "goodwake_lna.sp")
+                 "lna_buffer.sp", "lna_bias.sp", "lna_wellbias.sp", "lna_core.sp", "goodwake_lna.sp")
 DEFAULT_KIT = "ihp-sg13g2"
 
 SOURCE_OHM = 50.0

@@ -169,6 +169,73 @@ def test_settle_time_takes_slowest_line_in_both_orders():
         assert measure.settle_time(time, enable, lines, SUPPLY) == pytest.approx(expected, abs=0.2e-9)
 
 
+def two_pole_loop(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_single_pole_loop():
+    frequency = np.logspace(3, 10, 701)
+    crossing, margin = measure.phase_margin(frequency, two_pole_loop(frequency, 100.0, 1e5, 1e12))
+    assert crossing == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(180.0 - math.degrees(math.atan(100.0)), abs=0.2)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # Put the second pole at the unity-gain frequency of a loop of 1000, so the margin is 45 degrees.
+    frequency = np.logspace(3, 10, 1401)
+    gain, first = 1000.0, 1e4
+    second = gain * first
+    crossing, margin = measure.phase_margin(frequency, two_pole_loop(frequency, gain, first, second))
+    expected = 180.0 - math.degrees(math.atan(crossing / first)) - math.degrees(math.atan(crossing / second))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 45.0 < margin < 55.0
+
+
+def test_phase_margin_fails_on_positive_feedback_and_dead_loop():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 100.0, 1e5, 1e12))
+    with pytest.raises(MeasureError, match="dead"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e5, 1e12))
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 1e9, 1e12, 1e13))
+
+
+def test_well_bias_fails_on_rail_and_clamp_in_both_wells():
+    forward = measure.well_bias(1.2, 1.0, 0.15)
+    assert forward["nwell"] == pytest.approx(0.2)
+    assert forward["pwell"] == pytest.approx(0.15)
+    for nwell, pwell in ((1.2, 0.2), (1.0, 0.0), (0.75, 0.2), (1.0, 0.45)):
+        with pytest.raises(MeasureError):
+            measure.well_bias(1.2, nwell, pwell)
+
+
+def test_loopgain_bench_file(tmp_path):
+    frequency = np.logspace(3, 10, 701)
+    # The bench returns the signal at the break as -T for negative feedback.
+    write_complex(tmp_path / "loopgain.txt", frequency, -two_pole_loop(frequency, 100.0, 1e5, 1e12))
+    (tmp_path / "wells.txt").write_text("1.2 1.2 1.2 1.0 1.2 0.15\n")
+    figures = measure.bench_loopgain(tmp_path, measure_options())
+    assert figures["phase_margin_deg"] == pytest.approx(180.0 - math.degrees(math.atan(100.0)), abs=0.2)
+    assert figures["nwell_forward_mv"] == pytest.approx(200.0)
+    (tmp_path / "wells.txt").write_text("1.2 1.2 1.2 1.2 1.2 0.15\n")
+    with pytest.raises(MeasureError, match="rail"):
+        measure.bench_loopgain(tmp_path, measure_options())
+
+
+def test_wake_bench_gives_wells_settling(tmp_path):
+    time = np.arange(0, 210e-9, 2e-12)
+    edge = 5e-9
+    after = np.maximum(time - edge, 0)
+    output = settling_tone(time, edge, 0.0126, 2e-9)
+    nwell = 1.2 - 0.3 * (1 - np.exp(-after / 3e-9))
+    pwell = 0.3 * (1 - np.exp(-after / 1e-9))
+    write_real(tmp_path / "wake.txt", time, enable_wave(time, edge), output, nwell, pwell)
+    figures = measure.bench_wake(tmp_path, measure_options())
+    assert figures["wells_ns"] == pytest.approx(3 * math.log(0.3 / 0.010), abs=0.2)
+
+
 def test_mean_between_window():
     time = np.linspace(0, 10e-9, 1001)
     value = np.where(time < 5e-9, 1.0, 3.0)

@@ -1,0 +1,674 @@
+"""Layout of the drawn blocks"""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+
+PROJECT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# lna_input sizes, equal to its schematic
+INPUT = {
+    "dcblock": dict(side=25.8, count=8, columns=4),
+    "feedback": dict(w=2.0, l=2.8),
+    "header": dict(w=520.0, ng=104, rows=2),
+    "footer": dict(w=170.0, ng=34),
+    "inverter_pmos": dict(w=270.0, ng=54, dummies=1),
+    "inverter_nmos": dict(w=180.0, ng=36, dummies=1),
+    "load_pmos": dict(w=10.2, ng=4),
+    "load_nmos": dict(w=6.8, ng=2),
+    "length": 0.13,
+}
+
+# lna_gain sizes, equal to its schematic except where noted
+GAIN = {
+    "common": dict(w=120.0, ng=24, l=0.3),
+    "cascode": dict(w=200.0, ng=40, l=0.3),
+    # Drawn at the kit's least rppd length of 0.5 um (Rppd.e) and widened to
+    # 78 um to keep about 2.5 ohm, in three parallel parts.
+    "degen": dict(w=78.0, l=0.5, parts=3),
+    "footer": dict(w=320.0, ng=64, l=0.13),
+    "load": dict(w=4.0, l=0.5),
+}
+
+# layers
+ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+PIN_DATATYPE, TEXT_DATATYPE = 2, 25
+M1, M2, M3, M4, M5, TM1 = range(6)
+
+# wiring rules (um)
+GRID = 0.005
+FINGER_PITCH = 0.51
+CONT_SIZE, CONT_SPACE = 0.16, 0.18
+VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.05
+VIA_ARRAY_SPACE = 0.29           # more than three rows and columns
+TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENCLOSURE = 0.42, 0.42, 0.42
+GATE_BAR = (0.18, 0.48)          # poly bar beyond the active edge
+GATE_METAL = (0.20, 0.46)        # Metal1 over its contacts
+RAIL_LOW = (0.3, 2.3)            # source and drain rails, from the active's lower edge
+RAIL_HIGH = (2.7, 4.7)
+
+PCELL_SCRIPT = """
+import json
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+device = layout.create_cell(pcell, "SG13_dev", json.loads(params))
+if device is None:
+    raise SystemExit("no PCell " + pcell)
+top = layout.create_cell(name)
+top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+top.flatten(True)
+options = pya.SaveLayoutOptions()
+options.select_cell(top.cell_index())
+layout.write(out, options)
+"""
+
+SNAPSHOT_SCRIPT = """
+import pya
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, int(width), int(height))
+"""
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Block:
+    """A top cell with the rectangle, via and label helpers the wiring needs"""
+
+    def __init__(self, name, pcell_folder):
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+        self.pcell_folder = pcell_folder
+        self.devices = {}
+
+    # generate one PCell in KLayout and read it back
+    def device(self, name, pcell, **params):
+        out = self.pcell_folder / f"{name}.gds"
+        script = self.pcell_folder / "pcell.py"
+        script.write_text(PCELL_SCRIPT)
+        params = {key: str(value) for key, value in params.items()}
+        command = ["klayout", "-zz", "-r", str(script), "-rd", f"pcell={pcell}",
+                   "-rd", f"name={name}", "-rd", f"out={out}", "-rd", f"params={json.dumps(params)}"]
+        environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        print(f"  PCell {pcell} {name} {params}", flush=True)
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        if result.returncode != 0 or not out.exists():
+            sys.exit(f"PCell {pcell} failed:\n{result.stdout}\n{result.stderr}")
+        cell = gdstk.read_gds(str(out)).cells[0]
+        # Drop the PCell's own texts, because Magic would read names such as sub! as nets.
+        cell.remove(*cell.labels)
+        cell.name = name
+        self.library.add(cell)
+        self.devices[name] = cell
+        return cell
+
+    def place(self, name, x, y, rotation=0.0, x_reflection=False):
+        self.cell.add(gdstk.Reference(self.devices[name], (snap(x), snap(y)),
+                                      rotation=rotation, x_reflection=x_reflection))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.rect(METALS[level], x0, y0, x1, y1)
+
+    # fill a rectangle with a centred array of cuts
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        columns = max(1, int((x1 - x0 + space) // (size + space)))
+        rows = max(1, int((y1 - y0 + space) // (size + space)))
+        if columns > 3 and rows > 3 and space == VIA_SPACE:
+            space = VIA_ARRAY_SPACE
+            columns = max(1, int((x1 - x0 + space) // (size + space)))
+            rows = max(1, int((y1 - y0 + space) // (size + space)))
+        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                self.rect(layer, x, y, x + size, y + size)
+
+    # fill a rectangle that both metals cover with vias
+    def vias(self, low, high, x0, y0, x1, y1):
+        for level in range(low, high):
+            if level == M5:
+                inset = TOPVIA_ENCLOSURE
+                self.cuts(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset,
+                          TOPVIA_SIZE, TOPVIA_SPACE)
+            else:
+                inset = VIA_ENCLOSURE
+                self.cuts(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset,
+                          VIA_SIZE, VIA_SPACE)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        for level in range(low, high + 1):
+            self.metal(level, x0, y0, x1, y1)
+        self.vias(low, high, x0, y0, x1, y1)
+
+    # label a port with a pin shape, an inner net with a text
+    def label(self, level, text, x0, y0, x1, y1, port=True):
+        layer, _ = METALS[level]
+        x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        if port:
+            self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                          layer=layer, datatype=PIN_DATATYPE))
+            self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=PIN_DATATYPE))
+        else:
+            self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=TEXT_DATATYPE))
+
+
+class Row:
+    """A row of MOS PCells with one finger width, its rails and its gate bars
+
+    y is the lower edge of the active of the row's 5 um fingers. Rails are
+    Metal2 with Metal3 on top.
+    """
+
+    def __init__(self, block, y, low_net, high_net, length=0.13):
+        self.block, self.y = block, y
+        self.rails = {low_net: RAIL_LOW, high_net: RAIL_HIGH}
+        self.left, self.right = None, None
+        self.pitch = round(FINGER_PITCH + length - 0.13, 3)
+        self.gate_offset = round(0.34 + length / 2, 4)
+
+    def rail_span(self, net):
+        low, high = self.rails[net]
+        return self.y + low, self.y + high
+
+    # place one MOS PCell and tie its strips to the rails
+    def mos(self, name, x, fingers, finger_w, source, drain, gate, gate_side,
+            dummies=0, offset=0.0):
+        block = self.block
+        block.place(name, x, self.y + offset)
+        bottom, top = self.y + offset, self.y + offset + finger_w
+        strips = fingers + 2 * dummies + 1
+        for index in range(strips):
+            main = index - dummies
+            net = drain if 0 <= main <= fingers and main % 2 == 1 else source
+            centre = x + 0.15 + index * self.pitch
+            low, high = self.rail_span(net)
+
+            # reach the rail, then drop a via column into it
+            block.metal(M1, centre - 0.08, min(bottom, low), centre + 0.08, max(top, high))
+            block.metal(M1, centre - 0.105, low, centre + 0.105, high)
+            block.cuts(VIAS[M1], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095,
+                       high - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
+            block.cuts(VIAS[M2], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095,
+                       high - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
+
+        # join the main gates
+        first = x + self.gate_offset + dummies * self.pitch
+        last = first + (fingers - 1) * self.pitch
+        bar = self.gate_bar(first, last, bottom, top, gate_side)
+
+        # tie each dummy gate to its own strips on the far side
+        for index in ([0, fingers + dummies] if dummies else []):
+            centre = x + self.gate_offset + index * self.pitch
+            far = "bottom" if gate_side == "top" else "top"
+            self.poly_contact(centre, centre, bottom, top, far)
+            low, high = self.bar_span(bottom, top, far, GATE_METAL)
+            if far == "bottom":
+                block.metal(M1, centre - 0.335, low, centre + 0.335, bottom + 0.05)
+            else:
+                block.metal(M1, centre - 0.335, top - 0.05, centre + 0.335, high)
+
+        self.left = x if self.left is None else min(self.left, x)
+        right = x + 0.3 + (strips - 1) * self.pitch
+        self.right = right if self.right is None else max(self.right, right)
+        return bar
+
+    @staticmethod
+    def bar_span(bottom, top, side, span):
+        if side == "top":
+            return top + span[0], top + span[1]
+        return bottom - span[1], bottom - span[0]
+
+    def poly_contact(self, first, last, bottom, top, side):
+        block = self.block
+        low, high = self.bar_span(bottom, top, side, GATE_BAR)
+        block.rect(GATPOLY, first - 0.15, low, last + 0.15, high)
+        for index in range(round((last - first) / self.pitch) + 1):
+            centre = first + index * self.pitch
+            middle = (low + high) / 2
+            block.rect(CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+
+    # draw a gate bar in poly, Metal1 and Metal2
+    def gate_bar(self, first, last, bottom, top, side):
+        block = self.block
+        self.poly_contact(first, last, bottom, top, side)
+        low, high = self.bar_span(bottom, top, side, GATE_METAL)
+        block.metal(M1, first - 0.15, low, last + 0.15, high)
+        for index in range(round((last - first) / self.pitch) + 1):
+            centre = first + index * self.pitch
+            middle = (low + high) / 2
+            block.rect(VIAS[M1], centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+        block.metal(M2, first - 0.15, low - 0.015, last + 0.15, high + 0.015)
+        return first - 0.15, low - 0.015, last + 0.15, high + 0.015
+
+    # draw the Metal2 and Metal3 rails
+    def draw_rails(self, nets=None):
+        for net, (low, high) in self.rails.items():
+            if nets is None or net in nets:
+                self.block.metal(M2, self.left, self.y + low, self.right, self.y + high)
+                self.block.metal(M3, self.left, self.y + low, self.right, self.y + high)
+
+
+def finger_width(device):
+    return round(device["w"] / device["ng"], 3)
+
+
+def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset):
+    """Draw an isolbox around a row of NMOS fingers, with its p-well tie and a contacted top ring."""
+    inner_left, inner_right = -0.8, row_right + 0.8
+    block.device("isolbox", "isolbox", l=f"{inner_right - inner_left + 2.1:.2f}u",
+                 w=f"{well_top - well_bottom + 2.1:.2f}u", cont_ring="t")
+    block.place("isolbox", inner_left, well_bottom)
+    pwell_tap_y = row_y - 2.0
+    block.device("pwell_tap", "ptap1", w=f"{row_right:.2f}u", l="1u")
+    block.place("pwell_tap", 0.0, pwell_tap_y)
+
+    # contact the top side of the ring, which the PCell leaves bare (LU.d)
+    ring_low, ring_high = well_top + 0.24, well_top + 0.81
+    block.metal(M1, inner_left - 0.68, ring_low + 0.155, inner_right + 0.68, ring_high - 0.155)
+    block.cuts(CONT, inner_left + cut_inset, ring_low + 0.205, inner_right - cut_inset, ring_high - 0.205,
+               CONT_SIZE, 0.84)
+    return inner_left, inner_right, pwell_tap_y
+
+
+def build_input(out_folder):
+    started = time.time()
+    pcells = out_folder / "pcells" / "lna_input"
+    pcells.mkdir(parents=True, exist_ok=True)
+    block = Block("lna_input", pcells)
+    length = f"{INPUT['length']}u"
+
+    # generate the PCells, one at a time
+    print("generating PCells", flush=True)
+    header, footer = INPUT["header"], INPUT["footer"]
+    inverter_p, inverter_n = INPUT["inverter_pmos"], INPUT["inverter_nmos"]
+    load_p, load_n = INPUT["load_pmos"], INPUT["load_nmos"]
+    header_fingers = header["ng"] // header["rows"]
+    header_w = finger_width(header)
+    block.device("header", "pmos", w=f"{header_w * header_fingers:.3f}u", l=length, ng=header_fingers)
+    block.device("footer", "nmos", w=f"{footer['w']}u", l=length, ng=footer["ng"])
+    inverter_p_fingers = inverter_p["ng"] + 2 * inverter_p["dummies"]
+    inverter_n_fingers = inverter_n["ng"] + 2 * inverter_n["dummies"]
+    block.device("inverter_pmos", "pmos", w=f"{finger_width(inverter_p) * inverter_p_fingers:.3f}u",
+                 l=length, ng=inverter_p_fingers)
+    block.device("inverter_nmos", "nmos", w=f"{finger_width(inverter_n) * inverter_n_fingers:.3f}u",
+                 l=length, ng=inverter_n_fingers)
+    block.device("load_pmos", "pmos", w=f"{load_p['w']}u", l=length, ng=load_p["ng"])
+    block.device("load_nmos", "nmos", w=f"{load_n['w']}u", l=length, ng=load_n["ng"])
+    feedback = INPUT["feedback"]
+    block.device("feedback", "rppd", w=f"{feedback['w']}u", l=f"{feedback['l']}u", b="0")
+    dcblock = INPUT["dcblock"]
+    block.device("dcblock", "cmim", w=f"{dcblock['side']}u", l=f"{dcblock['side']}u")
+
+    # stack the rows from the footer up
+    print("placing and wiring", flush=True)
+    pitch = FINGER_PITCH
+    footer_y = 0.0
+    well_bottom = footer_y + 5.0 + 1.7         # inner edge of the isolbox
+    nmos_y = well_bottom + 2.6
+    well_top = nmos_y + 5.0 + 0.8
+    pmos_y = well_top + 1.65
+    header_low_y = pmos_y + 7.45
+    header_high_y = header_low_y + 5.66
+
+    # place the footer
+    row_footer = Row(block, footer_y, "VSS", "VSS_SWITCHED")
+    eni_bar = row_footer.mos("footer", 0.0, footer["ng"], finger_width(footer), "VSS", "VSS_SWITCHED",
+                             "ENI", "bottom")
+    row_footer.draw_rails()
+
+    # place the inverter and load NMOS
+    row_n = Row(block, nmos_y, "VSS_SWITCHED", "VX")
+    gate_n = row_n.mos("inverter_nmos", 0.0, inverter_n["ng"], finger_width(inverter_n),
+                       "VSS_SWITCHED", "VX", "GATE", "top", dummies=inverter_n["dummies"])
+    load_n_x = row_n.right + 1.0
+    load_n_w = finger_width(load_n)
+    load_n_bar = row_n.mos("load_nmos", load_n_x, load_n["ng"], load_n_w, "VSS_SWITCHED", "VX", "VX",
+                           "top", offset=5.0 - load_n_w)
+    row_n.draw_rails()
+    block.metal(M2, load_n_bar[0], nmos_y + RAIL_HIGH[0], load_n_bar[2], load_n_bar[3])
+
+    # place the inverter and load PMOS
+    row_p = Row(block, pmos_y, "VX", "VDD_SWITCHED")
+    gate_p = row_p.mos("inverter_pmos", 0.0, inverter_p["ng"], finger_width(inverter_p),
+                       "VDD_SWITCHED", "VX", "GATE", "bottom", dummies=inverter_p["dummies"])
+    load_p_x = row_p.right + 1.0
+    load_p_bar = row_p.mos("load_pmos", load_p_x, load_p["ng"], finger_width(load_p), "VDD_SWITCHED",
+                           "VX", "VX", "bottom")
+    row_p.draw_rails()
+    block.metal(M2, load_p_bar[0], load_p_bar[1], load_p_bar[2], pmos_y + RAIL_LOW[1])
+
+    # place the header in two rows that share the ENB poly bar
+    row_low = Row(block, header_low_y, "VDD_SWITCHED", "VDD")
+    enb_bar = row_low.mos("header", 0.0, header_fingers, header_w, "VDD", "VDD_SWITCHED", "ENB", "top")
+    row_low.draw_rails()
+    row_high = Row(block, header_high_y, "VDD_SWITCHED", "VDD")
+    block.place("header", 0.0, header_high_y)
+    row_high.left, row_high.right = row_low.left, row_low.right
+    for index in range(header_fingers + 1):
+        net = "VDD_SWITCHED" if index % 2 else "VDD"
+        centre = 0.15 + index * pitch
+        low, high = row_high.rail_span(net)
+        block.metal(M1, centre - 0.105, low, centre + 0.105, high)
+        block.cuts(VIAS[M1], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
+                   VIA_SIZE, VIA_SPACE)
+        block.cuts(VIAS[M2], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
+                   VIA_SIZE, VIA_SPACE)
+    row_high.draw_rails()
+    block.rect(PSD, -0.18, header_low_y + 5.0, row_low.right + 0.18, header_high_y)
+
+    # tie the header n-well along the top
+    tap_y = header_high_y + 5.9
+    block.device("header_tap", "ntap1", w=f"{row_low.right:.2f}u", l="1u")
+    block.place("header_tap", 0.0, tap_y)
+    block.metal(M2, row_low.left, header_high_y + RAIL_HIGH[0], row_low.right, tap_y + 0.89)
+    block.metal(M3, row_low.left, header_high_y + RAIL_HIGH[0], row_low.right, tap_y + 0.89)
+    block.vias(M1, M2, 0.1, tap_y + 0.11, row_low.right - 0.1, tap_y + 0.89)
+    block.vias(M2, M3, 0.1, tap_y + 0.11, row_low.right - 0.1, tap_y + 0.89)
+    block.rect(NWELL, -0.31 - 0.5, header_low_y - 0.31, row_low.right + 0.81, tap_y + 1.24)
+
+    # merge the switched supplies into Metal2 and Metal3 plates
+    for level in (M2, M3):
+        block.metal(level, 0.0, pmos_y + RAIL_HIGH[0], row_low.right, header_low_y + RAIL_LOW[1])
+        block.metal(level, 0.0, footer_y + RAIL_HIGH[0], row_footer.right, nmos_y + RAIL_LOW[1])
+
+    # draw the isolbox and the n-well on VNW
+    inner_left, inner_right, pwell_tap_y = isolated_well(block, row_n.right, nmos_y, well_bottom, well_top, -0.5)
+    well_right = max(row_p.right + 0.81, inner_right + 1.05)
+    block.rect(NWELL, inner_left - 1.05, well_top, well_right, pmos_y + 5.31)
+
+    # The kit grows nBuLay under any n-well wider than 3 um, which would leave
+    # a notch under 1.5 um (NBL.b) above the isolbox, so close that gap.
+    block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
+
+    # tie the substrate below the footer
+    tap_y = footer_y - 2.0
+    block.device("substrate_tap", "ptap1", w=f"{row_footer.right:.2f}u", l="1u")
+    block.place("substrate_tap", 0.0, tap_y)
+    block.stack(M1, M3, 0.1, tap_y + 0.11, row_footer.right - 0.1, tap_y + 0.89)
+    block.metal(M3, 0.0, tap_y + 0.11, row_footer.right, footer_y + RAIL_LOW[1])
+
+    # join the PMOS and NMOS gate bars
+    channel = (gate_n[1], gate_p[3])
+    block.metal(M2, -7.5, channel[0], gate_n[2], channel[1])
+
+    # strap VX and the header rails on Metal4
+    strap, space = 1.5, 0.8
+    x = 0.3
+    while x + strap <= row_n.right - 1.0:
+        low, high = row_p.rail_span("VX")
+        low_n, high_n = row_n.rail_span("VX")
+        block.metal(M4, x, low_n, x + strap, high)
+        block.vias(M3, M4, x, low, x + strap, high)
+        block.vias(M3, M4, x, low_n, x + strap, high_n)
+        x += strap + space
+    x, turn = 0.3, 0
+    while x + strap <= row_low.right - 0.3:
+        net = ("VDD", "VDD_SWITCHED")[turn % 2]
+        low, high = row_low.rail_span(net)
+        low_h, high_h = row_high.rail_span(net)
+        block.metal(M4, x, low, x + strap, high_h)
+        block.vias(M3, M4, x, low, x + strap, high)
+        block.vias(M3, M4, x, low_h, x + strap, high_h)
+        x += strap + space
+        turn += 1
+
+    # place the feedback resistor between VX and GATE
+    resistor_x = inner_left - 1.05 - 1.6 - 2.2
+    resistor_y = (channel[0] + channel[1]) / 2 + 0.28
+    block.place("feedback", resistor_x, resistor_y)
+    for head in (-0.43, 2.93):
+        block.vias(M1, M2, resistor_x + 0.02, resistor_y + head, resistor_x + 1.98, resistor_y + head + 0.3)
+    vx_low, vx_high = row_p.rail_span("VX")
+    block.metal(M2, resistor_x, vx_low, 0.0, vx_high)
+    block.metal(M2, resistor_x, resistor_y + 2.8, resistor_x + 2.0, vx_high)
+
+    # bring the enables out to the left
+    block.metal(M2, -3.0, enb_bar[1], enb_bar[2], enb_bar[3])
+    block.metal(M2, -3.0, eni_bar[1], eni_bar[2], eni_bar[3])
+
+    # place the DC block units
+    unit = dcblock["side"]
+    cap_pitch = unit + 1.2
+    columns = dcblock["columns"]
+    rows = dcblock["count"] // columns
+    array_right = resistor_x - 3.5 - 0.6
+    array_left = array_right - columns * cap_pitch
+    array_bottom = (channel[0] + channel[1]) / 2 - rows * cap_pitch / 2
+    for row in range(rows):
+        for column in range(columns):
+            block.place("dcblock", array_left + 0.6 + column * cap_pitch, array_bottom + 0.6 + row * cap_pitch)
+    block.metal(M5, array_left, array_bottom, array_right, array_bottom + rows * cap_pitch)
+
+    # join the top plates with TopMetal1 bridges
+    for row in range(rows):
+        for column in range(columns - 1):
+            x0 = array_left + 0.6 + column * cap_pitch + unit - 0.5
+            y0 = array_bottom + 0.6 + row * cap_pitch + unit / 2 - 3.0
+            block.metal(TM1, x0, y0, x0 + 2.2, y0 + 6.0)
+    for column in range(columns):
+        x0 = array_left + 0.6 + column * cap_pitch + unit / 2 - 3.0
+        y0 = array_bottom + 0.6 + unit - 0.5
+        block.metal(TM1, x0, y0, x0 + 6.0, y0 + 2.2)
+
+    # take GATE down from the top plates
+    stack_x = array_right + 0.9
+    block.metal(TM1, array_right - 14.0, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)
+    block.stack(M2, TM1, stack_x, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)
+    block.metal(M2, stack_x, channel[0], resistor_x + 2.0, channel[1])
+
+    # label the ports and inner nets
+    print("labelling", flush=True)
+    block.label(M5, "RFI", array_left, array_bottom, array_left + 4.0, array_bottom + 4.0)
+    block.label(M3, "VX", 0.0, vx_low, 2.0, vx_high)
+    block.label(M2, "ENI", -3.0, eni_bar[1], -2.0, eni_bar[3])
+    block.label(M2, "ENB", -3.0, enb_bar[1], -2.0, enb_bar[3])
+    ring_y = well_bottom - 1.05
+    block.label(M1, "VNW", inner_left + 2.0, ring_y + 0.37, inner_left + 4.0, ring_y + 0.65)
+    block.label(M1, "VPW", 1.0, pwell_tap_y + 0.11, 3.0, pwell_tap_y + 0.89)
+    top_low, top_high = header_high_y + RAIL_HIGH[0], header_high_y + RAIL_HIGH[1]
+    block.label(M3, "VDD", 0.0, top_low, 2.0, top_high)
+    vss_low, vss_high = row_footer.rail_span("VSS")
+    block.label(M3, "VSS", 0.0, vss_low, 2.0, vss_high)
+    block.label(M2, "GATE", stack_x, channel[0], stack_x + 1.0, channel[1], port=False)
+
+    # write the GDS
+    out = out_folder / "lna_input.gds"
+    block.library.write_gds(str(out))
+    left, bottom = block.cell.bounding_box()[0]
+    right, top = block.cell.bounding_box()[1]
+    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
+          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
+    return out
+
+
+def build_gain(out_folder):
+    started = time.time()
+    pcells = out_folder / "pcells" / "lna_gain"
+    pcells.mkdir(parents=True, exist_ok=True)
+    block = Block("lna_gain", pcells)
+    common, cascode, footer = GAIN["common"], GAIN["cascode"], GAIN["footer"]
+    degen, load = GAIN["degen"], GAIN["load"]
+
+    # generate the PCells, one at a time
+    print("generating PCells", flush=True)
+    for name in ("footer", "common", "cascode"):
+        device = GAIN[name]
+        block.device(name, "nmos", w=f"{device['w']}u", l=f"{device['l']}u", ng=device["ng"])
+    part_w = degen["w"] / degen["parts"]
+    block.device("degen", "rppd", w=f"{part_w}u", l=f"{degen['l']}u", b="0")
+    block.device("load", "rppd", w=f"{load['w']}u", l=f"{load['l']}u", b="0")
+
+    # stack the rows from the footer up
+    print("placing and wiring", flush=True)
+    left = -4.5                                 # outer edge of the VSS strap
+    footer_y = 0.0
+    degen_y = [footer_y + 6.2 + index * 2.1 for index in range(degen["parts"])]
+    well_bottom = degen_y[-1] + 1.11 + 1.1 + 1.05   # inner edge of the isolbox
+    common_y = well_bottom + 2.6
+    well_top = common_y + 5.0 + 0.8
+    cascode_y = well_top + 1.05 + 1.0
+    load_y = cascode_y + 6.6
+
+    # place the footer, the common-source device and the cascode
+    row_footer = Row(block, footer_y, "VSS", "FOOT", footer["l"])
+    eni_bar = row_footer.mos("footer", 0.0, footer["ng"], finger_width(footer), "VSS", "FOOT",
+                             "ENI", "bottom")
+    row_footer.draw_rails()
+    row_common = Row(block, common_y, "SOURCE", "MID", common["l"])
+    vg_bar = row_common.mos("common", 0.0, common["ng"], finger_width(common), "SOURCE", "MID",
+                            "VG", "bottom")
+    row_common.draw_rails()
+    row_cascode = Row(block, cascode_y, "MID", "GOUT", cascode["l"])
+    vcas_bar = row_cascode.mos("cascode", 0.0, cascode["ng"], finger_width(cascode), "MID", "GOUT",
+                               "VCAS", "top")
+    row_cascode.draw_rails()
+
+    # bring the gates out to the left
+    for bar in (eni_bar, vg_bar, vcas_bar):
+        block.metal(M2, -3.0, bar[1], bar[2], bar[3])
+
+    # join the MID rails with Metal2 and Metal3 plates
+    for level in (M2, M3):
+        block.metal(level, 0.0, common_y + RAIL_HIGH[0], row_common.right, cascode_y + RAIL_LOW[1])
+
+    # place the degeneration in parallel parts, FOOT below and SOURCE above
+    length = degen["l"]
+    for y in degen_y:
+        block.place("degen", 0.0, y)
+        block.metal(M2, 0.02, y - 0.43, part_w - 0.02, y - 0.13)
+        block.vias(M1, M2, 0.02, y - 0.43, part_w - 0.02, y - 0.13)
+        block.stack(M1, M3, 0.02, y + length + 0.13, part_w - 0.02, y + length + 0.43)
+
+    # join the FOOT heads to the footer on Metal2
+    block.metal(M2, 0.0, footer_y + RAIL_HIGH[0], row_footer.right, degen_y[0] - 0.13)
+    strap_x = part_w + 0.4
+    block.metal(M2, strap_x, degen_y[0] - 0.43, strap_x + 1.0, degen_y[-1] - 0.13)
+    for y in degen_y[1:]:
+        block.metal(M2, 0.02, y - 0.43, strap_x + 1.0, y - 0.13)
+
+    # Join the SOURCE heads to the common-source rail on Metal3 in two columns,
+    # because one plate would pass 10 um each way and need 0.6 um to MID (M3.f).
+    block.metal(M3, 0.0, degen_y[0] + length + 0.13, part_w, degen_y[-1] + length + 0.43)
+    middle = row_common.right / 2
+    for x0, x1 in ((0.0, middle - 0.5), (middle + 0.5, row_common.right)):
+        block.metal(M3, x0, degen_y[-1] + length + 0.13, x1, common_y + RAIL_LOW[1])
+
+    # draw the isolbox around the common-source device, with its p-well tie
+    inner_left, inner_right, pwell_tap_y = isolated_well(block, row_common.right, common_y, well_bottom, well_top, 0.1)
+
+    # place the load above the cascode, GOUT below and PEAK above
+    load_x = inner_right - 1.0
+    load_w, load_l = load["w"], load["l"]
+    block.place("load", load_x, load_y)
+    block.stack(M1, M3, load_x + 0.02, load_y - 0.43, load_x + load_w - 0.02, load_y - 0.13)
+    block.metal(M3, load_x, cascode_y + RAIL_HIGH[0], load_x + load_w, load_y - 0.13)
+    peak_low = load_y + load_l + 0.13
+    peak_high = peak_low + 1.5
+    block.stack(M1, M4, load_x + 0.02, peak_low, load_x + load_w - 0.02, peak_high)
+
+    # tie the isolbox ring to VNW, as in lna_input
+    ring_x = inner_right + 0.3
+    block.stack(M1, M4, ring_x, common_y + 0.5, ring_x + 0.45, common_y + 4.5)
+
+    # tie the substrate below the footer and above the cascode
+    tap_y = footer_y - 2.0
+    block.device("substrate_tap", "ptap1", w=f"{row_footer.right - left:.2f}u", l="1u")
+    block.place("substrate_tap", left, tap_y)
+    block.stack(M1, M3, left + 0.1, tap_y + 0.11, row_footer.right - 0.1, tap_y + 0.89)
+    block.metal(M3, 0.0, tap_y + 0.11, row_footer.right, footer_y + RAIL_LOW[1])
+    top_tap_y = cascode_y + 6.0
+    block.device("top_tap", "ptap1", w=f"{load_x - 1.5 - left:.2f}u", l="1u")
+    block.place("top_tap", left, top_tap_y)
+
+    # join both ties with a Metal4 strap on the left
+    block.metal(M4, left, tap_y + 0.11, left + 1.0, top_tap_y + 0.89)
+    block.vias(M3, M4, left + 0.1, tap_y + 0.11, left + 0.9, tap_y + 0.89)
+    block.stack(M1, M4, left + 0.1, top_tap_y + 0.11, left + 0.9, top_tap_y + 0.89)
+
+    # label the ports and inner nets
+    print("labelling", flush=True)
+    block.label(M2, "VG", -3.0, vg_bar[1], -2.0, vg_bar[3])
+    block.label(M2, "VCAS", -3.0, vcas_bar[1], -2.0, vcas_bar[3])
+    block.label(M2, "ENI", -3.0, eni_bar[1], -2.0, eni_bar[3])
+    gout_low, gout_high = row_cascode.rail_span("GOUT")
+    block.label(M3, "GOUT", 0.0, gout_low, 2.0, gout_high)
+    block.label(M3, "PEAK", load_x + 1.0, peak_low + 0.4, load_x + 3.0, peak_high - 0.4)
+    block.label(M1, "VPW", 1.0, pwell_tap_y + 0.11, 3.0, pwell_tap_y + 0.89)
+    block.label(M4, "VNW", ring_x, common_y + 0.5, ring_x + 0.45, common_y + 4.5)
+    vss_low, vss_high = row_footer.rail_span("VSS")
+    block.label(M3, "VSS", 0.0, vss_low, 2.0, vss_high)
+    mid_low, mid_high = row_common.rail_span("MID")
+    block.label(M3, "MID", 0.0, mid_low, 2.0, mid_high, port=False)
+    source_low, source_high = row_common.rail_span("SOURCE")
+    block.label(M3, "SOURCE", 0.0, source_low, 2.0, source_high, port=False)
+
+    # write the GDS
+    out = out_folder / "lna_gain.gds"
+    block.library.write_gds(str(out))
+    (left, bottom), (right, top) = block.cell.bounding_box()
+    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
+          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
+    return out
+
+
+# draw a PNG of a GDS through KLayout's LayoutView
+def snapshot(gds, png, width=900, height=420):
+    script = gds.parent / "pcells" / "snapshot.py"
+    script.parent.mkdir(parents=True, exist_ok=True)
+    script.write_text(SNAPSHOT_SCRIPT)
+    lyp = KLAYOUT_PATH / "tech" / "sg13g2.lyp"
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}",
+               "-rd", f"lyp={lyp}", "-rd", f"width={width}", "-rd", f"height={height}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    subprocess.run(command, env=environment, check=True, capture_output=True, text=True)
+    print(f"wrote {png}: {png.stat().st_size // 1024} kB", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the layouts of lna_input and lna_gain")
+    parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
+    parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the block")
+    args = parser.parse_args()
+    if shutil.which("klayout") is None:
+        sys.exit("klayout is not on the PATH")
+    out_folder = Path(args.out)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    print("drawing lna_input", flush=True)
+    gds = build_input(out_folder)
+    print("drawing lna_gain", flush=True)
+    build_gain(out_folder)
+    if args.plot:
+        snapshot(gds.resolve(), Path(args.plot).resolve())
+
+
+if __name__ == "__main__":
+    main()

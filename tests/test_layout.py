@@ -1,0 +1,36 @@
+"""Layout script checks"""
+
+import shutil
+
+import gdstk
+import pytest
+
+from goodwake import layout, rules
+
+BLOCKS = {
+    "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS"}),
+    "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def drawn(request, tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on the PATH")
+    name = request.param
+    print(f"drawing {name}")
+    return name, BLOCKS[name][0](tmp_path_factory.mktemp("gds"))
+
+
+def test_ports_are_labelled(drawn):
+    name, path = drawn
+    top = gdstk.read_gds(str(path)).top_level()
+    assert len(top) == 1
+    names = {label.text for label in top[0].labels if label.texttype == layout.PIN_DATATYPE}
+    print(f"{name} port labels: {sorted(names)}")
+    assert names == BLOCKS[name][1]
+
+
+def test_rules_of_the_specification_hold(drawn):
+    name, path = drawn
+    assert rules.main([str(path), name]) == 0
