@@ -12,7 +12,10 @@ xheader_bottom stack ENB drain VDD sg13_lv_pmos w=160u l=0.13u ng=40 $ same as t
 
 * Bypass the follower drain
 * The header is tens of ohms, so the full signal current would otherwise swing the drain and cost about 0.5 dB.
-xbypass drain VSS cap_cmim w=82u l=82u $ about 10 pF, 5 ohm at 3 GHz
+xbypass1 drain VSS cap_cmim w=41u l=41u $ 10 pF (5 ohm at 3 GHz) in four units, because one MIM may not pass 75 x 75 um (Mim.g)
+xbypass2 drain VSS cap_cmim w=41u l=41u
+xbypass3 drain VSS cap_cmim w=41u l=41u
+xbypass4 drain VSS cap_cmim w=41u l=41u
 
 * Source follower
 xfollower drain gate RFOUT VSS sg13_lv_nmos w=320u l=0.13u ng=80 $ gm for the gain into 50 ohm at 4 mA
@@ -25,11 +28,5 @@ xsink RFOUT NBIAS VSS VSS sg13_lv_nmos w=200u l=1u ng=40 $ 40 units of w=5u l=1u
 * Output pull-down
 * Size the pull-down to drain the bypass charge, which the follower passes to RFOUT when the enable drops.
 xpulldown RFOUT ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ about 80 ohm
-
-* Estimate wire loads
-xwire_output RFOUT VSS cparasitic c=10f
-xwire_gate gate VSS cparasitic c=3f
-xwire_drain drain VSS cparasitic c=5f
-xwire_bias NBIAS VSS cparasitic c=5f
 
 .ends lna_buffer

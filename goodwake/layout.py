@@ -39,6 +39,19 @@ GAIN = {
     "load": dict(w=4.0, l=0.5),
 }
 
+# lna_buffer sizes, equal to its schematic except where noted
+BUFFER = {
+    "stopper": dict(w=6.0, l=0.5),
+    "header": dict(w=160.0, ng=40),
+    # Mim.g allows at most 5625 um2 in one MIM, so the 82 um square is drawn
+    # as four 41 um units in parallel.
+    "bypass": dict(side=41.0, count=4, columns=2),
+    "follower": dict(w=320.0, ng=80),
+    "sink": dict(w=200.0, ng=40, l=1.0, dummies=1),
+    "pulldown": dict(w=8.0, ng=2),
+    "length": 0.13,
+}
+
 # layers
 ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -231,10 +244,11 @@ class Row:
             far = "bottom" if gate_side == "top" else "top"
             self.poly_contact(centre, centre, bottom, top, far)
             low, high = self.bar_span(bottom, top, far, GATE_METAL)
+            reach = self.gate_offset - 0.07
             if far == "bottom":
-                block.metal(M1, centre - 0.335, low, centre + 0.335, bottom + 0.05)
+                block.metal(M1, centre - reach, low, centre + reach, bottom + 0.05)
             else:
-                block.metal(M1, centre - 0.335, top - 0.05, centre + 0.335, high)
+                block.metal(M1, centre - reach, top - 0.05, centre + reach, high)
 
         self.left = x if self.left is None else min(self.left, x)
         right = x + 0.3 + (strips - 1) * self.pitch
@@ -279,6 +293,33 @@ class Row:
 
 def finger_width(device):
     return round(device["w"] / device["ng"], 3)
+
+
+def write_block(block, out, started):
+    """Write a drawn block's GDS and print its size."""
+    block.library.write_gds(str(out))
+    (left, bottom), (right, top) = block.cell.bounding_box()
+    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
+          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
+    return out
+
+
+def upper_header_row(block, row_low, low_y, high_y, fingers, inner_net):
+    """Place the upper row of a header that shares its lower row's gate bar, and strap its fingers."""
+    row_high = Row(block, high_y, inner_net, "VDD")
+    block.place("header", 0.0, high_y)
+    row_high.left, row_high.right = row_low.left, row_low.right
+    for index in range(fingers + 1):
+        net = inner_net if index % 2 else "VDD"
+        centre = 0.15 + index * FINGER_PITCH
+        low, high = row_high.rail_span(net)
+        block.metal(M1, centre - 0.105, low, centre + 0.105, high)
+        for level in (M1, M2):
+            block.cuts(VIAS[level], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
+                       VIA_SIZE, VIA_SPACE)
+    row_high.draw_rails()
+    block.rect(PSD, -0.18, low_y + 5.0, row_low.right + 0.18, high_y)
+    return row_high
 
 
 def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset):
@@ -330,7 +371,6 @@ def build_input(out_folder):
 
     # stack the rows from the footer up
     print("placing and wiring", flush=True)
-    pitch = FINGER_PITCH
     footer_y = 0.0
     well_bottom = footer_y + 5.0 + 1.7         # inner edge of the isolbox
     nmos_y = well_bottom + 2.6
@@ -370,20 +410,7 @@ def build_input(out_folder):
     row_low = Row(block, header_low_y, "VDD_SWITCHED", "VDD")
     enb_bar = row_low.mos("header", 0.0, header_fingers, header_w, "VDD", "VDD_SWITCHED", "ENB", "top")
     row_low.draw_rails()
-    row_high = Row(block, header_high_y, "VDD_SWITCHED", "VDD")
-    block.place("header", 0.0, header_high_y)
-    row_high.left, row_high.right = row_low.left, row_low.right
-    for index in range(header_fingers + 1):
-        net = "VDD_SWITCHED" if index % 2 else "VDD"
-        centre = 0.15 + index * pitch
-        low, high = row_high.rail_span(net)
-        block.metal(M1, centre - 0.105, low, centre + 0.105, high)
-        block.cuts(VIAS[M1], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
-                   VIA_SIZE, VIA_SPACE)
-        block.cuts(VIAS[M2], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
-                   VIA_SIZE, VIA_SPACE)
-    row_high.draw_rails()
-    block.rect(PSD, -0.18, header_low_y + 5.0, row_low.right + 0.18, header_high_y)
+    row_high = upper_header_row(block, row_low, header_low_y, header_high_y, header_fingers, "VDD_SWITCHED")
 
     # tie the header n-well along the top
     tap_y = header_high_y + 5.9
@@ -500,14 +527,7 @@ def build_input(out_folder):
     block.label(M3, "VSS", 0.0, vss_low, 2.0, vss_high)
     block.label(M2, "GATE", stack_x, channel[0], stack_x + 1.0, channel[1], port=False)
 
-    # write the GDS
-    out = out_folder / "lna_input.gds"
-    block.library.write_gds(str(out))
-    left, bottom = block.cell.bounding_box()[0]
-    right, top = block.cell.bounding_box()[1]
-    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
-          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
-    return out
+    return write_block(block, out_folder / "lna_input.gds", started)
 
 
 def build_gain(out_folder):
@@ -631,13 +651,164 @@ def build_gain(out_folder):
     source_low, source_high = row_common.rail_span("SOURCE")
     block.label(M3, "SOURCE", 0.0, source_low, 2.0, source_high, port=False)
 
-    # write the GDS
-    out = out_folder / "lna_gain.gds"
-    block.library.write_gds(str(out))
-    (left, bottom), (right, top) = block.cell.bounding_box()
-    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
-          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
-    return out
+    return write_block(block, out_folder / "lna_gain.gds", started)
+
+
+def build_buffer(out_folder):
+    started = time.time()
+    pcells = out_folder / "pcells" / "lna_buffer"
+    pcells.mkdir(parents=True, exist_ok=True)
+    block = Block("lna_buffer", pcells)
+    stopper, header, bypass = BUFFER["stopper"], BUFFER["header"], BUFFER["bypass"]
+    follower, sink, pulldown = BUFFER["follower"], BUFFER["sink"], BUFFER["pulldown"]
+    length = f"{BUFFER['length']}u"
+
+    # generate the PCells, one at a time
+    print("generating PCells", flush=True)
+    block.device("follower", "nmos", w=f"{follower['w']}u", l=length, ng=follower["ng"])
+    block.device("header", "pmos", w=f"{header['w']}u", l=length, ng=header["ng"])
+    sink_fingers = sink["ng"] + 2 * sink["dummies"]
+    block.device("sink", "nmos", w=f"{finger_width(sink) * sink_fingers:.3f}u", l=f"{sink['l']}u",
+                 ng=sink_fingers)
+    block.device("pulldown", "nmos", w=f"{pulldown['w']}u", l=length, ng=pulldown["ng"])
+    block.device("stopper", "rppd", w=f"{stopper['w']}u", l=f"{stopper['l']}u", b="0")
+    block.device("bypass", "cmim", w=f"{bypass['side']}u", l=f"{bypass['side']}u")
+
+    # stack the rows from the sink up
+    print("placing and wiring", flush=True)
+    sink_y = 0.0
+    follower_y = sink_y + 5.4
+    header_low_y = follower_y + 5.6
+    header_high_y = header_low_y + 5.66        # shares the ENB poly bar with the row below
+    header_w = finger_width(header)
+
+    # place the sink with a dummy at each end, and the pull-down beside it
+    row_sink = Row(block, sink_y, "VSS", "RFOUT", sink["l"])
+    nbias_bar = row_sink.mos("sink", 0.0, sink["ng"], finger_width(sink), "VSS", "RFOUT", "NBIAS",
+                             "bottom", dummies=sink["dummies"])
+    row_pulldown = Row(block, sink_y, "VSS", "RFOUT")
+    pulldown_w = finger_width(pulldown)
+    pulldown_bar = row_pulldown.mos("pulldown", row_sink.right + 1.0, pulldown["ng"], pulldown_w, "VSS",
+                                    "RFOUT", "ENB", "top", offset=5.0 - pulldown_w)
+    row_sink.right = row_pulldown.right
+    row_sink.draw_rails()
+
+    # place the follower, its source rail facing the sink's drains
+    follower_w = finger_width(follower)
+    row_follower = Row(block, follower_y, "RFOUT", "drain")
+    gate_bar = row_follower.mos("follower", 0.0, follower["ng"], follower_w, "RFOUT", "drain", "gate",
+                                "top", offset=5.0 - follower_w)
+    row_follower.draw_rails()
+
+    # join the RFOUT rails with short Metal2 and Metal3 plates
+    for level in (M2, M3):
+        block.metal(level, 0.0, sink_y + RAIL_HIGH[0], row_follower.right, follower_y + RAIL_LOW[1])
+
+    # place the header in two rows that share the ENB poly bar
+    row_low = Row(block, header_low_y, "drain", "stack")
+    enb_bar = row_low.mos("header", 0.0, header["ng"], header_w, "drain", "stack", "ENB", "top",
+                          offset=5.0 - header_w)
+    row_low.draw_rails()
+    row_high = upper_header_row(block, row_low, header_low_y, header_high_y, header["ng"], "stack")
+
+    # Join drain and stack on Metal3 only, because the gate bars below them are Metal2.
+    block.metal(M3, 0.0, follower_y + RAIL_HIGH[0], row_low.right, header_low_y + RAIL_LOW[1])
+    block.metal(M3, 0.0, header_low_y + RAIL_HIGH[0], row_low.right, header_high_y + RAIL_LOW[1])
+
+    # tie the header n-well along the top
+    tap_y = header_high_y + 5.0
+    block.device("header_tap", "ntap1", w=f"{row_low.right:.2f}u", l="1u")
+    block.place("header_tap", 0.0, tap_y)
+    for level in (M2, M3):
+        block.metal(level, row_low.left, header_high_y + RAIL_HIGH[0], row_low.right, tap_y + 0.89)
+    block.vias(M1, M2, 0.1, tap_y + 0.11, row_low.right - 0.1, tap_y + 0.89)
+    block.vias(M2, M3, 0.1, tap_y + 0.11, row_low.right - 0.1, tap_y + 0.89)
+    well_top = tap_y + 1.24
+    block.rect(NWELL, -0.81, header_low_y + 5.0 - header_w - 0.31, row_low.right + 0.81, well_top)
+
+    # tie the substrate below the sink, with a riser to the bypass at the right
+    tap_y = sink_y - 2.0
+    riser_x = row_sink.right + 1.5
+    block.device("substrate_tap", "ptap1", w=f"{riser_x + 2.5:.2f}u", l="1u")
+    block.place("substrate_tap", 0.0, tap_y)
+    block.stack(M1, M3, 0.1, tap_y + 0.11, riser_x + 2.4, tap_y + 0.89)
+    block.metal(M3, 0.0, tap_y + 0.11, row_sink.right, sink_y + RAIL_LOW[1])
+    block.stack(M3, M5, riser_x, tap_y + 0.11, riser_x + 2.4, sink_y + RAIL_HIGH[1])
+
+    # bring NBIAS, gate and ENB out to the left
+    block.metal(M2, -3.0, nbias_bar[1], nbias_bar[2], nbias_bar[3])
+    block.metal(M2, -3.0, enb_bar[1], enb_bar[2], enb_bar[3])
+
+    # run ENB from the header bar down to the pull-down gate
+    block.metal(M2, enb_bar[0], enb_bar[1], pulldown_bar[2], enb_bar[3])
+    block.metal(M2, pulldown_bar[0], pulldown_bar[1], pulldown_bar[2], enb_bar[3])
+
+    # place the gate stopper left of the follower, gate above and GOUT below
+    stopper_w, stopper_l = stopper["w"], stopper["l"]
+    gate_middle = (gate_bar[1] + gate_bar[3]) / 2
+    stopper_x = -3.0 - stopper_w
+    stopper_y = gate_middle - stopper_l - 0.28
+    block.place("stopper", stopper_x, stopper_y)
+    gate_head = (stopper_y + stopper_l + 0.13, stopper_y + stopper_l + 0.43)
+    gout_head = (stopper_y - 0.43, stopper_y - 0.13)
+    block.vias(M1, M2, stopper_x + 0.02, gate_head[0], stopper_x + stopper_w - 0.02, gate_head[1])
+    block.vias(M1, M2, stopper_x + 0.02, gout_head[0], stopper_x + stopper_w - 0.02, gout_head[1])
+    block.metal(M2, stopper_x + 0.02, gate_head[0], gate_bar[0], gate_head[1])
+    block.metal(M2, stopper_x - 2.0, gout_head[0], stopper_x + stopper_w - 0.02, gout_head[1])
+
+    # place the bypass units above the rows on a joined Metal5 plate
+    unit = bypass["side"]
+    cap_pitch = unit + 1.2
+    columns = bypass["columns"]
+    rows = bypass["count"] // columns
+    array_left = stopper_x - 2.0
+    array_bottom = well_top + 3.5
+    array_right = array_left + columns * cap_pitch
+    for row in range(rows):
+        for column in range(columns):
+            block.place("bypass", array_left + 0.6 + column * cap_pitch, array_bottom + 0.6 + row * cap_pitch)
+    block.metal(M5, array_left, array_bottom, array_right, array_bottom + rows * cap_pitch)
+    block.metal(M5, riser_x, tap_y + 0.11, riser_x + 2.4, array_bottom)
+
+    # join the top plates with TopMetal1 bridges
+    for row in range(rows):
+        for column in range(columns - 1):
+            x0 = array_left + 0.6 + column * cap_pitch + unit - 0.5
+            y0 = array_bottom + 0.6 + row * cap_pitch + unit / 2 - 3.0
+            block.metal(TM1, x0, y0, x0 + 2.2, y0 + 6.0)
+    for row in range(rows - 1):
+        for column in range(columns):
+            x0 = array_left + 0.6 + column * cap_pitch + unit / 2 - 3.0
+            y0 = array_bottom + 0.6 + row * cap_pitch + unit - 0.5
+            block.metal(TM1, x0, y0, x0 + 6.0, y0 + 2.2)
+
+    # Take drain up to the top plates on Metal4 beside the header, where Metal3
+    # would be a wide plate 0.4 um from the RFOUT rail (M3.f).
+    drain_x0, drain_x1 = row_low.right + 1.5, row_follower.right - 0.5
+    drain_low, drain_high = row_follower.rail_span("drain")
+    stack_y = array_bottom - 4.0
+    block.metal(M4, drain_x0, drain_low, drain_x1, stack_y + 3.0)
+    block.vias(M3, M4, drain_x0, drain_low, drain_x1, drain_high)
+    stack_x1 = min(drain_x1, array_left + 0.6 + unit - 1.0)
+    block.stack(M4, TM1, drain_x0, stack_y, stack_x1, stack_y + 3.0)
+    block.metal(TM1, drain_x0, stack_y, stack_x1, array_bottom + 4.0)
+
+    # label the ports and inner nets
+    print("labelling", flush=True)
+    block.label(M2, "GOUT", stopper_x - 2.0, gout_head[0], stopper_x - 1.0, gout_head[1])
+    block.label(M3, "RFOUT", 0.0, sink_y + RAIL_HIGH[0], 2.0, follower_y + RAIL_LOW[1])
+    block.label(M2, "NBIAS", -3.0, nbias_bar[1], -2.0, nbias_bar[3])
+    block.label(M2, "ENB", -3.0, enb_bar[1], -2.0, enb_bar[3])
+    vdd_low, vdd_high = row_high.rail_span("VDD")
+    block.label(M3, "VDD", 0.0, vdd_low, 2.0, vdd_high)
+    vss_low, vss_high = row_sink.rail_span("VSS")
+    block.label(M3, "VSS", 0.0, vss_low, 2.0, vss_high)
+    block.label(M2, "gate", stopper_x + 1.0, gate_head[0], stopper_x + 2.0, gate_head[1], port=False)
+    block.label(M3, "drain", 0.0, drain_low, 2.0, drain_high, port=False)
+    stack_low, stack_high = row_low.rail_span("stack")
+    block.label(M3, "stack", 0.0, stack_low, 2.0, stack_high, port=False)
+
+    return write_block(block, out_folder / "lna_buffer.gds", started)
 
 
 # draw a PNG of a GDS through KLayout's LayoutView
@@ -654,7 +825,7 @@ def snapshot(gds, png, width=900, height=420):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the layouts of lna_input and lna_gain")
+    parser = argparse.ArgumentParser(description="draw the layouts of lna_input, lna_gain and lna_buffer")
     parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
     parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the block")
     args = parser.parse_args()
@@ -666,6 +837,8 @@ def main():
     gds = build_input(out_folder)
     print("drawing lna_gain", flush=True)
     build_gain(out_folder)
+    print("drawing lna_buffer", flush=True)
+    build_buffer(out_folder)
     if args.plot:
         snapshot(gds.resolve(), Path(args.plot).resolve())
 

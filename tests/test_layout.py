@@ -10,6 +10,7 @@ from goodwake import layout, rules
 BLOCKS = {
     "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS"}),
     "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
+    "lna_buffer": (layout.build_buffer, {"GOUT", "RFOUT", "NBIAS", "ENB", "VDD", "VSS"}),
 }
 
 

@@ -1,9 +1,10 @@
 Gain at slow_cold
 =================
 
-S21 at slow_cold misses the specification's 10 dB by about 3.6 dB, and the
-tone gain and noise figure there follow it. This note keeps the analysis
-and each attempt. The row stays in ``signoff/pending``.
+Without well bias, S21 at slow_cold missed the specification's 10 dB by
+about 3.6 dB, and the tone gain and noise figure there followed it. This
+note keeps the analysis and each attempt. Forward bias of the input stage's
+wells from the replica loop of lna_wellbias now meets all three rows.
 
 Cause
 -----
@@ -63,7 +64,47 @@ the .ac runs of lna_input alone.
      - 6.45 / 12.62 / 12.85 dB, mu 1.24 at fast_hot
      - yes
 
-The best figure is 6.45 dB at slow_cold. The remaining 3.6 dB needs more
-gm per capacitance at VX at slow_cold, which this supply and device leave
-only to a change of the input stage (for example a body-biased or split-gate
-inverter), and that is a change of the architecture.
+The best figure without well bias was 6.45 dB at slow_cold. The remaining
+3.6 dB needed more gm per capacitance at VX at slow_cold, which this supply
+and device leave only to a change of the input stage, so the architecture
+was revised.
+
+Well bias
+---------
+
+The inverter's and load's PMOS now sit in an n-well on VNW, and their NMOS,
+with the gain stage's common-source device, in an isolated p-well on VPW.
+lna_wellbias holds a 1/18 replica of the inverter at a fixed multiple of
+IREF by moving both wells, and at slow_cold it rests on its clamps at about
+0.44 V of forward bias on each well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - slow_cold
+     - tt
+     - fast_hot
+   * - S21 least over the band, schematic
+     - 11.70 dB
+     - 13.18 dB
+     - 12.84 dB
+   * - S21 least over the band, lna_input and lna_gain extracted
+     - 10.53 dB
+     - 12.13 dB
+     - 11.95 dB
+   * - tone gain, lna_input and lna_gain extracted
+     - 13.28 dB
+     - 15.03 dB
+     - 14.61 dB
+   * - noise figure at 4 GHz, lna_input and lna_gain extracted
+     - 4.15 dB
+     - 4.08 dB
+     - 4.46 dB
+
+The schematic row is from ``signoff sim signoff/goodwake_lna.toml sparam``
+on 2026-12-24 with the first cut of lna_wellbias and the board of that
+time. The extracted rows are from ``signoff run signoff/goodwake_lna.toml``
+on 2026-12-24. The drawn wiring costs about 1.2 dB at slow_cold, most of
+it the inverter's output (89 fF extracted against the 10 fF estimate) and
+the cascode's inner node.

@@ -1,0 +1,60 @@
+Drawing the first blocks
+========================
+
+lna_input, lna_gain and lna_buffer are drawn by ``goodwake/layout.py``
+from the kit's PCells and pass the kit's DRC deck and LVS in their own
+configurations (``signoff/lna_input.toml``, ``signoff/lna_gain.toml`` and
+``signoff/lna_buffer.toml``). The models configuration simulates all three
+from their extraction. Five problems were met on the way.
+
+Source resistor under the kit's least length
+--------------------------------------------
+
+The gain stage's rppd source resistor was 48 µm wide and 0.2 µm long in the
+schematic. The kit's least rppd length is 0.5 µm (rule Rppd.e), and its PCell
+draws 0.5 µm without a word, so LVS refused the size. The resistor is now
+78 µm wide and 0.5 µm long, drawn as three parallel parts, which keeps it
+near 2.5 ohm.
+
+Bypass larger than one MIM
+--------------------------
+
+The follower's 10 pF drain bypass was one cap_cmim of 82 x 82 µm. The kit
+allows at most 75 x 75 µm for one MIM (rule Mim.g), which its KLayout deck
+does not check. The bypass is now four units of 41 x 41 µm on one plate,
+which keeps the same area.
+
+Estimated wire loads in a drawn block
+-------------------------------------
+
+Signoff's LVS refuses the ``cparasitic`` wire loads of a schematic as ideal
+elements. They were taken out of both drawn blocks, whose wiring now comes
+from the extraction. The loads between blocks stay in lna_core as estimates.
+RFOUT carries 94 fF inside the buffer against its 10 fF estimate.
+The extraction gave 89 fF on VX against the 10 fF estimate, most of it
+finger-to-finger coupling to the switched supplies, and about 50 fF on the
+cascode's inner node against 2 fF. Together they cost about 1.2 dB of S21 at
+slow_cold (design note *Gain at slow_cold*).
+
+Isolated p-well
+---------------
+
+Magic extracts no isolbox device, and the kit's netgen setup names none, so
+the schematics hold no isolbox and LVS matches without one. Each drawn
+isolbox's ring is tied to VNW, which never falls below VPW. Its two
+junctions (VPW to the ring, and the ring to the substrate) are placed in
+lna_core as the kit's isolbox device at the drawn sizes (25.7 x 10.5 µm in
+lna_input, 20.32 x 10.5 µm in lna_gain), so every bench simulates them. The
+row ``isolbox_junctions`` in ``signoff/pending`` keeps this open against
+the tool. lna_gain has no supply port, so it gained a VNW port for its ring.
+
+Simulation time
+---------------
+
+Signoff extracts every finger as a device of its own, which turns the
+input stage's six transistors into about 240, the gain stage's three into
+about 130 and the buffer's six into 204.
+The transient benches slowed about five times: ``signoff run
+signoff/goodwake_lna.toml`` took 17 minutes of wall time on eight cores on
+2026-12-24, against 79 seconds on the schematic, and the wake bench at tt
+alone about 15 minutes.
