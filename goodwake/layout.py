@@ -52,6 +52,34 @@ BUFFER = {
     "length": 0.13,
 }
 
+# lna_bias sizes, equal to its schematic
+BIAS = {
+    "enable_pmos": dict(w=16.0, ng=4, l=0.2),
+    "enable_nmos": dict(w=6.0, ng=2, l=0.2),
+    # In the architecture the reference diode ends the buffer sink's row of 40
+    # units. Drawn here alone, it keeps a dummy finger on each side.
+    "diode": dict(w=5.0, ng=1, l=1.0, dummies=1),
+    "power_down": dict(w=2.0, ng=1, l=0.13),
+    "cascode_reference": dict(w=2.5, ng=1, l=1.0),
+    "mirror_diode": dict(w=4.0, ng=1, l=0.5),
+    "mirror": dict(w=16.0, ng=4, l=0.5),
+    "mirror_off": dict(w=1.0, ng=1, l=0.13),
+    "cascode_diode": dict(w=8.0, ng=2, l=0.5),
+    "vcas_sense_pmos": dict(w=0.5, ng=1, l=1.0),
+    "vcas_sense_nmos": dict(w=0.5, ng=1, l=0.13),
+    "nbias_sense_pmos": dict(w=0.5, ng=1, l=2.0),
+    "nbias_sense_nmos": dict(w=2.0, ng=1, l=0.13),
+    "nand_pmos": dict(w=1.0, ng=1, l=0.13),
+    "nand_nmos": dict(w=2.0, ng=1, l=0.13),
+    "kick_enable": dict(w=8.0, ng=2, l=0.13),
+    "kick": dict(w=4.0, ng=1, l=0.2),
+    "pin_route": dict(w=4.0, l=0.5),
+    "cascode_resistor": dict(w=2.0, l=15.0),
+    "nbias_cap": dict(side=20.0),
+    "vcas_cap": dict(side=28.0),
+    "decap": dict(side=40.0, count=8, columns=4),
+}
+
 # layers
 ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -214,7 +242,7 @@ class Row:
 
     # place one MOS PCell and tie its strips to the rails
     def mos(self, name, x, fingers, finger_w, source, drain, gate, gate_side,
-            dummies=0, offset=0.0):
+            dummies=0, offset=0.0, strip_nets=None):
         block = self.block
         block.place(name, x, self.y + offset)
         bottom, top = self.y + offset, self.y + offset + finger_w
@@ -222,6 +250,8 @@ class Row:
         for index in range(strips):
             main = index - dummies
             net = drain if 0 <= main <= fingers and main % 2 == 1 else source
+            if strip_nets:
+                net = strip_nets[index]
             centre = x + 0.15 + index * self.pitch
             low, high = self.rail_span(net)
 
@@ -811,6 +841,326 @@ def build_buffer(out_folder):
     return write_block(block, out_folder / "lna_buffer.gds", started)
 
 
+# rows of lna_bias, left to right: size, low rail, high rail, source, drain, gate
+BIAS_NMOS = [
+    ("nand_nmos", "KICKN", "NANDN", "NANDN", "KICKN", "ENI"),
+    ("nand_nmos", "VSS", "NANDN", "VSS", "NANDN", "SENSEN"),
+    ("nbias_sense_nmos", "VSS", "SENSEN", "VSS", "SENSEN", "NBIAS"),
+    ("diode", "VSS", "NBIAS", "VSS", "NBIAS", "NBIAS"),
+    ("power_down", "VSS", "NBIAS", "VSS", "NBIAS", "ENB"),
+    ("enable_nmos", "VSS", "ENB", "VSS", "ENB", "EN"),
+    ("enable_nmos", "VSS", "ENI", "VSS", "ENI", "ENB"),
+    ("power_down", "VSS", "VCAS", "VSS", "VCAS", "ENB"),
+    ("cascode_reference", "VSS", "CASP", "VSS", "CASP", "NBIAS"),
+    ("vcas_sense_nmos", "VSS", "SENSEC", "VSS", "SENSEC", "VCAS"),
+    ("nand_nmos", "VSS", "NANDC", "VSS", "NANDC", "SENSEC"),
+    ("nand_nmos", "KICKC", "NANDC", "NANDC", "KICKC", "ENI"),
+    ("cascode_diode", "VSS", "CASD", "VSS", "CASD", "CASD"),
+]
+BIAS_PMOS = [
+    ("kick", "KICKNS", "NBIAS", "KICKNS", "NBIAS", "KICKN"),
+    ("kick_enable", "KICKNS", "VDD", "VDD", "KICKNS", "ENB"),
+    ("nand_pmos", "KICKN", "VDD", "VDD", "KICKN", "ENI"),
+    ("nand_pmos", "KICKN", "VDD", "VDD", "KICKN", "SENSEN"),
+    ("nbias_sense_pmos", "SENSEN", "VDD", "VDD", "SENSEN", "NBIAS"),
+    ("enable_pmos", "ENB", "VDD", "VDD", "ENB", "EN"),
+    ("enable_pmos", "ENI", "VDD", "VDD", "ENI", "ENB"),
+    ("mirror_off", "CASP", "VDD", "VDD", "CASP", "ENI"),
+    ("mirror_diode", "CASP", "VDD", "VDD", "CASP", "CASP"),
+    ("mirror", "VCAS", "VDD", "VDD", "VCAS", "CASP"),
+    ("vcas_sense_pmos", "SENSEC", "VDD", "VDD", "SENSEC", "VCAS"),
+    ("nand_pmos", "KICKC", "VDD", "VDD", "KICKC", "SENSEC"),
+    ("nand_pmos", "KICKC", "VDD", "VDD", "KICKC", "ENI"),
+    ("kick_enable", "KICKCS", "VDD", "VDD", "KICKCS", "ENB"),
+    ("kick", "KICKCS", "VCAS", "KICKCS", "VCAS", "KICKC"),
+]
+
+# channel tracks of lna_bias, counted from the NMOS row up
+# Nets that share a track must have spans that do not overlap.
+BIAS_TRACKS = {"NBIAS": 0, "SENSEN": 1, "SENSEC": 1, "KICKN": 2, "KICKC": 2, "ENB": 3, "EN": 4,
+               "ENI": 5, "VCAS": 6, "CASP": 7}
+TRACK_PITCH, TRACK_WIDTH = 0.7, 0.3
+
+
+def touching(shapes, space=0.25):
+    """Pairs of shapes on one layer of different nets that lie closer than space"""
+    found = []
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first[0] != second[0] or first[5] == second[5]:
+                continue
+            if (first[1] < second[3] + space and second[1] < first[3] + space
+                    and first[2] < second[4] + space and second[2] < first[4] + space):
+                found.append((first, second))
+    return found
+
+
+def build_bias(out_folder):
+    started = time.time()
+    pcells = out_folder / "pcells" / "lna_bias"
+    pcells.mkdir(parents=True, exist_ok=True)
+    block = Block("lna_bias", pcells)
+
+    # generate the PCells, one at a time
+    print("generating PCells", flush=True)
+    for rows, kind in ((BIAS_NMOS, "nmos"), (BIAS_PMOS, "pmos")):
+        for size in dict.fromkeys(entry[0] for entry in rows):
+            device = BIAS[size]
+            fingers = device["ng"] + 2 * device.get("dummies", 0)
+            block.device(size, kind, w=f"{finger_width(device) * fingers:.3f}u", l=f"{device['l']}u",
+                         ng=fingers)
+    for size in ("pin_route", "cascode_resistor"):
+        block.device(size, "rppd", w=f"{BIAS[size]['w']}u", l=f"{BIAS[size]['l']}u", b="0")
+    for size in ("nbias_cap", "vcas_cap", "decap"):
+        side = BIAS[size]["side"]
+        block.device(size, "cmim", w=f"{side}u", l=f"{side}u")
+
+    # place both rows with a channel of tracks between their gate bars
+    print("placing and wiring", flush=True)
+    nmos_y, pmos_y = 0.0, 14.0
+    channel_y = nmos_y + 5.0 + 0.475 + 0.45
+    shapes = []
+
+    def track(net):
+        low = channel_y + BIAS_TRACKS[net] * TRACK_PITCH
+        return low, low + TRACK_WIDTH
+
+    def draw_row(entries, y, gate_side, x):
+        placed = []
+        for size, low, high, source, drain, gate in entries:
+            device = BIAS[size]
+            finger, dummies = finger_width(device), device.get("dummies", 0)
+            offset = 5.0 - finger if gate_side == "top" else 0.0
+
+            # Tie the left dummy to the diode's source and the right one to its drain,
+            # so that both are shorted and LVS drops them.
+            strip_nets = [source] * (dummies + 1) + [drain] * (dummies + 1) if dummies else None
+            row = Row(block, y, low, high, device["l"])
+            bar = row.mos(size, x, device["ng"], finger, source, drain, gate, gate_side,
+                          dummies=dummies, offset=offset, strip_nets=strip_nets)
+            row.draw_rails()
+            placed.append(dict(row=row, bar=bar, low=low, high=high, gate=gate))
+            x = row.right + 1.0
+        return placed
+
+    # Start the PMOS row further left, so that the ENI gate stub of the first NAND
+    # clears the KICKN gate stub of the kick device above it.
+    nmos = draw_row(BIAS_NMOS, nmos_y, "top", 0.0)
+    pmos = draw_row(BIAS_PMOS, pmos_y, "bottom", -0.8)
+
+    # join equal rails of neighbours across their gaps
+    for placed in (nmos, pmos):
+        for left, right in zip(placed, placed[1:]):
+            for position in ("low", "high"):
+                if left[position] == right[position]:
+                    low, high = left["row"].rail_span(left[position])
+                    for level in (M2, M3):
+                        block.metal(level, left["row"].right, low, right["row"].left, high)
+
+    # tie diode-connected gates to their drains
+    for entry in nmos:
+        if entry["gate"] == entry["high"]:
+            bar = entry["bar"]
+            block.metal(M2, bar[0], nmos_y + RAIL_HIGH[1] - 0.1, bar[2], bar[1])
+    for entry in pmos:
+        if entry["gate"] == entry["low"]:
+            bar = entry["bar"]
+            block.metal(M2, bar[0], bar[3], bar[2], pmos_y + RAIL_LOW[0] + 0.1)
+
+    # Put a stub over one of its own net on the same layer where the two would
+    # overlap, or else 0.6 um aside, because offset vias at the track break V3.a and M4.b.
+    landed = {}
+
+    def stub_x(net, level, x0, left, right):
+        for other in landed.get((net, level), []):
+            if abs(other - x0) >= 0.6:
+                continue
+            for choice in (other, other - 0.6, other + 0.6):
+                if left <= choice <= right - 0.3:
+                    return choice
+            sys.exit(f"lna_bias: no room for a {net} stub beside x {other:.2f} um")
+        landed.setdefault((net, level), []).append(x0)
+        return x0
+
+    # drop gate stubs on Metal2 and drain stubs on Metal4 to the tracks
+    for placed, upward in ((nmos, True), (pmos, False)):
+        for entry in placed:
+            bar, row = entry["bar"], entry["row"]
+            gate = entry["gate"]
+            if gate in BIAS_TRACKS and gate not in (entry["low"], entry["high"]):
+                low, high = track(gate)
+                x0 = stub_x(gate, M2, bar[0], bar[0], bar[2])
+                y0, y1 = (bar[3], high) if upward else (low, bar[1])
+                block.metal(M2, x0, y0, x0 + 0.3, y1)
+                block.vias(M2, M3, x0, low, x0 + 0.3, high)
+                shapes.append((M2, x0, y0, x0 + 0.3, y1, gate))
+            for position in ("low", "high"):
+                net = entry[position]
+                if net not in BIAS_TRACKS:
+                    continue
+                low, high = track(net)
+                rail_low, rail_high = row.rail_span(net)
+                x0 = stub_x(net, M4, row.right - 0.35, row.left, row.right)
+                x1 = x0 + 0.3
+                y0, y1 = (rail_low, high) if upward else (low, rail_high)
+                block.metal(M4, x0, y0, x1, y1)
+                block.vias(M3, M4, x0, rail_low, x1, rail_high)
+                block.vias(M3, M4, x0, low, x1, high)
+                shapes.append((M4, x0, y0, x1, y1, net))
+                entry.setdefault("stubs", {})[net] = (x0, x1)
+
+    # widen the Metal1 of single gates to the least area (M1.d)
+    for entry in nmos + pmos:
+        bar = entry["bar"]
+        if bar[2] - bar[0] < 0.35:
+            middle = (bar[0] + bar[2]) / 2
+            block.metal(M1, middle - 0.18, bar[1] + 0.015, middle + 0.18, bar[3] - 0.015)
+
+    # tie the substrate below the NMOS row and the n-well above the PMOS row
+    left_edge = -8.0
+    nmos_right, pmos_right = nmos[-1]["row"].right, pmos[-1]["row"].right
+    pmos_left = pmos[0]["row"].left
+    resistor = BIAS["cascode_resistor"]
+    resistor_x = max(nmos_right, pmos_right) + 2.0
+    nbias_cap, vcas_cap = BIAS["nbias_cap"]["side"], BIAS["vcas_cap"]["side"]
+    nbias_cap_x = -1.0
+    vcas_cap_x = nbias_cap_x + nbias_cap + 1.2
+    array_left = max(vcas_cap_x + vcas_cap + 0.6, resistor_x + resistor["w"] + 6.0)
+    array_bottom = -2.5
+    tap_y = nmos_y - 2.0
+    block.device("substrate_tap", "ptap1", w=f"{array_left + 2.5 - left_edge:.2f}u", l="1u")
+    block.place("substrate_tap", left_edge, tap_y)
+    block.stack(M1, M3, left_edge + 0.1, tap_y + 0.11, array_left + 2.4, tap_y + 0.89)
+    block.stack(M3, M5, array_left + 0.2, tap_y + 0.11, array_left + 2.4, tap_y + 0.89)
+    for entry in nmos:
+        if entry["low"] == "VSS":
+            row = entry["row"]
+            block.metal(M3, row.left, tap_y + 0.11, row.right, nmos_y + RAIL_LOW[1])
+    well_tap_y = pmos_y + 5.0
+    block.device("well_tap", "ntap1", w=f"{pmos_right - pmos_left:.2f}u", l="1u")
+    block.place("well_tap", pmos_left, well_tap_y)
+    block.stack(M1, M3, pmos_left + 0.1, well_tap_y + 0.11, pmos_right - 0.1, well_tap_y + 0.89)
+    for entry in pmos:
+        if entry["high"] == "VDD":
+            row = entry["row"]
+            for level in (M2, M3):
+                block.metal(level, row.left, pmos_y + RAIL_HIGH[0], row.right, well_tap_y + 0.89)
+    block.rect(NWELL, pmos_left - 1.0, pmos_y - 1.0, pmos_right + 1.0, well_tap_y + 1.24)
+
+    # place the cascode resistor right of the rows, CASD below and VCAS above
+    resistor_y = 3.2
+    resistor_w, resistor_l = resistor["w"], resistor["l"]
+    block.place("cascode_resistor", resistor_x, resistor_y)
+    heads = [(resistor_y - 0.43, resistor_y - 0.13),
+             (resistor_y + resistor_l + 0.13, resistor_y + resistor_l + 0.43)]
+    for (low, high), entry, y in zip(heads, (nmos[-1], pmos[-1]), (nmos_y, pmos_y)):
+        block.vias(M1, M2, resistor_x + 0.02, low, resistor_x + resistor_w - 0.02, high)
+        rail_low, rail_high = entry["row"].rail_span(entry["high"])
+        block.metal(M2, entry["row"].right, min(low, rail_low), resistor_x + resistor_w - 0.02,
+                    max(high, rail_high))
+
+    # place the pin route left of the NMOS row, IREF below and NBIAS above
+    route = BIAS["pin_route"]
+    route_x, route_y = left_edge + 0.5, 1.0
+    block.place("pin_route", route_x, route_y)
+    iref_head = (route_y - 0.43, route_y - 0.13)
+    nbias_head = (route_y + route["l"] + 0.13, route_y + route["l"] + 0.43)
+    for low, high in (iref_head, nbias_head):
+        block.stack(M1, M2, route_x + 0.02, low, route_x + route["w"] - 0.02, high)
+    nbias_low, nbias_high = track("NBIAS")
+    riser = route_x + route["w"] - 0.52
+    block.metal(M2, riser, nbias_head[0], riser + 0.5, nbias_high)
+    block.vias(M2, M3, riser, nbias_low, riser + 0.5, nbias_high)
+    shapes.append((M2, riser, nbias_head[0], riser + 0.5, nbias_high, "NBIAS"))
+
+    # draw the tracks over the span of their stubs, the ports out to the left edge
+    ports = {"EN", "ENB", "ENI", "NBIAS", "VCAS"}
+    spans = {}
+    for level, x0, y0, x1, y1, net in shapes:
+        if net in BIAS_TRACKS:
+            left, right = spans.get(net, (x0, x1))
+            spans[net] = (min(left, x0), max(right, x1))
+    for net, (left, right) in spans.items():
+        low, high = track(net)
+        if net in ports:
+            left = left_edge
+        block.metal(M3, left, low, right, high)
+        shapes.append((M3, left, low, right, high, net))
+
+    # take NBIAS and VCAS up to their caps through the kick devices' drain rails
+    cap_y = well_tap_y + 1.24 + 4.4
+    landing_y = well_tap_y + 2.0
+    for entry, cap, cap_x, net in ((pmos[0], "nbias_cap", nbias_cap_x, "NBIAS"),
+                                   (pmos[-1], "vcas_cap", vcas_cap_x, "VCAS")):
+        block.place(cap, cap_x, cap_y)
+        x0, x1 = entry["stubs"][net]
+        middle = (x0 + x1) / 2
+        block.metal(M4, x0, pmos_y + RAIL_HIGH[0], x1, landing_y)
+        block.stack(M4, TM1, middle - 1.25, landing_y, middle + 1.25, landing_y + 2.0)
+        block.metal(TM1, middle - 1.25, landing_y, middle + 1.25, cap_y + 2.0)
+        shapes.append((M4, x0, pmos_y + RAIL_HIGH[0], x1, landing_y, net))
+
+    # place the decoupling units on one VSS plate, joined to the caps' plates
+    decap = BIAS["decap"]
+    unit = decap["side"]
+    cap_pitch = unit + 1.2
+    columns = decap["columns"]
+    rows = decap["count"] // columns
+    units_left = array_left + 2.5
+    for row in range(rows):
+        for column in range(columns):
+            block.place("decap", units_left + 0.6 + column * cap_pitch, array_bottom + 0.6 + row * cap_pitch)
+    array_top = array_bottom + rows * cap_pitch
+    block.metal(M5, array_left, array_bottom, units_left + columns * cap_pitch, array_top)
+    block.metal(M5, nbias_cap_x - 0.6, cap_y - 0.6, array_left + 0.1, cap_y + nbias_cap + 0.6)
+
+    # join the top plates with TopMetal1 bridges
+    for row in range(rows):
+        for column in range(columns - 1):
+            x0 = units_left + 0.6 + column * cap_pitch + unit - 0.5
+            y0 = array_bottom + 0.6 + row * cap_pitch + unit / 2 - 3.0
+            block.metal(TM1, x0, y0, x0 + 2.2, y0 + 6.0)
+    for row in range(rows - 1):
+        for column in range(columns):
+            x0 = units_left + 0.6 + column * cap_pitch + unit / 2 - 3.0
+            y0 = array_bottom + 0.6 + row * cap_pitch + unit - 0.5
+            block.metal(TM1, x0, y0, x0 + 6.0, y0 + 2.2)
+
+    # take VDD from the top plates down to the n-well tie
+    riser_x = array_left - 3.0
+    block.metal(M3, pmos_right - 0.1, well_tap_y + 0.11, array_left - 0.5, well_tap_y + 0.89)
+    block.stack(M3, TM1, riser_x, well_tap_y + 0.11, array_left - 0.5, well_tap_y + 2.9)
+    block.metal(TM1, riser_x, well_tap_y + 0.11, units_left + 2.0, well_tap_y + 2.9)
+
+    # check the stubs and tracks for shorts before labelling
+    shorts = touching(shapes)
+    for first, second in shorts:
+        print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
+    if shorts:
+        sys.exit(f"lna_bias: {len(shorts)} stubs or tracks of different nets touch")
+
+    # label the ports and inner nets
+    print("labelling", flush=True)
+    for net in sorted(spans):
+        low, high = track(net)
+        if net in ports:
+            block.label(M3, net, left_edge, low, left_edge + 1.0, high)
+        elif net in ("CASP", "KICKC", "KICKN"):
+            left, right = spans[net]
+            block.label(M3, net, left, low, right, high, port=False)
+    block.label(M2, "IREF", route_x + 0.02, iref_head[0], route_x + 1.0, iref_head[1])
+    block.label(M3, "VSS", left_edge + 0.1, tap_y + 0.11, left_edge + 2.0, tap_y + 0.89)
+    block.label(M3, "VDD", pmos_left + 0.1, well_tap_y + 0.11, pmos_left + 2.0, well_tap_y + 0.89)
+
+    # write the GDS
+    out = out_folder / "lna_bias.gds"
+    block.library.write_gds(str(out))
+    (left, bottom), (right, top) = block.cell.bounding_box()
+    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
+          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
+    return out
+
+
 # draw a PNG of a GDS through KLayout's LayoutView
 def snapshot(gds, png, width=900, height=420):
     script = gds.parent / "pcells" / "snapshot.py"
@@ -825,7 +1175,7 @@ def snapshot(gds, png, width=900, height=420):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the layouts of lna_input, lna_gain and lna_buffer")
+    parser = argparse.ArgumentParser(description="draw the layouts of lna_input, lna_gain, lna_buffer and lna_bias")
     parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
     parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the block")
     args = parser.parse_args()
@@ -839,6 +1189,8 @@ def main():
     build_gain(out_folder)
     print("drawing lna_buffer", flush=True)
     build_buffer(out_folder)
+    print("drawing lna_bias", flush=True)
+    build_bias(out_folder)
     if args.plot:
         snapshot(gds.resolve(), Path(args.plot).resolve())
 

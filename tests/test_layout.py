@@ -11,6 +11,7 @@ BLOCKS = {
     "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS"}),
     "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
     "lna_buffer": (layout.build_buffer, {"GOUT", "RFOUT", "NBIAS", "ENB", "VDD", "VSS"}),
+    "lna_bias": (layout.build_bias, {"EN", "IREF", "NBIAS", "VCAS", "ENB", "ENI", "VDD", "VSS"}),
 }
 
 

@@ -1,11 +1,17 @@
 Drawing the first blocks
 ========================
 
-lna_input, lna_gain and lna_buffer are drawn by ``goodwake/layout.py``
-from the kit's PCells and pass the kit's DRC deck and LVS in their own
-configurations (``signoff/lna_input.toml``, ``signoff/lna_gain.toml`` and
-``signoff/lna_buffer.toml``). The models configuration simulates all three
-from their extraction. Five problems were met on the way.
+lna_input, lna_gain, lna_buffer and lna_bias are drawn by
+``goodwake/layout.py`` from the kit's PCells and pass the kit's DRC deck and
+LVS in their own configurations (``signoff/lna_input.toml`` and the like).
+The models configuration simulates all four from their extraction, and only
+lna_wellbias is still simulated from its schematic. Five problems were met
+on the way.
+
+The architecture puts the reference diode of lna_bias in one row with the
+40 sink units of lna_buffer. The blocks are drawn apart, so the diode has a
+dummy on each side in lna_bias and the sink has its own dummies in
+lna_buffer, and the ratio between them is not matched by a shared row.
 
 Source resistor under the kit's least length
 --------------------------------------------
