@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/crossings.toml
-CROSSING_BENCHES := sparam noise startup powerdown loopgain junctions
+CROSSING_BENCHES := sparam noise startup powerdown loopgain input_block buffer_block bias_block
 
 .PHONY: setup check test layout signoff sizing plots crossings clean
 
@@ -33,12 +33,13 @@ sizing:
 	$(PYTHON) -m goodwake.sizing
 
 # Run the shortest benches at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: layout
 	@mkdir -p build
 	@set -e; for bench in $(CROSSING_BENCHES); do \
 	  echo "signoff sim $(CROSSINGS) $$bench"; \
 	  signoff sim $(CROSSINGS) $$bench --samples 0; \
 	done 2>&1 | tee build/crossings.log
+	signoff sim $(CROSSINGS) junctions --schematic --samples 0 2>&1 | tee -a build/crossings.log
 
 clean:
 	rm -rf build

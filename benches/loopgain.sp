@@ -17,7 +17,7 @@ ven en 0 dc {vdd}
 Xbias en iref nbias vcas enb eni vdd 0 lna_bias
 Xwellbias nbias eni enb compare drive vnw vpw vdd 0 lna_wellbias
 Xinput rfi vx eni enb vnw vpw vdd 0 lna_input
-Xgate vx vg coil l=0.7n
+Xgate vx vg coil l=1.4n
 Xgain vg gout peak vcas eni vpw vnw 0 lna_gain
 Xpeak vdd peak coil l=3.5n
 rsource rfi 0 50

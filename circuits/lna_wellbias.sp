@@ -9,8 +9,12 @@ XreplicaPmos TRIP TRIP VDDR VNW sg13_lv_pmos w=15u l=0.13u ng=3         $ 1/18 o
 XreplicaNmos TRIP TRIP VSSR VPW sg13_lv_nmos w=10u l=0.13u ng=2         $ 1/18 of the inverter NMOS, 0.21 mA at tt
 
 * switched rails
-XlocalHeader VDDL ENB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4          $ wide for a small drop at the loop's 0.1 mA
-XlocalFooter VSSL ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4          $ second off device of every loop branch
+* The drivers draw their own rails. On the shared rails their current moved the comparator's source
+* with DRIVE, a fast positive path that took the phase past 180 degrees ahead of the well poles.
+XlocalHeader VDDL ENB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4          $ comparator and reference only
+XlocalFooter VSSL ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4          $ second off device of the comparator branches
+XdriveHeader VDDP ENB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4          $ push rail, second off device of the push
+XdriveFooter VSSD ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4          $ limit rail, second off device of the drivers
 
 * reference
 XrefTop REFMID NBIAS VSSL VSS sg13_lv_nmos w=2.5u l=1u                 $ two half units in series, about 22 uA
@@ -40,10 +44,15 @@ XresetP2 RESET RESETB RESET1 VDD sg13_lv_pmos w=1u l=0.13u
 XresetN1 RESET RESETB RESET2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XresetN2 RESET2 RESETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* limit bias
+* Feed the limit gates through a resistor. In triode their channels couple DRIVE into NBIAS, which is the
+* comparator's reference, and without it that path alone took 30 degrees of margin at 0 C, 1.14 V.
+XlimitFilter NBIAS NLIMIT VSS rppd w=0.5u l=19u                        $ about 10 kohm
+
 * n-well driver
 * COMPARE and DRIVE are one net in lna_core. They are separate ports so that a testbench can break the loop there.
 XnwDrive VNW DRIVE NWLIMIT VSS sg13_lv_nmos w=8u l=0.13u ng=2        $ wide, for gm at 15 uA
-XnwLimit NWLIMIT NBIAS VSSL VSS sg13_lv_nmos w=10u l=1u ng=2           $ two units, 200 uA at most, slews the well at 0.06 V/ns
+XnwLimit NWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=10u l=1u ng=2           $ two units, 200 uA at most, slews the well at 0.06 V/ns
 XnwPullBack VDD VNW VSS rppd w=0.5u l=15u                              $ about 8 kohm, 15 uA at 0.12 V
 XnwClamp VNW VNW VDD VNW sg13_lv_pmos w=300u l=0.13u ng=30             $ takes the limit current at 0.44 V at slow_cold
 XnwReset VNW RESET VDD VDD sg13_lv_pmos w=2u l=0.13u                   $ returns the well to VDD in power-down
@@ -51,10 +60,10 @@ XnwCap VNW VDD cap_cmim w=40u l=40u                                    $ 2.4 pF,
 
 * p-well driver
 XpwDrive PUSH DRIVE PWLIMIT VSS sg13_lv_nmos w=4u l=0.13u            $ half the n-well driver, the mirror doubles it
-XpwLimit PWLIMIT NBIAS VSSL VSS sg13_lv_nmos w=7.5u l=1u               $ 150 uA, 300 uA at the well
-XpushDiode PUSH PUSH VDDL VDDL sg13_lv_pmos w=2u l=0.13u               $ short, so PUSH stays a high-frequency pole
+XpwLimit PWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=7.5u l=1u               $ 150 uA, 300 uA at the well
+XpushDiode PUSH PUSH VDDP VDDP sg13_lv_pmos w=2u l=0.13u               $ short, so PUSH stays a high-frequency pole
 XpushOff PUSH ENI VDD VDD sg13_lv_pmos w=1u l=0.13u                    $ holds the push off in power-down
-XpwPush VPW PUSH VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=2              $ twice the diode
+XpwPush VPW PUSH VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2              $ twice the diode
 XpwPullBack VPW VSS VSS rppd w=0.5u l=15u                              $ same as the n-well
 XpwClamp VPW VPW VSS VPW sg13_lv_nmos w=160u l=0.13u ng=16             $ in the isolated p-well, takes the push at 0.43 V at slow_cold
 XpwReset VPW RESETB VSS VSS sg13_lv_nmos w=2u l=0.13u                  $ same as the n-well reset
