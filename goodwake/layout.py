@@ -80,6 +80,44 @@ BIAS = {
     "decap": dict(side=40.0, count=8, columns=4),
 }
 
+# lna_wellbias sizes, equal to its schematic except where noted
+# The 10 um fingers of the two clamps and the 7.5 um finger of the p-well limit
+# are drawn as 5 um and 3.75 um fingers of the same total width, to fit the rows.
+WELLBIAS = {
+    "replica_header": dict(w=30.0, ng=6, l=0.13),
+    "replica_footer": dict(w=10.0, ng=2, l=0.13),
+    "replica_pmos": dict(w=15.0, ng=3, l=0.13),
+    "replica_nmos": dict(w=10.0, ng=2, l=0.13),
+    "local_header": dict(w=20.0, ng=4, l=0.13),
+    "local_footer": dict(w=20.0, ng=4, l=0.13),
+    "drive_header": dict(w=20.0, ng=4, l=0.13),
+    "drive_footer": dict(w=20.0, ng=4, l=0.13),
+    "reference": dict(w=2.5, ng=1, l=1.0),
+    "reference_diode": dict(w=2.0, ng=1, l=0.5),
+    "reference_off": dict(w=1.0, ng=1, l=0.13),
+    "compare_pmos": dict(w=4.1, ng=2, l=0.5),
+    "compare_nmos": dict(w=2.5, ng=1, l=0.13),
+    "compare_off": dict(w=1.0, ng=1, l=0.13),
+    "delay_pmos": dict(w=1.0, ng=1, l=0.13),
+    "delay_nmos": dict(w=0.5, ng=1, l=0.13),
+    "nw_drive": dict(w=8.0, ng=2, l=0.13),
+    "nw_limit": dict(w=10.0, ng=2, l=1.0),
+    "nw_clamp": dict(w=300.0, ng=60, l=0.13),
+    "nw_reset": dict(w=2.0, ng=1, l=0.13),
+    "pw_reset": dict(w=2.0, ng=1, l=0.13),
+    "pw_drive": dict(w=4.0, ng=1, l=0.13),
+    "pw_limit": dict(w=7.5, ng=2, l=1.0),
+    "push_diode": dict(w=2.0, ng=1, l=0.13),
+    "push_off": dict(w=1.0, ng=1, l=0.13),
+    "pw_push": dict(w=4.0, ng=2, l=0.13),
+    "pw_clamp": dict(w=160.0, ng=32, l=0.13),
+    "delay_resistor": dict(w=0.5, l=19.0),
+    "limit_filter": dict(w=0.5, l=19.0),
+    "pull_back": dict(w=0.5, l=15.0),
+    "delay_cap": dict(side=10.0),
+    "well_cap": dict(side=40.0),
+}
+
 # layers
 ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
@@ -1161,6 +1199,421 @@ def build_bias(out_folder):
     return out
 
 
+# rows of lna_wellbias in groups by well, left to right: size, low rail, high rail, gate
+# The replica belongs in the input stage's own wells. The blocks are drawn apart,
+# so it has an isolbox and an n-well on VNW of its own here.
+WELLBIAS_NMOS = [
+    ("VPW", [
+        ("replica_nmos", "VSSR", "TRIP", "TRIP"),
+        ("compare_nmos", "VSSL", "SENSED", "TRIP"),
+        ("pw_clamp", "VSS", "VPW", "VPW"),
+    ]),
+    ("VSS", [
+        ("pw_reset", "VSS", "VPW", "RESETB"),
+        ("compare_off", "VSS", "COMPARE", "ENB"),
+        ("compare_nmos", "SENSED", "COMPARE", "VDDL"),
+        ("local_footer", "VSS", "VSSL", "ENI"),
+        ("reference", "REFMID", "VSSL", "NBIAS"),
+        ("reference", "REFMID", "PREF", "NBIAS"),
+        ("replica_footer", "VSS", "VSSR", "ENI"),
+        ("pw_drive", "PWLIMIT", "PUSH", "DRIVE"),
+        ("pw_limit", "PWLIMIT", "VSSD", "NLIMIT"),
+        ("drive_footer", "VSS", "VSSD", "ENI"),
+        ("nw_limit", "NWLIMIT", "VSSD", "NLIMIT"),
+        ("nw_drive", "NWLIMIT", "VNW", "DRIVE"),
+        ("delay_nmos", "RESETB", "DELB2", "DELAYED"),
+        ("delay_nmos", "VSS", "DELB2", "DELAYED"),
+        ("delay_nmos", "VSS", "RESET2", "RESETB"),
+        ("delay_nmos", "RESET", "RESET2", "RESETB"),
+    ]),
+]
+WELLBIAS_PMOS = [
+    ("VNW", [
+        ("replica_pmos", "TRIP", "VDDR", "TRIP"),
+        ("nw_clamp", "VNW", "VDD", "VNW"),
+    ]),
+    ("VDD", [
+        ("nw_reset", "VNW", "VDD", "RESET"),
+        ("replica_header", "VDDR", "VDD", "ENB"),
+        ("local_header", "VDDL", "VDD", "ENB"),
+        ("drive_header", "VDDP", "VDD", "ENB"),
+        ("delay_pmos", "DELB1", "VDD", "DELAYED"),
+        ("delay_pmos", "DELB1", "RESETB", "DELAYED"),
+        ("delay_pmos", "RESET1", "VDD", "RESETB"),
+        ("delay_pmos", "RESET1", "RESET", "RESETB"),
+        ("reference_off", "PREF", "VDD", "ENI"),
+        ("push_off", "PUSH", "VDD", "ENI"),
+    ]),
+    ("VDDL", [
+        ("reference_diode", "PREF", "VDDL", "PREF"),
+        ("compare_pmos", "COMPARE", "VDDL", "PREF"),
+    ]),
+    ("VDDP", [
+        ("push_diode", "PUSH", "VDDP", "PUSH"),
+        ("pw_push", "VPW", "VDDP", "PUSH"),
+    ]),
+]
+
+# resistors of lna_wellbias right of the rows: size, net of the lower head, net of the upper head
+WELLBIAS_RESISTORS = [
+    ("delay_resistor", "DELAYED", "ENI"),
+    ("limit_filter", "NLIMIT", "NBIAS"),
+    ("pull_back", "VDD", "VNW"),
+    ("pull_back", "VSS", "VPW"),
+]
+WELLBIAS_PORTS = ["NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "VNW", "VPW"]
+WELLBIAS_TEXTS = ["TRIP", "PREF", "PUSH"]
+SEGMENT_GAP = 4.0                # between wells of different nets (NW.b1)
+
+
+def device_width(device):
+    return 0.3 + device["ng"] * round(FINGER_PITCH + device["l"] - 0.13, 3)
+
+
+def build_wellbias(out_folder):
+    started = time.time()
+    pcells = out_folder / "pcells" / "lna_wellbias"
+    pcells.mkdir(parents=True, exist_ok=True)
+    block = Block("lna_wellbias", pcells)
+
+    # generate the PCells, one at a time
+    print("generating PCells", flush=True)
+    for groups, kind in ((WELLBIAS_NMOS, "nmos"), (WELLBIAS_PMOS, "pmos")):
+        for size in dict.fromkeys(entry[0] for _, entries in groups for entry in entries):
+            device = WELLBIAS[size]
+            block.device(size, kind, w=f"{device['w']}u", l=f"{device['l']}u", ng=device["ng"])
+    for size in ("delay_resistor", "limit_filter", "pull_back"):
+        block.device(size, "rppd", w=f"{WELLBIAS[size]['w']}u", l=f"{WELLBIAS[size]['l']}u", b="0")
+    for size in ("delay_cap", "well_cap"):
+        side = WELLBIAS[size]["side"]
+        block.device(size, "cmim", w=f"{side}u", l=f"{side}u")
+
+    # lay out the rows along x, leaving room for the isolbox ring and the well gaps
+    print("placing and wiring", flush=True)
+    places = {}
+    for groups, row_name in ((WELLBIAS_NMOS, "nmos"), (WELLBIAS_PMOS, "pmos")):
+        x, segments = 0.0, []
+        for index, (well, entries) in enumerate(groups):
+            if index:
+                # clear the isolbox ring, or the gap between wells of different nets
+                x = segments[-1]["right"] + (0.8 + 1.05 + 2.0 if groups[index - 1][0] == "VPW" else SEGMENT_GAP)
+            items = []
+            for size, low, high, gate in entries:
+                width = device_width(WELLBIAS[size])
+                items.append(dict(size=size, low=low, high=high, gate=gate, left=x, right=x + width))
+                x += width + 1.0
+            segments.append(dict(well=well, items=items, left=items[0]["left"], right=items[-1]["right"]))
+        places[row_name] = segments
+    nmos_segments, pmos_segments = places["nmos"], places["pmos"]
+    rows_right = max(segment["right"] for segment in nmos_segments + pmos_segments)
+    resistor_x = [rows_right + 3.0 + index * 2.5 for index in range(len(WELLBIAS_RESISTORS))]
+
+    # decide which rails and gates reach the channel
+    sites = []
+    for segments, row_name in ((nmos_segments, "nmos"), (pmos_segments, "pmos")):
+        diode_rail = "high" if row_name == "nmos" else "low"
+        previous = None
+        for segment in segments:
+            for item in segment["items"]:
+                item["stubs"] = []
+                for position in ("low", "high"):
+                    net = item[position]
+                    if net in ("VDD", "VSS", "REFMID", "DELB1", "DELB2", "RESET1", "RESET2", "NWLIMIT",
+                               "PWLIMIT", "VSSD"):
+                        continue
+                    if previous is not None and previous[position] == net:
+                        continue
+                    item["stubs"].append((position, net))
+                    sites.append((net, item["left"], item["right"]))
+                if item["gate"] != item[diode_rail]:
+                    sites.append((item["gate"], item["left"], item["right"]))
+                previous = item
+    supply_items = {"VSS": [item for item in nmos_segments[-1]["items"] if item["low"] == "VSS"][-1],
+                    "VDD": [item for item in pmos_segments[1]["items"] if item["high"] == "VDD"][-1]}
+    for net, item in supply_items.items():
+        position = "low" if net == "VSS" else "high"
+        item["stubs"].append((position, net))
+        sites.append((net, item["left"], item["right"]))
+    for x, (size, lower, upper) in zip(resistor_x, WELLBIAS_RESISTORS):
+        sites += [(lower, x - 0.3, x + 1.4), (upper, x - 0.3, x + 1.4)]
+    tap_left = nmos_segments[1]["left"]
+    well_side, delay_side = WELLBIAS["well_cap"]["side"], WELLBIAS["delay_cap"]["side"]
+    delay_cap_x = tap_left + well_side + 3.0
+    sites += [("VNW", -1.0, 2.0), ("VPW", tap_left, tap_left + well_side),
+              ("DELAYED", delay_cap_x, delay_cap_x + delay_side),
+              ("VNW", pmos_segments[1]["left"], pmos_segments[1]["left"] + well_side)]
+
+    # give each net a track, sharing tracks between nets whose spans lie apart
+    spans = {}
+    for net, left, right in sites:
+        low, high = spans.get(net, (left, right))
+        spans[net] = (min(low, left), max(high, right))
+    track_ends, tracks = [], {}
+    for net in sorted(spans, key=lambda name: spans[name][0]):
+        left, right = spans[net]
+        for index, end in enumerate(track_ends):
+            if end + 1.5 < left:
+                tracks[net] = index
+                track_ends[index] = right
+                break
+        else:
+            tracks[net] = len(track_ends)
+            track_ends.append(right)
+    print(f"  {len(track_ends)} tracks for {len(tracks)} nets", flush=True)
+
+    nmos_y = 0.0
+    channel_y = nmos_y + 5.0 + 0.475 + 0.45
+    pmos_y = snap(channel_y + (len(track_ends) - 1) * TRACK_PITCH + TRACK_WIDTH + 0.45 + 0.475)
+
+    def track(net):
+        low = channel_y + tracks[net] * TRACK_PITCH
+        return low, low + TRACK_WIDTH
+
+    # Keep every stub and strip in one list, and place each at the first spot
+    # clear of other nets on its layer.
+    shapes = []
+
+    def clear(level, net, x0, y0, x1, y1, space=0.3):
+        for other in shapes:
+            if other[0] != level or other[5] == net:
+                continue
+            if x0 < other[3] + space and other[1] < x1 + space and y0 < other[4] + space and other[2] < y1 + space:
+                return False
+        return True
+
+    def free_x(level, net, y0, y1, left, right, width=0.3, step=0.05, reach=0.0, pad=None):
+        count = int(round((right - width - left) / step))
+        inside = [snap(right - width - index * step) for index in range(count + 1)]
+        outside = [snap(right - width + index * step) for index in range(1, int(round(reach / step)) + 1)]
+        outside += [snap(left - index * step) for index in range(1, int(round(reach / step)) + 1)]
+        for x in inside + outside:
+            if not clear(level, net, x, y0, x + width, y1):
+                continue
+            if pad and (x < left or x + width > right):
+                x0, x1 = min(x, right), max(x + width, left)
+                if not clear(M3, net, x0, pad[0], x1, pad[1]):
+                    continue
+            return x
+        sys.exit(f"lna_wellbias: no room for a {net} stub on {METALS[level]} between x {left:.2f} and {right:.2f} um")
+
+    def add(level, net, x0, y0, x1, y1):
+        block.metal(level, x0, y0, x1, y1)
+        shapes.append((level, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+    # draw the rows with their rails, gate bars and diode ties
+    for segments, y, gate_side in ((nmos_segments, nmos_y, "top"), (pmos_segments, pmos_y, "bottom")):
+        for segment in segments:
+            for item in segment["items"]:
+                device = WELLBIAS[item["size"]]
+                finger = finger_width(device)
+                offset = 5.0 - finger if gate_side == "top" else 0.0
+                row = Row(block, y, item["low"], item["high"], device["l"])
+                if gate_side == "top":
+                    source, drain = item["low"], item["high"]
+                else:
+                    source, drain = item["high"], item["low"]
+                bar = row.mos(item["size"], item["left"], device["ng"], finger, source, drain, item["gate"],
+                              gate_side, offset=offset)
+                row.draw_rails()
+                item["row"], item["bar"] = row, bar
+                if gate_side == "top" and item["gate"] == item["high"]:
+                    block.metal(M2, bar[0], y + RAIL_HIGH[1] - 0.1, bar[2], bar[1])
+                if gate_side == "bottom" and item["gate"] == item["low"]:
+                    block.metal(M2, bar[0], bar[3], bar[2], y + RAIL_LOW[0] + 0.1)
+                if bar[2] - bar[0] < 0.35:
+                    middle = (bar[0] + bar[2]) / 2
+                    block.metal(M1, middle - 0.18, bar[1] + 0.015, middle + 0.18, bar[3] - 0.015)
+
+    # join equal rails of neighbours across their gaps
+    for segments in (nmos_segments, pmos_segments):
+        items = [item for segment in segments for item in segment["items"]]
+        for left, right in zip(items, items[1:]):
+            for position in ("low", "high"):
+                if left[position] == right[position]:
+                    low, high = left["row"].rail_span(left[position])
+                    for level in (M2, M3):
+                        block.metal(level, left["right"], low, right["left"], high)
+
+    # drop the gate stubs on Metal2 and the rail stubs on Metal4 to the tracks
+    for segments, upward in ((nmos_segments, True), (pmos_segments, False)):
+        for segment in segments:
+            for item in segment["items"]:
+                bar, row = item["bar"], item["row"]
+                diode_rail = "high" if upward else "low"
+                gate = item["gate"]
+                if gate != item[diode_rail]:
+                    low, high = track(gate)
+                    y0, y1 = (bar[3], high) if upward else (low, bar[1])
+                    x0 = free_x(M2, gate, y0, y1, bar[0], bar[2])
+                    add(M2, gate, x0, y0, x0 + 0.3, y1)
+                    block.vias(M2, M3, x0, low, x0 + 0.3, high)
+                for position, net in item["stubs"]:
+                    low, high = track(net)
+                    rail_low, rail_high = row.rail_span(net)
+                    y0, y1 = (rail_low, high) if upward else (low, rail_high)
+                    # A stub beside its device stands on a short Metal3 pad from the rail.
+                    x0 = free_x(M4, net, y0, y1, item["left"], item["right"], reach=0.4,
+                                pad=(rail_low, rail_high))
+                    add(M4, net, x0, y0, x0 + 0.3, y1)
+                    if x0 < item["left"] or x0 + 0.3 > item["right"]:
+                        add(M3, net, min(x0, item["right"]), rail_low, max(x0 + 0.3, item["left"]), rail_high)
+                    block.vias(M3, M4, x0, rail_low, x0 + 0.3, rail_high)
+                    block.vias(M3, M4, x0, low, x0 + 0.3, high)
+
+    # draw the isolbox under the replica, sense and clamp NMOS, and tie its p-well to VPW
+    iso = nmos_segments[0]
+    well_bottom, well_top = nmos_y - 2.6, nmos_y + 5.8
+    inner_left, inner_right, pwell_tap_y = isolated_well(block, iso["right"], nmos_y, well_bottom, well_top, 0.1)
+    clamp = iso["items"][-1]
+    x0 = free_x(M4, "VPW", pwell_tap_y + 0.11, nmos_y + RAIL_HIGH[1], clamp["left"], clamp["right"])
+    add(M4, "VPW", x0, pwell_tap_y + 0.11, x0 + 0.3, nmos_y + RAIL_HIGH[1])
+    block.stack(M1, M4, x0, pwell_tap_y + 0.11, x0 + 0.3, pwell_tap_y + 0.89)
+    block.vias(M3, M4, x0, nmos_y + RAIL_HIGH[0], x0 + 0.3, nmos_y + RAIL_HIGH[1])
+
+    # tie the top of the isolbox ring to the VNW track
+    ring_low, ring_high = well_top + 0.24 + 0.155, well_top + 0.81 - 0.155
+    low, high = track("VNW")
+    y0, y1 = min(ring_low, low), max(ring_high, high)
+    x0 = free_x(M2, "VNW", y0, y1, inner_left, inner_left + 3.0)
+    add(M2, "VNW", x0, y0, x0 + 0.3, y1)
+    middle = (ring_low + ring_high) / 2
+    block.rect(VIAS[M1], x0 + 0.055, middle - 0.095, x0 + 0.245, middle + 0.095)
+    block.vias(M2, M3, x0, low, x0 + 0.3, high)
+
+    # tie the substrate below the NMOS outside the isolbox
+    substrate = nmos_segments[1]
+    tap_y = nmos_y - 2.0
+    tap_left, tap_right = substrate["left"], substrate["right"]
+    block.device("substrate_tap", "ptap1", w=f"{tap_right - tap_left:.2f}u", l="1u")
+    block.place("substrate_tap", tap_left, tap_y)
+    block.stack(M1, M3, tap_left + 0.1, tap_y + 0.11, tap_right - 0.1, tap_y + 0.89)
+    for item in substrate["items"]:
+        if item["low"] == "VSS":
+            block.metal(M3, item["left"], tap_y + 0.11, item["right"], nmos_y + RAIL_LOW[1])
+
+    # tie each PMOS well along its top, from its rails or by a Metal4 strip
+    well_tap_y = pmos_y + 5.0
+    for segment in pmos_segments:
+        left, right, well = segment["left"], segment["right"], segment["well"]
+        name = f"{well.lower()}_tap"
+        block.device(name, "ntap1", w=f"{right - left:.2f}u", l="1u")
+        block.place(name, left, well_tap_y)
+        block.stack(M1, M3, left + 0.1, well_tap_y + 0.11, right - 0.1, well_tap_y + 0.89)
+        shapes.append((M3, left, well_tap_y + 0.11, right, well_tap_y + 0.89, well))
+        tied = False
+        for item in segment["items"]:
+            if item["high"] == well:
+                tied = True
+                for level in (M2, M3):
+                    block.metal(level, item["left"], pmos_y + RAIL_HIGH[0], item["right"], well_tap_y + 0.89)
+        if not tied:
+            owner = [item for item in segment["items"] if item["low"] == well][0]
+            y0, y1 = pmos_y + RAIL_LOW[0], well_tap_y + 0.89
+            x0 = free_x(M4, well, y0, y1, owner["left"], owner["left"] + 4.0)
+            add(M4, well, x0, y0, x0 + 0.3, y1)
+            block.vias(M3, M4, x0, pmos_y + RAIL_LOW[0], x0 + 0.3, pmos_y + RAIL_LOW[1])
+            block.vias(M3, M4, x0, well_tap_y + 0.11, x0 + 0.3, well_tap_y + 0.89)
+        bottom = pmos_y - 1.0
+        if well == "VNW":
+            # merge the n-well with the isolbox ring below, as in lna_input
+            bottom = well_top
+            left = min(left, inner_left - 1.05 + 1.0)
+            right = max(right, inner_right + 1.05 - 1.0)
+            block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
+        block.rect(NWELL, left - 1.0, bottom, right + 1.0, well_tap_y + 1.24)
+
+    # place the resistors right of the rows, each lower head on its track
+    for x, (size, lower, upper) in zip(resistor_x, WELLBIAS_RESISTORS):
+        length = WELLBIAS[size]["l"]
+        low, high = track(lower)
+        resistor_y = low + 0.43
+        block.place(size, x, resistor_y)
+        block.stack(M1, M3, x + 0.02, low, x + 0.48, high)
+        add(M2, lower, x - 0.3, low, x + 0.8, high)
+        add(M3, lower, x - 0.3, low, x + 0.8, high)
+        head_low, head_high = resistor_y + length + 0.13, resistor_y + length + 0.43
+        block.vias(M1, M2, x + 0.02, head_low, x + 0.48, head_high)
+        add(M2, upper, x - 0.3, head_low, x + 1.4, head_high)
+        block.stack(M2, M4, x + 0.8, head_low, x + 1.4, head_high + 0.3)
+        track_low, track_high = track(upper)
+        add(M4, upper, x + 0.8, track_low, x + 1.4, head_high + 0.3)
+        block.vias(M3, M4, x + 0.8, track_low, x + 1.4, track_high)
+
+    # Put the well caps and the delay cap on Metal5 plates, VSS below the NMOS and
+    # VDD above the PMOS, each top plate taken to its track by a Metal4 strip.
+    def cap_strip(net, cap_x, side, landing_y, upward):
+        low, high = track(net)
+        y0, y1 = (landing_y, high) if upward else (low, landing_y + 2.0)
+        x0 = free_x(M4, net, y0, y1, cap_x + 5.0, cap_x + side - 2.0)
+        add(M4, net, x0, y0, x0 + 0.3, y1)
+        block.vias(M3, M4, x0, low, x0 + 0.3, high)
+        block.stack(M4, TM1, x0 - 1.1, landing_y, x0 + 1.4, landing_y + 2.0)
+        shapes.append((M4, x0 - 1.1, landing_y, x0 + 1.4, landing_y + 2.0, net))
+        return x0
+
+    # take VSS from the substrate tie down to the lower plate
+    landing_y = tap_y - 0.6 - 2.0
+    cap_y = landing_y - 1.0 - 0.6 - well_side
+    riser = (tap_left + 0.1, tap_left + 2.5)
+    block.stack(M3, M5, riser[0], tap_y + 0.11, riser[1], tap_y + 0.89)
+    shapes.append((M4, riser[0], tap_y + 0.11, riser[1], tap_y + 0.89, "VSS"))
+    block.metal(M5, riser[0], cap_y + well_side, riser[1], tap_y + 0.89)
+
+    # place the VSS caps below the substrate tie
+    caps = [("well_cap", "VPW", tap_left + 0.6, well_side), ("delay_cap", "DELAYED", delay_cap_x, delay_side)]
+    for size, net, cap_x, side in caps:
+        y = cap_y + well_side - side
+        block.place(size, cap_x, y)
+        x0 = cap_strip(net, cap_x, side, landing_y, True)
+        block.metal(TM1, x0 - 1.1, y + side - 2.0, x0 + 1.4, landing_y + 2.0)
+    block.metal(M5, tap_left, cap_y - 0.6, delay_cap_x + delay_side + 0.6, cap_y + well_side + 0.6)
+
+    # place the n-well cap above the VDD well tie
+    vdd = pmos_segments[1]
+    top_landing_y = well_tap_y + 2.0
+    top_cap_y = well_tap_y + 1.24 + 4.4
+    top_cap_x = vdd["left"]
+    block.place("well_cap", top_cap_x, top_cap_y)
+    riser_x = vdd["right"] - 3.0
+    block.stack(M3, M5, riser_x, well_tap_y + 0.11, vdd["right"] - 0.2, well_tap_y + 0.89)
+    shapes.append((M4, riser_x, well_tap_y + 0.11, vdd["right"] - 0.2, well_tap_y + 0.89, "VDD"))
+    block.metal(M5, riser_x, well_tap_y + 0.11, vdd["right"] - 0.2, top_cap_y)
+    block.metal(M5, top_cap_x - 0.6, top_cap_y - 0.6, max(top_cap_x + well_side + 0.6, vdd["right"] - 0.2),
+                top_cap_y + well_side + 0.6)
+    x0 = cap_strip("VNW", top_cap_x, min(well_side, riser_x - 3.0 - top_cap_x), top_landing_y, False)
+    block.metal(TM1, x0 - 1.1, top_landing_y, x0 + 1.4, top_cap_y + 2.0)
+
+    # draw the tracks over the span of their stubs
+    drawn = {}
+    for level, x0, y0, x1, y1, net in list(shapes):
+        if net in tracks and level in (M2, M4):
+            low, high = track(net)
+            if y0 <= low and y1 >= high:
+                left, right = drawn.get(net, (x0, x1))
+                drawn[net] = (min(left, x0), max(right, x1))
+    for net, (left, right) in drawn.items():
+        low, high = track(net)
+        add(M3, net, left, low, right, high)
+
+    # check the stubs, tracks and rails for shorts before labelling
+    shorts = touching(shapes)
+    for first, second in shorts:
+        print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
+    if shorts:
+        sys.exit(f"lna_wellbias: {len(shorts)} stubs or tracks of different nets touch")
+
+    # label the ports on their tracks and the inner nets as text
+    print("labelling", flush=True)
+    for net in WELLBIAS_PORTS + WELLBIAS_TEXTS:
+        low, high = track(net)
+        left, _ = drawn[net]
+        block.label(M3, net, left, low, left + 1.0, high, port=net in WELLBIAS_PORTS)
+    block.label(M3, "VSS", tap_left + 0.1, tap_y + 0.11, tap_left + 2.0, tap_y + 0.89)
+    block.label(M3, "VDD", vdd["left"] + 0.1, well_tap_y + 0.11, vdd["left"] + 2.0, well_tap_y + 0.89)
+
+    return write_block(block, out_folder / "lna_wellbias.gds", started)
+
+
 # draw a PNG of a GDS through KLayout's LayoutView
 def snapshot(gds, png, width=900, height=420):
     script = gds.parent / "pcells" / "snapshot.py"
@@ -1175,7 +1628,7 @@ def snapshot(gds, png, width=900, height=420):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the layouts of lna_input, lna_gain, lna_buffer and lna_bias")
+    parser = argparse.ArgumentParser(description="draw the layouts of the core's blocks")
     parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
     parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the block")
     args = parser.parse_args()
@@ -1191,6 +1644,8 @@ def main():
     build_buffer(out_folder)
     print("drawing lna_bias", flush=True)
     build_bias(out_folder)
+    print("drawing lna_wellbias", flush=True)
+    build_wellbias(out_folder)
     if args.plot:
         snapshot(gds.resolve(), Path(args.plot).resolve())
 

@@ -1,0 +1,25 @@
+lna_wellbias forward bias of the isolated p-well with the loop closed
+
+* supplies and the 100 uA reference diode
+vsupply vdd 0 {vdd}
+vref_supply ref_supply 0 {vdd}
+iref ref_supply nbias dc 100u
+xdiode nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
+
+* enabled, with COMPARE driving DRIVE as in lna_core
+veni eni 0 {vdd}
+venb enb 0 0
+vloop compare drive 0
+xdut nbias eni enb compare drive vnw vpw vdd 0 lna_wellbias
+
+.control
+set num_threads=1
+op
+
+* take both forward biases from the operating point
+let vpw_forward_mv = 1000 * v(vpw)
+let vnw_forward_mv = 1000 * (v(vdd) - v(vnw))
+print vnw_forward_mv
+print vpw_forward_mv
+.endc
+.end
