@@ -45,6 +45,6 @@ clean:
 	rm -rf build
 
 # Draw the datasheet plots from the last sign-off runs
-plots: layout
+plots:
 	$(PYTHON) -m goodwake.plots
-	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/lna_input_layout.png
+	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/blocks.png

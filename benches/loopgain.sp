@@ -23,6 +23,7 @@ Xpeak vdd peak coil l=3.5n
 rsource rfi 0 50
 Xisolbox_input vpw vnw 0 isolbox l=25.7u w=10.5u
 Xisolbox_gain vpw vnw 0 isolbox l=20.32u w=10.5u
+Xisolbox_wellbias vpw vnw 0 isolbox l=24.5u w=10.5u
 
 * Break the loop at the comparator's output, which drives only gates.
 lbreak compare drive 1g

@@ -7,9 +7,10 @@ Xbias EN IREF NBIAS VCAS ENB ENI VDD VSS lna_bias
 Xwellbias NBIAS ENI ENB COMPARE COMPARE VNW VPW VDD VSS lna_wellbias
 
 * isolated p-well junctions
-* Magic extracts no isolbox, so the junctions of the two drawn isolboxes are placed here at their drawn sizes.
+* Magic extracts no isolbox, so the junctions of the three drawn isolboxes are placed here at their drawn sizes.
 Xisolbox_input VPW VNW VSS isolbox l=25.7u w=10.5u
 Xisolbox_gain VPW VNW VSS isolbox l=20.32u w=10.5u
+Xisolbox_wellbias VPW VNW VSS isolbox l=24.5u w=10.5u
 
 * estimated wire loads between blocks
 Xwvx VX VSS cparasitic c=10f                       $ 30 um from the inverter drains to the gate coil

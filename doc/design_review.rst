@@ -43,8 +43,8 @@ case are the reviewers' hand calculations unless a simulation is named.
        below 15 mV, scale the gain stage's footer from the inverter's, add
        an rppd source resistor, and budget S21 stage by stage.
      - Rows s21_band and tone_gain at slow_cold, and the stage gains of
-       ``make sizing``. The crossing run at ss, -40 C and 1.14 V with bcs
-       passives is pending.
+       ``make sizing``. The crossing at ss, -40 C and 1.14 V with bcs
+       passives is recorded in the design note *Crossings of the ranges*.
    * - DR4
      - A DC fit of the follower without its 50 ohm load overstates its
        intercept about a hundredfold, so the model would pass an amplifier
@@ -72,8 +72,9 @@ case are the reviewers' hand calculations unless a simulation is named.
      - medium
      - Put two off devices in series on every power-down path, give the gain
        stage its footer, float the inverter, and stack the follower's header.
-     - Row powerdown_current at fast_hot, with the bench printing each
-       branch's current beside idd_ua.
+     - Row powerdown_current at fast_hot. The bench prints the gain stage's
+       branch beside idd_ua, because the drawn blocks cannot be probed by
+       device name.
    * - SR1
      - The S21 budget leaves out the inverter's output capacitance. At
        slow_cold the TIA measured 4.9 dB at 5 GHz against 10.7 dB at tt
@@ -104,9 +105,14 @@ case are the reviewers' hand calculations unless a simulation is named.
      - Every binding row is judged on the schematic, and no run puts the
        extracted core into the amplifier.
      - high
-     - A configuration of kind analog for ``lna_core`` that runs every bench
-       with the extracted core inside ``goodwake_lna``.
-     - Pending, because the core is not drawn yet.
+     - Draw each leaf block of the core, sign it off in a configuration of
+       kind analog of its own (DRC, LVS and extraction), and give it its
+       layout key in the models configuration, so that every bench simulates
+       its extraction inside ``goodwake_lna``. The wiring between blocks
+       stays an estimated load in lna_core.
+     - Every row of ``signoff/goodwake_lna.toml``, with the drawn blocks
+       extracted. The blocks not drawn yet are listed in ``signoff/pending``
+       (extracted_core).
    * - RV1
      - Wires side by side couple (k of 0.3 to a neighbour, 0.1 to the next
        but one), so ten 1 nH ground wires act as 0.168 nH and three supply
@@ -129,9 +135,11 @@ case are the reviewers' hand calculations unless a simulation is named.
        hottest conditions where both wells are inside their range, and fail
        if a well sits on a rail or a clamp there. Class-A well drivers with
        a pull-back, and a 0.4 mA budget for the block.
-     - The loopgain bench and the project's row well_loop_margin (at least
-       45 degrees), and VNW and VPW among the lines of the startup row and
-       in the wake bench's wells_ns.
+     - The loopgain bench and the project's rows well_loop_margin,
+       well_loop_margin_cold and well_loop_margin_hot (at least 45 degrees),
+       VNW and VPW among the lines of the startup row, and the project's row
+       well_settling from the wake bench. The planted fault
+       ``tests/faults/well_drivers_exchanged.patch`` must fail s21_band.
    * - RV3
      - The model would take the TIA from a block run with its wells on the
        rails, about 4 dB low at slow_cold.

@@ -1308,31 +1308,35 @@ def build_wellbias(out_folder):
     rows_right = max(segment["right"] for segment in nmos_segments + pmos_segments)
     resistor_x = [rows_right + 3.0 + index * 2.5 for index in range(len(WELLBIAS_RESISTORS))]
 
-    # decide which rails and gates reach the channel
-    sites = []
-    for segments, row_name in ((nmos_segments, "nmos"), (pmos_segments, "pmos")):
-        diode_rail = "high" if row_name == "nmos" else "low"
+    # find each rail group and gate bar of every net
+    uses = {}
+    for segments, diode_rail in ((nmos_segments, "high"), (pmos_segments, "low")):
         previous = None
-        for segment in segments:
-            for item in segment["items"]:
-                item["stubs"] = []
-                for position in ("low", "high"):
-                    net = item[position]
-                    if net in ("VDD", "VSS", "REFMID", "DELB1", "DELB2", "RESET1", "RESET2", "NWLIMIT",
-                               "PWLIMIT", "VSSD"):
-                        continue
-                    if previous is not None and previous[position] == net:
-                        continue
+        for item in (item for segment in segments for item in segment["items"]):
+            item["stubs"] = []
+            for position in ("low", "high"):
+                net = item[position]
+                if previous is None or previous[position] != net:
                     item["stubs"].append((position, net))
-                    sites.append((net, item["left"], item["right"]))
-                if item["gate"] != item[diode_rail]:
-                    sites.append((item["gate"], item["left"], item["right"]))
-                previous = item
+                    uses.setdefault(net, []).append(item)
+            if item["gate"] != item[diode_rail]:
+                uses.setdefault(item["gate"], []).append(item)
+            previous = item
+
+    # Take every net with more than one use to the channel. The supplies reach it
+    # only from their last device, for the resistors.
     supply_items = {"VSS": [item for item in nmos_segments[-1]["items"] if item["low"] == "VSS"][-1],
                     "VDD": [item for item in pmos_segments[1]["items"] if item["high"] == "VDD"][-1]}
+    routed = {net for net, items in uses.items() if len(items) > 1} - set(supply_items)
+    sites = []
+    for net, items in uses.items():
+        if net in routed:
+            sites += [(net, item["left"], item["right"]) for item in items]
+    for segments in (nmos_segments, pmos_segments):
+        for item in (item for segment in segments for item in segment["items"]):
+            item["stubs"] = [(position, net) for position, net in item["stubs"] if net in routed]
     for net, item in supply_items.items():
-        position = "low" if net == "VSS" else "high"
-        item["stubs"].append((position, net))
+        item["stubs"].append(("low" if net == "VSS" else "high", net))
         sites.append((net, item["left"], item["right"]))
     for x, (size, lower, upper) in zip(resistor_x, WELLBIAS_RESISTORS):
         sites += [(lower, x - 0.3, x + 1.4), (upper, x - 0.3, x + 1.4)]
@@ -1492,7 +1496,7 @@ def build_wellbias(out_folder):
             block.metal(M3, item["left"], tap_y + 0.11, item["right"], nmos_y + RAIL_LOW[1])
 
     # tie each PMOS well along its top, from its rails or by a Metal4 strip
-    well_tap_y = pmos_y + 5.0
+    well_tap_y = pmos_y + 5.9
     for segment in pmos_segments:
         left, right, well = segment["left"], segment["right"], segment["well"]
         name = f"{well.lower()}_tap"
@@ -1630,24 +1634,38 @@ def snapshot(gds, png, width=900, height=420):
 def main():
     parser = argparse.ArgumentParser(description="draw the layouts of the core's blocks")
     parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
-    parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the block")
+    parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the drawn blocks side by side")
     args = parser.parse_args()
     if shutil.which("klayout") is None:
         sys.exit("klayout is not on the PATH")
     out_folder = Path(args.out)
     out_folder.mkdir(parents=True, exist_ok=True)
-    print("drawing lna_input", flush=True)
-    gds = build_input(out_folder)
-    print("drawing lna_gain", flush=True)
-    build_gain(out_folder)
-    print("drawing lna_buffer", flush=True)
-    build_buffer(out_folder)
-    print("drawing lna_bias", flush=True)
-    build_bias(out_folder)
-    print("drawing lna_wellbias", flush=True)
-    build_wellbias(out_folder)
+    drawn = []
+    for build in (build_input, build_gain, build_buffer, build_bias, build_wellbias):
+        print(f"drawing {build.__name__.replace('build_', 'lna_')}", flush=True)
+        drawn.append(build(out_folder))
     if args.plot:
-        snapshot(gds.resolve(), Path(args.plot).resolve())
+        preview = side_by_side(drawn, out_folder / "blocks_preview.gds")
+        snapshot(preview.resolve(), Path(args.plot).resolve(), width=1100, height=360)
+
+
+# place the drawn blocks in a row for a picture, renaming their inner cells apart
+def side_by_side(paths, out, gap=20.0):
+    library = gdstk.Library("blocks")
+    top = library.new_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = gdstk.read_gds(str(path))
+        block = source.top_level()[0]
+        for cell in source.cells:
+            if cell is not block:
+                cell.name = f"{block.name}_{cell.name}"
+            library.add(cell)
+        (left, bottom), (right, _) = block.bounding_box()
+        top.add(gdstk.Reference(block, (x - left, -bottom)))
+        x += right - left + gap
+    library.write_gds(str(out))
+    return out
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ BLOCKS = {
     "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
     "lna_buffer": (layout.build_buffer, {"GOUT", "RFOUT", "NBIAS", "ENB", "VDD", "VSS"}),
     "lna_bias": (layout.build_bias, {"EN", "IREF", "NBIAS", "VCAS", "ENB", "ENI", "VDD", "VSS"}),
+    "lna_wellbias": (layout.build_wellbias, {"NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "VNW", "VPW", "VDD",
+                                             "VSS"}),
 }
 
 

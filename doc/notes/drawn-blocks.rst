@@ -1,17 +1,20 @@
 Drawing the first blocks
 ========================
 
-lna_input, lna_gain, lna_buffer and lna_bias are drawn by
-``goodwake/layout.py`` from the kit's PCells and pass the kit's DRC deck and
-LVS in their own configurations (``signoff/lna_input.toml`` and the like).
-The models configuration simulates all four from their extraction, and only
-lna_wellbias is still simulated from its schematic. Five problems were met
-on the way.
+Every leaf block of the core (lna_input, lna_gain, lna_buffer, lna_bias and
+lna_wellbias) is drawn by ``goodwake/layout.py`` from the kit's PCells and
+passes the kit's DRC deck and LVS in its own configuration
+(``signoff/lna_input.toml`` and the like). The models configuration
+simulates all five from their extraction. lna_core itself is not yet drawn
+as one layout, so the wiring between the blocks is an estimated load in
+lna_core. Five problems were met on the way.
 
 The architecture puts the reference diode of lna_bias in one row with the
 40 sink units of lna_buffer. The blocks are drawn apart, so the diode has a
 dummy on each side in lna_bias and the sink has its own dummies in
-lna_buffer, and the ratio between them is not matched by a shared row.
+lna_buffer, and the ratio between them is not matched by a shared row. In
+the same way the replica of lna_wellbias sits in wells of its own, not
+beside the inverter in the input stage's wells.
 
 Source resistor under the kit's least length
 --------------------------------------------
@@ -50,7 +53,8 @@ the schematics hold no isolbox and LVS matches without one. Each drawn
 isolbox's ring is tied to VNW, which never falls below VPW. Its two
 junctions (VPW to the ring, and the ring to the substrate) are placed in
 lna_core as the kit's isolbox device at the drawn sizes (25.7 x 10.5 µm in
-lna_input, 20.32 x 10.5 µm in lna_gain), so every bench simulates them. The
+lna_input, 20.32 x 10.5 µm in lna_gain, 24.5 x 10.5 µm in lna_wellbias),
+so every bench simulates them. The
 row ``isolbox_junctions`` in ``signoff/pending`` keeps this open against
 the tool. lna_gain has no supply port, so it gained a VNW port for its ring.
 
@@ -59,8 +63,9 @@ Simulation time
 
 Signoff extracts every finger as a device of its own, which turns the
 input stage's six transistors into about 240, the gain stage's three into
-about 130 and the buffer's six into 204.
-The transient benches slowed about five times: ``signoff run
+about 130, the buffer's six into 204, the bias block's 28 into 44 and the
+well-bias block's 42 into 151. The transient benches slowed about five
+times: with only the input and gain stages drawn, ``signoff run
 signoff/goodwake_lna.toml`` took 17 minutes of wall time on eight cores on
 2026-12-24, against 79 seconds on the schematic, and the wake bench at tt
 alone about 15 minutes.

@@ -88,6 +88,11 @@ their range. The bench leaves the drivers' gate capacitance off COMPARE,
 and a double-injection check of the closed loop, run outside the project,
 read 10 to 15 degrees lower (54.6 degrees at -40 C and 1.2 V).
 
+With lna_wellbias drawn and extracted as well, the same bench gave 60 degrees
+at -40 C and 1.2 V, 67 degrees at -30 C and 1.2 V, 74 degrees at 27 C and
+1.14 V and 125 degrees at 105 C and 1.14 V, and the loop was still dead on
+its soft clamps at -40 C and 1.14 V.
+
 Settling
 --------
 
