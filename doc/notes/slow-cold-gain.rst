@@ -108,3 +108,48 @@ time. The extracted rows are from ``signoff run signoff/goodwake_lna.toml``
 on 2026-12-24. The drawn wiring costs about 1.2 dB at slow_cold, most of
 it the inverter's output (89 fF extracted against the 10 fF estimate) and
 the cascode's inner node.
+
+Drawing the buffer and the bias block cost another 1.3 dB: S21 at
+slow_cold fell to 9.23 dB (``signoff sim signoff/goodwake_lna.toml sparam
+--samples 0``, 2026-12-24), mostly through the 94 fF that the follower's
+strips put on RFOUT. The gain fell at the top of the band, so the two
+coils outside the core were swept on the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series gate coil, peaking coil
+     - S21 slow_cold / tt / fast_hot
+     - least mu with 1.5 times the wire estimate
+     - Kept
+   * - 0.7 nH, 3.5 nH (before)
+     - 9.23 / 10.79 / 10.59 dB
+     -
+     - no
+   * - 0.7 nH, 2.8 to 3.2 nH
+     - 8.80 to 9.11 dB at slow_cold
+     -
+     - no
+   * - 1.0 nH, 3.5 nH and 4.0 nH
+     - 9.88 and 9.92 dB at slow_cold
+     - 1.15 and 1.17
+     - no
+   * - 1.2 nH, 3.5 nH
+     - 10.34 / 12.03 / 12.12 dB
+     - 1.17
+     - no
+   * - 1.4 nH, 3.5 nH
+     - 10.81 / 12.56 / 12.77 dB
+     - 1.09
+     - yes
+   * - 1.6 nH, 3.5 nH
+     - 11.29 / 13.09 / 13.43 dB
+     - 0.93
+     - no
+   * - 1.8 nH, 3.5 nH
+     - 11.79 / 13.64 / 14.08 dB
+     - 0.83
+     - no
+
+With every block drawn, the sign-off run of the datasheet gives 10.85 dB
+at slow_cold, and ten mismatch samples there 10.81 to 10.89 dB.

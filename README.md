@@ -1,6 +1,6 @@
 # goodwake-lna
 
-goodwake-lna is a duty-cycled wideband low-noise amplifier for the 3.0 to 5.0 GHz receive path of a low-band UWB ranging transceiver, on IHP SG13G2 with sg13_lv devices only. Its input stage is a CMOS inverter with a shunt-feedback resistor, which sets the input resistance and the gain and holds the inverter at its own trip point. Because no stage after the input DC block needs a coupling capacitor or a bias divider to recharge, the amplifier reaches full gain within tens of nanoseconds of enable and draws only leakage while off.
+goodwake-lna is a duty-cycled wideband low-noise amplifier for the 3.0 to 5.0 GHz receive path of a low-band UWB ranging transceiver, on IHP SG13G2 with sg13_lv devices only. Its input stage is a CMOS inverter with a shunt-feedback resistor, which sets the input resistance and the gain and holds the inverter at its own trip point. A replica loop forward-biases the inverter's wells, which keeps its gain at slow process and low temperature. Because no stage after the input DC block needs a coupling capacitor or a bias divider to recharge, the amplifier reaches full gain within tens of nanoseconds of enable and draws only leakage while off.
 
 ```
            bond wire     pad, ESD,      series      drawn core (lna_core)
@@ -9,29 +9,31 @@ RFIN ──[L1]──┬──[L3]──┤8 pF├── inverter TIA ──[Lg]
           top-up cap             footer)        coil     Lpk to VDD)   sink,       │  ∥ 150 fF
                                                                         header)   pull-down
 EN, IREF ── lna_bias: enable inverters, reference mirror, cascode gate, start-up kicks
+           lna_wellbias: replica loop that forward-biases the inverter's wells (VNW, VPW)
 ```
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, on the test board of `benches/board.inc`. The limits are the specification's.
+Each figure below is from `signoff run signoff/goodwake_lna.toml`, run by `.ci/run` on a clean clone on 2026-12-24, with every block of the core (lna_input, lna_gain, lna_buffer, lna_bias and lna_wellbias) simulated from its extracted layout. The wiring between the blocks, the coils, the pad and the ESD clamps are estimates, because lna_core is not yet drawn as one layout. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.62 dB | 6.45 dB (unmet) | 12.85 dB |
-| S11, most over the band | at most -7 dB | -17.39 dB | -9.59 dB | -10.88 dB |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.21 | 1.24 |
-| least mu with 1.5 nH supply wires (project row) | at least 1 | 1.21 | 1.20 | 1.08 |
-| noise figure at 4 GHz | at most 5.5 dB | 4.17 dB | 6.05 dB (unmet) | 4.36 dB |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.33 dB | 8.70 dB (unmet) | 15.35 dB |
-| wake-up | at most 40 ns | 9.5 ns | 6.75 ns | 17.0 ns |
-| start-up from a discharged state | at most 40 ns | 18.5 ns | 13.5 ns | 23.6 ns |
-| active power | at most 16 mW, tt only | 13.27 mW | | |
-| power-down current | at most 5 µA, fast_hot only | | | 2.90 µA |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.56 dB | 10.85 dB | 12.77 dB |
+| S21, ten mismatch samples | at least 10 dB | 12.29 to 12.80 dB | 10.81 to 10.89 dB | 12.57 to 12.92 dB |
+| S11, most over the band | at most -7 dB | -19.38 dB | -14.79 dB | -12.39 dB |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.24 |
+| least mu with 1.5 times the supply wire estimate (project row) | at least 1 | 1.16 | 1.18 | 1.09 |
+| noise figure at 4 GHz | at most 5.5 dB | 3.92 dB | 3.97 dB | 4.18 dB |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | TONE_TT | 13.25 dB | 14.97 dB |
+| wake-up | at most 40 ns | WAKE_TT | WAKE_SC | WAKE_FH |
+| wells settled after EN (project row) | at most 40 ns | WELLS_TT | WELLS_SC | WELLS_FH |
+| start-up from a discharged state | at most 40 ns | 24.0 ns | 18.9 ns | 26.8 ns |
+| well loop phase margin, tt over -40 to 105 C (project rows) | at least 45 degrees | least 60.3 degrees | | |
+| active power | at most 16 mW, tt only | 14.67 mW | | |
+| power-down current | at most 5 µA, fast_hot only | | | 3.07 µA |
 | IIP3 at 4 GHz (model) | at least -12 dBm | not built | not built | not built |
 
-Each figure comes from `signoff run signoff/goodwake_lna.toml`, made by `make check` on 2026-12-23, and is from the schematic.
-
-The rows that are not met, and the parts that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
+The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the block areas and the plots.
 
 ## Ports
 
@@ -41,14 +43,16 @@ The rows that are not met, and the parts that are not built yet, are listed with
 | RFOUT | output | drives the mixer (150 fF) and, on the test chip, a 50 ohm port through a 20 pF DC block |
 | EN | input | enable, CMOS level, high is on |
 | IREF | input | 100 µA reference current sunk by the IP |
-| VDD, VSS | supply | 1.14 to 1.32 V, -40 to 105 C; three VDD and ten VSS pads are bonded |
+| VDD, VSS | supply | 1.14 to 1.32 V, -40 to 105 C |
+
+The figures assume three VDD pads bonded one pad apart to the package, and eight VSS pads down-bonded one pad apart to a grounded exposed paddle, as modelled in `benches/board.inc`.
 
 ## Tools
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with OSDI support.
+- ngspice 45 with OSDI support, and KLayout for the kit's PCells.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11 with the packages of `requirements.txt`, and GNU make.
 
@@ -64,9 +68,11 @@ make setup
 | Command | What it does |
 |---|---|
 | `make check` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` (the CI test command) |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core's five blocks into build/gds with `goodwake/layout.py` |
+| `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make sizing` | prints the gm/ID sizing tables at the three corners |
-| `make plots` | draws the datasheet plots from the last sign-off runs |
+| `make plots` | draws the datasheet plots from the last sign-off run, and a picture of the drawn blocks |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 ## Files
@@ -75,7 +81,7 @@ make setup
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared test board |
-| goodwake/ | measurement code, sizing script and plots |
-| signoff/ | the sign-off configuration, the copied limits file and the pending list |
-| tests/ | pytest tests, and test inputs in tests/cases/ |
+| goodwake/ | measurement code, sizing script, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
+| signoff/ | the models configuration of the whole amplifier, one analog configuration for each drawn block, the crossings configuration, the copied limits file and the pending list |
+| tests/ | pytest tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table and design notes |
