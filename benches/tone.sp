@@ -9,7 +9,7 @@ rload port2 0 50
 
 .control
 save en port2
-tran 5p 75n 0 5p
+tran 1p 75n 0 5p
 wrdata tone.txt v(en) v(port2)
 .endc
 .end

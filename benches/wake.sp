@@ -9,7 +9,7 @@ rload port2 0 50
 
 .control
 save en port2 xdut.xcore.vnw xdut.xcore.vpw
-tran 5p 210n 0 5p
+tran 1p 210n 0 5p
 wrdata wake.txt v(en) v(port2) v(xdut.xcore.vnw) v(xdut.xcore.vpw)
 .endc
 .end

@@ -139,7 +139,10 @@ case are the reviewers' hand calculations unless a simulation is named.
        well_loop_margin_cold and well_loop_margin_hot (at least 45 degrees),
        VNW and VPW among the lines of the startup row, and the project's row
        well_settling from the wake bench. The planted fault
-       ``tests/faults/well_drivers_exchanged.patch`` must fail s21_band.
+       ``tests/faults/input_wells_on_rails.patch`` must fail s21_band. The
+       fault ``tests/faults/well_drivers_exchanged.patch`` is a listed miss,
+       because it patches the schematic of a block that is now simulated
+       from its layout.
    * - RV3
      - The model would take the TIA from a block run with its wells on the
        rails, about 4 dB low at slow_cold.

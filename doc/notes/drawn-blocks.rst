@@ -69,3 +69,11 @@ times: with only the input and gain stages drawn, ``signoff run
 signoff/goodwake_lna.toml`` took 17 minutes of wall time on eight cores on
 2026-12-24, against 79 seconds on the schematic, and the wake bench at tt
 alone about 15 minutes.
+
+With every block drawn, the tone and wake benches at tt stopped at their
+first step with "Timestep too small" on node vdd, at a step of 2 ps, while
+slow_cold and fast_hot ran on. At a step of 5 ps tt started and slow_cold
+stopped in the same way at 100 fs. Both benches now take a first step of
+1 ps and a maximum of 5 ps, which started at all three corners in a 1 ns
+trial. At 50 points to a 4 GHz period the envelope is still resolved well
+inside the 1 dB window.

@@ -1,0 +1,39 @@
+Planted faults
+==============
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to
+a copy of the project, and the row or check that it names must go from
+pass to fail there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Must fail
+     - Result
+   * - input_enable_labels
+     - the ENI and ENB labels of lna_input placed from the wrong bars
+     - LVS of lna_input
+     - caught
+   * - input_wells_on_rails
+     - the input stage's well ports wired to VDD and VSS in lna_core
+     - s21_band (7.43 dB at slow_cold in a trial run)
+     - caught
+   * - well_drivers_exchanged
+     - the outputs of the two well drivers exchanged in lna_wellbias
+     - s21_band (5.19 dB at slow_cold on the schematic)
+     - missed, listed in ``signoff/pending``
+
+The third fault was written while lna_wellbias was still simulated from its
+schematic, and a trial on that schematic took S21 at slow_cold to 5.19 dB.
+Once the block was drawn, the models configuration simulated its
+extraction, so the patched schematic no longer reached any bench and
+s21_band stayed at 10.85 dB in the sign-off run of 2026-12-24. The fault
+stays in as a listed miss. The same slip would have to be made in the
+layout script to reach the extraction. The fault in lna_core, which is
+simulated from its schematic in every bench, guards the well bias
+meanwhile.
+
+The trial figures are from ``signoff sim signoff/goodwake_lna.toml sparam
+--samples 0`` on a patched copy, 2026-12-24.
