@@ -136,19 +136,19 @@ Performance
      - 4.18 dB
    * - gain of a -40 dBm tone at 4 GHz
      - at least 10 dB
-     - TONE_TT
-     - 13.25 dB
      - 14.97 dB
+     - 13.18 dB
+     - 14.91 dB
    * - wake-up to within 1 dB
      - at most 40 ns
-     - WAKE_TT
-     - WAKE_SC
-     - WAKE_FH
+     - 12.5 ns
+     - 15.0 ns
+     - 18.5 ns
    * - wells settled within 10 mV after EN
      - at most 40 ns (project row)
-     - WELLS_TT
-     - WELLS_SC
-     - WELLS_FH
+     - 25.2 ns
+     - 19.0 ns
+     - 2.3 ns
    * - start-up from a discharged state
      - at most 40 ns
      - 24.0 ns

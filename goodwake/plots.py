@@ -46,7 +46,7 @@ def plot_sparam(build, output):
 
 
 def plot_wake(build, output, supply=1.2, tone=4e9):
-    time, (enable, port) = measure.read_columns(run_folder(build, "wake", "tt") / "wake.txt", 2)
+    time, (enable, port, _, _) = measure.read_columns(run_folder(build, "wake", "tt") / "wake.txt", 4)
     edge = measure.rising_edge(time, enable, supply)
     centres, levels = measure.envelope(time, port, tone, edge, edge + 100e-9)
     reference = levels[-1]

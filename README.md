@@ -24,9 +24,9 @@ Each figure below is from `signoff run signoff/goodwake_lna.toml`, run by `.ci/r
 | least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.24 |
 | least mu with 1.5 times the supply wire estimate (project row) | at least 1 | 1.16 | 1.18 | 1.09 |
 | noise figure at 4 GHz | at most 5.5 dB | 3.92 dB | 3.97 dB | 4.18 dB |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | TONE_TT | 13.25 dB | 14.97 dB |
-| wake-up | at most 40 ns | WAKE_TT | WAKE_SC | WAKE_FH |
-| wells settled after EN (project row) | at most 40 ns | WELLS_TT | WELLS_SC | WELLS_FH |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | 14.97 dB | 13.18 dB | 14.91 dB |
+| wake-up | at most 40 ns | 12.5 ns | 15.0 ns | 18.5 ns |
+| wells settled after EN (project row) | at most 40 ns | 25.2 ns | 19.0 ns | 2.3 ns |
 | start-up from a discharged state | at most 40 ns | 24.0 ns | 18.9 ns | 26.8 ns |
 | well loop phase margin, tt over -40 to 105 C (project rows) | at least 45 degrees | least 60.3 degrees | | |
 | active power | at most 16 mW, tt only | 14.67 mW | | |
