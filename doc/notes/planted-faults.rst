@@ -36,4 +36,8 @@ simulated from its schematic in every bench, guards the well bias
 meanwhile.
 
 The trial figures are from ``signoff sim signoff/goodwake_lna.toml sparam
---samples 0`` on a patched copy, 2026-12-24.
+--samples 0`` on a patched copy, 2026-12-24: the 5.19 dB with lna_wellbias
+from its schematic and the other four blocks from their extracted layouts,
+the 7.43 dB with all five blocks from their extracted layouts. The
+sign-off figure of 10.85 dB is from the clean-clone ``.ci/run`` of the
+datasheet, with all five blocks extracted.
