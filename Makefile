@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := sparam noise startup powerdown loopgain input_block buffer_block bias_block
 
-.PHONY: setup check test layout signoff sizing plots crossings clean
+.PHONY: setup check test layout signoff sizing plots crossings model two-tone clean
 
 # Install the Python packages
 setup:
@@ -40,6 +40,16 @@ crossings: layout
 	  signoff sim $(CROSSINGS) $$bench --samples 0; \
 	done 2>&1 | tee build/crossings.log
 	signoff sim $(CROSSINGS) junctions --schematic --samples 0 2>&1 | tee -a build/crossings.log
+
+# Compile the behavioural model into build/model
+model:
+	@mkdir -p build/model
+	openvaf model/goodwake_lna.va -o build/model/goodwake_lna.osdi
+
+# Run the transistor two-tone bench at tt and fast_hot, outside CI (about an hour)
+two-tone: layout
+	@mkdir -p build
+	signoff sim signoff/goodwake_lna.toml two_tone --corner tt,fast_hot --samples 0 -j 2 --out build/two_tone 2>&1 | tee build/two_tone.log
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ rsource source rfin 50 noisy=0
 rload port2 0 50 noisy=0
 
 .control
-noise v(port2) vsource lin 3 3.9g 4.1g
+noise v(port2) vsource lin 21 3g 5g
 setplot previous
 wrdata noise.txt inoise_spectrum
 .endc

@@ -52,8 +52,10 @@ case are the reviewers' hand calculations unless a simulation is named.
      - high
      - Run the follower at 4 mA, and fit its DC sweep with 50 ohm returned
        to its own output level.
-     - The cascade of ``make sizing``. Row iip3 and its planted fault are
-       pending, because the model is not built yet.
+     - The model bench fits the follower's DC sweep with 50 ohm returned to
+       its own output level at every corner, and row iip3 judges the
+       result. The planted fault ``gate_coil_digits`` moves the model's
+       IIP3 below the limit at every corner.
    * - DR5
      - Above about 1 pF of Cin no third-order ladder holds S11 at -7 dB.
      - high
@@ -85,9 +87,10 @@ case are the reviewers' hand calculations unless a simulation is named.
        stage's gate, outside the drawn core, through two core ports, and
        re-split the current into a 3.5 mA gain stage. This recovers about
        1.5 dB, and the corner still misses.
-     - Rows s21_band and tone_gain at slow_cold, both pending (6.45 dB and
-       8.70 dB on the schematic). The design note *Gain at slow_cold* keeps
-       each attempt.
+     - Rows s21_band and tone_gain at slow_cold. Both missed (6.45 dB and
+       8.70 dB on the schematic) until the well bias of RV1 to RV3 was
+       added, and both are met on the extracted blocks now. The design note
+       *Gain at slow_cold* keeps each attempt.
    * - SR2
      - No bench had supply or ground bond wires, so feedback through the
        chip's ground was never simulated.
@@ -150,5 +153,6 @@ case are the reviewers' hand calculations unless a simulation is named.
      - Characterise lna_input together with lna_wellbias and the bias
        branches that feed it, and give the model a second settling time
        constant for the wells.
-     - Row model_s21 at every corner. Pending, because the model is not
-       built yet.
+     - The model bench runs the input stage inside the whole core, with
+       lna_wellbias and lna_bias driving it, and fits the wells' settling
+       time from the same core. Row model_s21 at every corner.

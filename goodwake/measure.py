@@ -245,6 +245,91 @@ def settle_time(time, enable, lines, supply, reference_after=100e-9, tolerance=0
     return latest - edge
 
 
+# two-tone intercept
+
+def dbm(peak_volts, load_ohms):
+    """Power of a sine of `peak_volts` into `load_ohms`, in dBm."""
+    if not peak_volts > 0:
+        raise MeasureError(f"a tone of {peak_volts!r} V has no power in dBm")
+    return 10 * math.log10(peak_volts ** 2 / (2 * load_ohms) / 1e-3)
+
+
+def third_order_products(first, second):
+    """The two tones, lower first, and their products 2f1 - f2 and 2f2 - f1."""
+    low, high = sorted((float(first), float(second)))
+    spacing = high - low
+    if not spacing > 0 or spacing >= low:
+        raise MeasureError(f"tones at {first:.6g} and {second:.6g} Hz have no third-order products beside them")
+    return low, high, low - spacing, high + spacing
+
+
+def two_tone_levels(time, value, first, second, start, stop, load_ohms):
+    """Output power in dBm of both tones and both third-order products, each read from the spectrum."""
+    low, high, below, above = third_order_products(first, second)
+    spacing = high - low
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 16 or not np.all(np.isfinite(value)):
+        raise MeasureError("the two-tone record is empty, short or not a number")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+
+    # Read a window of whole beat periods, so each line falls on a bin of its own.
+    beats = (stop - start) * spacing
+    if beats < 1 or abs(beats - round(beats)) > 1e-6:
+        raise MeasureError(f"the window holds {beats:.4f} beat periods, not a whole number")
+    points = 16 * int(math.ceil(above * (stop - start)))
+    grid = start + np.arange(points) * ((stop - start) / points)
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples - samples.mean()) * 2 / points
+    resolution = 1 / (stop - start)
+    levels = {}
+    for name, frequency in (("low", low), ("high", high), ("below", below), ("above", above)):
+        index = int(round(frequency / resolution))
+        if abs(index * resolution - frequency) > 1e-6 * frequency:
+            raise MeasureError(f"{frequency:.6g} Hz is not on a bin of the window")
+        levels[name] = dbm(abs(spectrum[index]), load_ohms)
+    return levels
+
+
+def input_intercept_dbm(input_dbm, levels, slope_tolerance=(0.15, 0.3)):
+    """Input third-order intercept from a power sweep, taken where the slopes of 1 and 3 hold.
+
+    `input_dbm` is the available power of each tone, and `levels` the two_tone_levels at each power.
+    Each side (2f1 - f2 against f1, 2f2 - f1 against f2) gives an intercept, and the lower is kept.
+    """
+    if len(input_dbm) != len(levels) or len(input_dbm) < 3:
+        raise MeasureError("an intercept needs the output levels at three input powers or more")
+    order = np.argsort(input_dbm)
+    power = np.array([float(input_dbm[index]) for index in order])
+    if not np.all(np.isfinite(power)) or np.any(np.diff(power) <= 0):
+        raise MeasureError("the input powers must be finite and distinct")
+    fundamental_tolerance, product_tolerance = slope_tolerance
+
+    intercepts = []
+    for tone, product in (("low", "below"), ("high", "above")):
+        try:
+            fundamental = np.array([levels[index][tone] for index in order])
+            third = np.array([levels[index][product] for index in order])
+        except (KeyError, TypeError) as error:
+            raise MeasureError(f"a two-tone level is missing: {error}") from None
+
+        # Keep each step of the sweep whose two slopes hold.
+        fundamental_slope = np.diff(fundamental) / np.diff(power)
+        product_slope = np.diff(third) / np.diff(power)
+        holds = (np.abs(fundamental_slope - 1) <= fundamental_tolerance) & (np.abs(product_slope - 3) <= product_tolerance)
+        if not holds.any():
+            raise MeasureError(f"no step of the sweep holds slopes of 1 and 3 on the {tone} side "
+                               f"(slopes {np.round(fundamental_slope, 2).tolist()} and {np.round(product_slope, 2).tolist()})")
+
+        # Extrapolate from the powers at each end of those steps.
+        used = np.zeros(len(power), dtype=bool)
+        used[:-1] |= holds
+        used[1:] |= holds
+        intercepts.append(float(np.mean(power[used] + (fundamental[used] - third[used]) / 2)))
+    return min(intercepts)
+
+
 def mean_between(time, value, start, stop):
     if start < time[0] or stop > time[-1] * (1 + 1e-12) or stop <= start:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
@@ -271,7 +356,10 @@ def bench_noise(folder, options):
     index = int(np.argmin(np.abs(frequency - options.frequency)))
     if abs(frequency[index] - options.frequency) > 1e-6 * options.frequency:
         raise MeasureError(f"no noise point at {options.frequency:g} Hz")
-    return {"nf_4g_db": noise_figure_db(float(input_noise[index]), options.source_ohms)}
+    return {
+        "nf_4g_db": noise_figure_db(float(input_noise[index]), options.source_ohms),
+        "nf_max_db": max(noise_figure_db(float(value), options.source_ohms) for value in input_noise),
+    }
 
 
 def bench_tone(folder, options):
@@ -342,6 +430,29 @@ def bench_loopgain(folder, options):
     }
 
 
+TWO_TONE_HZ = (3.98e9, 4.02e9)
+TWO_TONE_WINDOW = (10e-9, 60e-9)
+
+
+def bench_two_tone(folder, options):
+    records = sorted(folder.glob("two_tone_*.txt"))
+    powers, levels = [], []
+    for path in records:
+        try:
+            power = float(path.stem.removeprefix("two_tone_"))
+        except ValueError:
+            raise MeasureError(f"{path.name}: no input power in the file name") from None
+        time, (output,) = read_columns(path, 1)
+        powers.append(power)
+        levels.append(two_tone_levels(time, output, *TWO_TONE_HZ, *TWO_TONE_WINDOW, options.source_ohms))
+    figures = {"iip3_dbm": input_intercept_dbm(powers, levels)}
+    for power, level in sorted(zip(powers, levels)):
+        name = f"{power:+g}".replace("-", "minus").replace("+", "plus").replace(".", "p")
+        figures[f"tones_at_{name}_dbm"] = min(level["low"], level["high"])
+        figures[f"products_at_{name}_dbm"] = max(level["below"], level["above"])
+    return figures
+
+
 BENCHES = {
     "sparam": bench_sparam,
     "noise": bench_noise,
@@ -351,6 +462,7 @@ BENCHES = {
     "power": bench_power,
     "powerdown": bench_powerdown,
     "loopgain": bench_loopgain,
+    "two_tone": bench_two_tone,
 }
 
 

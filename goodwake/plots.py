@@ -24,6 +24,28 @@ def run_folder(build, bench, corner):
     raise measure.MeasureError(f"no {bench} run at {corner} under {build}")
 
 
+def style(axes, ylabel, limit, ylim=None, xlabel="frequency (GHz)"):
+    """Draw the specification's limit, then label and grid the axes."""
+    axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")
+    if ylim:
+        axes.set_ylim(*ylim)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+
+
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def finish(figure, axes, output, ylabel, limit, ylim=None, xlabel="frequency (GHz)"):
+    style(axes, ylabel, limit, ylim, xlabel)
+    save(figure, output)
+
+
 def plot_sparam(build, output):
     figure, (gain, match) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner in CORNERS:
@@ -34,46 +56,118 @@ def plot_sparam(build, output):
     # Mark the band and the specification's limits
     for axes, limit, name in ((gain, 10, "S21 (dB)"), (match, -7, "S11 (dB)")):
         axes.axvspan(3, 5, color="0.92")
-        axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")
         axes.set_xlim(0, 10)
-        axes.set_xlabel("frequency (GHz)")
-        axes.set_ylabel(name)
-        axes.grid(True, linewidth=0.3)
-    gain.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+        style(axes, name, limit)
+    save(figure, output)
+
+
+def plot_mu(build, output):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        frequency, (s11, s21, s12, s22) = measure.read_complex(run_folder(build, "sparam", corner) / "sparam.txt", 4)
+        axes.plot(frequency / 1e9, measure.mu_factor(s11, s12, s21, s22), label=corner)
+    finish(figure, axes, output, "mu", 1, (0, 4))
+
+
+def plot_noise(build, output):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        frequency, (input_noise,) = measure.read_columns(run_folder(build, "noise", corner) / "noise.txt", 1)
+        figures = [measure.noise_figure_db(float(value), 50.0) for value in input_noise]
+        axes.plot(frequency / 1e9, figures, marker=".", label=corner)
+    finish(figure, axes, output, "noise figure (dB)", 5.5, (0, 6))
 
 
 def plot_wake(build, output, supply=1.2, tone=4e9):
-    time, (enable, port, _, _) = measure.read_columns(run_folder(build, "wake", "tt") / "wake.txt", 4)
-    edge = measure.rising_edge(time, enable, supply)
-    centres, levels = measure.envelope(time, port, tone, edge, edge + 100e-9)
-    reference = levels[-1]
-
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(levels, 1e-9) / reference))
-    axes.axhline(-1, color="k", linewidth=0.8, linestyle="--")
-    axes.set_ylim(-20, 3)
-    axes.set_xlabel("time after EN (ns)")
-    axes.set_ylabel("output envelope re 100 ns (dB)")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    for corner in CORNERS:
+        time, (enable, port, _, _) = measure.read_columns(run_folder(build, "wake", corner) / "wake.txt", 4)
+        edge = measure.rising_edge(time, enable, float(np.max(enable)))
+        centres, levels = measure.envelope(time, port, tone, edge, edge + 100e-9)
+        axes.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(levels, 1e-9) / levels[-1]), label=corner)
+    axes.axvline(40, color="k", linewidth=0.8, linestyle=":")
+    finish(figure, axes, output, "output envelope re 100 ns (dB)", -1, (-20, 3), "time after EN (ns)")
+
+
+def read_sweep(path):
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:] if line.strip()]
+    try:
+        return [(float(row[0]), [float(value) for value in row[1:5]], row[5]) for row in rows]
+    except (ValueError, IndexError):
+        raise measure.MeasureError(f"{path}: garbled two-tone sweep") from None
+
+
+def plot_two_tone(build, output, transistors=None):
+    figure, (lines, spectrum) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)
+    for corner in CORNERS:
+        folder = run_folder(build, "model", corner)
+        sweep = read_sweep(folder / "two_tone.csv")
+        powers = np.array([row[0] for row in sweep])
+        levels = [dict(zip(("low", "high", "below", "above"), row[1])) for row in sweep]
+        intercept = measure.input_intercept_dbm(list(powers), levels)
+        tones = np.array([min(level["low"], level["high"]) for level in levels])
+        products = np.array([max(level["below"], level["above"]) for level in levels])
+        span = np.linspace(powers[0], intercept + 3, 20)
+        colour = lines.plot(powers, tones, "o", label=f"{corner}, IIP3 {intercept:.1f} dBm")[0].get_color()
+        lines.plot(powers, products, "s", color=colour)
+        lines.plot(span, tones[0] + (span - powers[0]), color=colour, linewidth=0.8)
+        lines.plot(span, products[0] + 3 * (span - powers[0]), color=colour, linewidth=0.8, linestyle="--")
+        if corner == "tt":
+            time, (record,) = measure.read_columns(folder / sweep[-1][2], 1)
+            start, stop = measure.TWO_TONE_WINDOW
+            grid = np.linspace(start, stop, 16384, endpoint=False)
+            samples = np.interp(grid, time, record)
+            amplitude = np.abs(np.fft.rfft(samples)) * 2 / len(grid)
+            frequency = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+            keep = (frequency > 3.85e9) & (frequency < 4.15e9)
+            power = 10 * np.log10(np.maximum(amplitude[keep], 1e-12) ** 2 / (2 * 50) / 1e-3)
+            spectrum.plot(frequency[keep] / 1e9, power, linewidth=0.8)
+            spectrum.set_title(f"model at tt, {sweep[-1][0]:.1f} dBm a tone", fontsize=9)
+    for corner, intercept in (transistors or {}).items():
+        lines.axvline(intercept, color="0.4", linewidth=0.8, linestyle=":")
+        lines.text(intercept, lines.get_ylim()[0], f" {corner} transistors", rotation=90, fontsize=7, va="bottom")
+    lines.set_xlabel("input power a tone (dBm)")
+    lines.set_ylabel("output power (dBm)")
+    lines.grid(True, linewidth=0.3)
+    lines.legend(fontsize=7)
+    spectrum.set_ylim(-100, 10)
+    spectrum.set_xlabel("frequency (GHz)")
+    spectrum.set_ylabel("output power (dBm)")
+    spectrum.grid(True, linewidth=0.3)
+    save(figure, output)
+
+
+def transistor_intercepts(folder):
+    """IIP3 of the transistor two-tone runs that make two-tone left, by corner."""
+    found = {}
+    for corner in CORNERS:
+        run = folder / "spec" / "two_tone" / corner
+        if run.is_dir() and list(run.glob("two_tone_*.txt")):
+            options = argparse.Namespace(source_ohms=50.0)
+            found[corner] = measure.bench_two_tone(run, options)["iip3_dbm"]
+    return found
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off runs")
     parser.add_argument("--build", type=Path, default=Path("build/signoff"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--two-tone", type=Path, default=Path("build/two_tone"), help="runs of make two-tone")
     options = parser.parse_args(arguments)
     options.out.mkdir(parents=True, exist_ok=True)
     try:
         print("plotting S-parameters")
         plot_sparam(options.build, options.out / "sparam.png")
+        print("plotting mu")
+        plot_mu(options.build, options.out / "mu.png")
+        print("plotting noise figure")
+        plot_noise(options.build, options.out / "noise.png")
         print("plotting wake-up")
         plot_wake(options.build, options.out / "wake.png")
+        print("plotting two-tone")
+        plot_two_tone(options.build, options.out / "two_tone.png", transistor_intercepts(options.two_tone))
     except measure.MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -312,3 +312,107 @@ def measure_options(**changes):
     values = {"supply": SUPPLY, "frequency": TONE, "source": 6.3246e-3, "source_ohms": 50.0, "window": 10e-9, "branches": []}
     values.update(changes)
     return type("Options", (), values)()
+
+
+# two-tone intercept
+
+LOW_TONE, HIGH_TONE = 3.98e9, 4.02e9
+
+
+def two_tone_record(amplitude, gain, cubic, below=None, above=None, points=20000, window=50e-9):
+    """A cubic amplifier's output for two tones of `amplitude` volts, or lines of given size at the products."""
+    time = np.linspace(0.0, window, points + 1)
+    tones = amplitude * (np.cos(2 * math.pi * LOW_TONE * time) + np.cos(2 * math.pi * HIGH_TONE * time))
+    if below is None:
+        return time, gain * tones + cubic * tones ** 3
+    output = gain * tones
+    output += below * amplitude ** 3 * np.cos(2 * math.pi * (2 * LOW_TONE - HIGH_TONE) * time)
+    output += above * amplitude ** 3 * np.cos(2 * math.pi * (2 * HIGH_TONE - LOW_TONE) * time)
+    return time, output
+
+
+def sweep(amplitudes, tones=(LOW_TONE, HIGH_TONE), **shape):
+    powers, levels = [], []
+    for amplitude in amplitudes:
+        time, output = two_tone_record(amplitude, **shape)
+        powers.append(measure.dbm(amplitude, 50.0))
+        levels.append(measure.two_tone_levels(time, output, *tones, 0.0, 50e-9, 50.0))
+    return powers, levels
+
+
+def test_intercept_of_cubic_amplifier():
+    gain, cubic = 4.0, -8.0
+    known = measure.dbm(math.sqrt(4 / 3 * gain / abs(cubic)), 50.0)
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=gain, cubic=cubic)
+    found = measure.input_intercept_dbm(powers, levels)
+    print(f"intercept {found:.3f} dBm, known {known:.3f} dBm")
+    assert abs(found - known) <= 0.1
+
+
+def test_intercept_moves_with_cubic_coefficient():
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=4.0, cubic=-16.0)
+    halved = measure.input_intercept_dbm(powers, levels)
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=4.0, cubic=-8.0)
+    assert abs(measure.input_intercept_dbm(powers, levels) - halved - 10 * math.log10(2)) <= 0.1
+
+
+def test_intercept_with_tones_in_both_orders():
+    forward = measure.input_intercept_dbm(*sweep([0.005, 0.01, 0.02], gain=4.0, cubic=-8.0))
+    reverse = measure.input_intercept_dbm(*sweep([0.005, 0.01, 0.02], tones=(HIGH_TONE, LOW_TONE), gain=4.0, cubic=-8.0))
+    assert forward == pytest.approx(reverse, abs=1e-9)
+
+
+@pytest.mark.parametrize("below, above", [(6.0, 3.0), (3.0, 6.0)])
+def test_intercept_takes_the_worse_side_in_both_orders(below, above):
+    gain = 4.0
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=gain, cubic=0.0, below=below, above=above)
+    worse = 10 * math.log10(gain / max(below, above)) + measure.dbm(1.0, 50.0)
+    found = measure.input_intercept_dbm(powers, levels)
+    print(f"products {below} and {above}: intercept {found:.3f} dBm, worse side {worse:.3f} dBm")
+    assert found == pytest.approx(worse, abs=0.05)
+    assert measure.input_intercept_dbm(powers[::-1], levels[::-1]) == pytest.approx(found, abs=1e-9)
+
+
+def test_intercept_fails_where_slopes_do_not_hold():
+    # Drive the cubic far into compression, where the fundamental no longer rises with slope 1.
+    powers, levels = sweep([0.4, 0.6, 0.9], gain=4.0, cubic=-8.0)
+    with pytest.raises(MeasureError, match="slopes of 1 and 3"):
+        measure.input_intercept_dbm(powers, levels)
+
+
+def test_intercept_fails_on_linear_amplifier():
+    # Leave only rounding noise at the products, which never rises with slope 3.
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=4.0, cubic=0.0)
+    with pytest.raises(MeasureError):
+        measure.input_intercept_dbm(powers, levels)
+
+
+@pytest.mark.parametrize("case", ["too_few", "missing_level", "repeated_power", "nan_power"])
+def test_intercept_fails_on_missing_or_garbled_sweep(case):
+    powers, levels = sweep([0.005, 0.01, 0.02], gain=4.0, cubic=-8.0)
+    if case == "too_few":
+        powers, levels = powers[:2], levels[:2]
+    elif case == "missing_level":
+        del levels[1]["above"]
+    elif case == "repeated_power":
+        powers[2] = powers[1]
+    else:
+        powers[0] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.input_intercept_dbm(powers, levels)
+
+
+@pytest.mark.parametrize("case", ["partial_window", "not_a_number", "short", "equal_tones"])
+def test_two_tone_levels_fail_on_garbled_record(case):
+    time, output = two_tone_record(0.01, gain=4.0, cubic=-8.0)
+    tones, stop = (LOW_TONE, HIGH_TONE), 50e-9
+    if case == "partial_window":
+        stop = 37.5e-9
+    elif case == "not_a_number":
+        output[100] = float("nan")
+    elif case == "short":
+        time, output = time[:8], output[:8]
+    else:
+        tones = (LOW_TONE, LOW_TONE)
+    with pytest.raises(MeasureError):
+        measure.two_tone_levels(time, output, *tones, 0.0, stop, 50.0)

@@ -1,0 +1,22 @@
+goodwake_lna two-tone
+.param en_dc={vdd} en_delay=5n en_high=1 supply_at_zero=1 supply_wire=1n power=-30
+.include board.inc
+
+* two tones 40 MHz apart about 4 GHz, each of available power {power} dBm
+.param emf={sqrt(8 * 50 * 1e-3 * pow(10, power / 10))}
+vlow low 0 dc 0 sin(0 {emf} 3.98g)
+vhigh source low dc 0 sin(0 {emf} 4.02g)
+rsource source rfin 50
+rload port2 0 50
+
+* Step the power 5 dB at a time, from about 20 dB below the intercept that the model gives.
+.control
+save port2
+foreach level -30 -25 -20
+  alterparam power = $level
+  reset
+  tran 1p 60n 0 5p
+  wrdata two_tone_{$level}.txt v(port2)
+end
+.endc
+.end

@@ -1,0 +1,120 @@
+"""Model fitting on known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from goodwake import measure, model
+from goodwake.model import ModelError
+
+BAND = np.linspace(3e9, 5e9, 41)
+
+
+def two_poles(frequency, first, second):
+    return 1 / np.sqrt((1 + (frequency / first) ** 2) * (1 + (frequency / second) ** 2))
+
+
+@pytest.mark.parametrize("first, second", [(2.5e9, 9e9), (9e9, 2.5e9)])
+def test_poles_of_known_cascade_in_both_orders(first, second):
+    found = model.fit_poles(BAND, 7.0 * two_poles(BAND, first, second))
+    print(f"poles {first:.3g} and {second:.3g} Hz found as {found[0]:.3g} and {found[1]:.3g} Hz")
+    assert found[0] == pytest.approx(min(first, second), rel=0.05)
+    assert found[1] == pytest.approx(max(first, second), rel=0.05)
+
+
+def test_gain_below_pole_keeps_centre_gain():
+    gain = model.dc_gain(3.0, 4e9)
+    assert gain == pytest.approx(3.0 * math.sqrt(2))
+    assert gain / math.hypot(1, 1) == pytest.approx(3.0)
+
+
+def test_cubic_of_known_transfer():
+    volts = np.linspace(0.5, 0.7, 81)
+    output = 0.9 - 4.0 * (volts - 0.6) + 0.3 * (volts - 0.6) ** 2 + 10.0 * (volts - 0.6) ** 3
+    slope, cubic = model.fit_cubic(volts, output, 0.6)
+    print(f"slope {slope:.4f}, cubic {cubic:.4f} 1/V^2")
+    assert slope == pytest.approx(-4.0, rel=1e-6)
+    assert cubic == pytest.approx(-2.5, rel=1e-6)
+
+
+def test_cubic_fails_on_short_or_garbled_sweep():
+    with pytest.raises(ModelError):
+        model.fit_cubic(np.linspace(0, 1, 4), np.zeros(4), 0.5)
+    volts = np.linspace(0, 1, 20)
+    output = volts.copy()
+    output[3] = np.nan
+    with pytest.raises(ModelError):
+        model.fit_cubic(volts, output, 0.5)
+
+
+def enable_and_line(tau, falling=False):
+    time = np.linspace(0, 100e-9, 5001)
+    ramp = np.clip((time - 5e-9) / 200e-12, 0, 1)
+    enable = 1.2 * (1 - ramp if falling else ramp)
+    line = 0.6 * (1 - np.exp(-np.maximum(time - 5.1e-9, 0) / tau))
+    return time, enable, line
+
+
+def test_settling_time_constant_of_exponential():
+    for tau in (3e-9, 6e-9):
+        time, enable, line = enable_and_line(tau)
+        found = model.settle_tau(time, enable, line, 1.2)
+        print(f"tau {tau:.3g} s found as {found:.3g} s")
+        assert found == pytest.approx(tau, rel=0.03)
+
+
+def test_settling_fails_on_swapped_edge_and_still_line():
+    time, enable, line = enable_and_line(3e-9, falling=True)
+    with pytest.raises((ModelError, measure.MeasureError)):
+        model.settle_tau(time, enable, line, 1.2)
+    time, enable, _ = enable_and_line(3e-9)
+    with pytest.raises(ModelError):
+        model.settle_tau(time, enable, np.full_like(time, 0.6), 1.2)
+
+
+def test_intercept_estimate_of_single_stage():
+    # A lone cubic stage behind a matched 50 ohm input: A = sqrt(4 / (3 |c|)) at its input, half the EMF.
+    parameters = {"rin": 50.0, "ladder": 1.0, "gain1": 1.0, "cubic1": -1.0, "pole1": math.inf,
+                  "gain2": 1.0, "cubic2": 0.0, "pole2": math.inf, "gain3": 1.0, "cubic3": 0.0}
+    amplitude = math.sqrt(4 / 3)
+    known = 10 * math.log10((2 * amplitude) ** 2 / (8 * 50) / 1e-3)
+    assert model.estimated_intercept_dbm(parameters) == pytest.approx(known, abs=1e-9)
+    assert model.two_tone_emf(known) == pytest.approx(2 * amplitude)
+
+
+def test_rewire_moves_one_net_and_adds_port():
+    text = (".subckt top A B C\nX1 A N cell\nX2 N B C other w=1u\n.ends top\n")
+    copy = model.rewire(text, "top", "X2", nets={"N": "N_SWEEP"}, extra=("N_SWEEP",), new_name="top_sweep")
+    print(copy)
+    assert copy.splitlines()[0] == ".subckt top_sweep A B C N_SWEEP"
+    assert "X1 A N cell" in copy
+    assert "X2 N_SWEEP B C other w=1u" in copy
+    moved = model.rewire(text, "top", "X1", cell="cell_sweep", extra=("S",), new_name="top_moved")
+    assert "X1 A N S cell_sweep" in moved
+    with pytest.raises(ModelError):
+        model.rewire(text, "top", "X9", nets={"N": "M"})
+    with pytest.raises(ModelError):
+        model.rewire(text, "nothing", "X1")
+
+
+def test_two_tone_bench_file(tmp_path):
+    time = np.linspace(0, 60e-9, 60001)
+    for power in (-30, -25, -20):
+        emf = model.two_tone_emf(power)
+        tones = emf / 2 * (np.cos(2 * math.pi * 3.98e9 * time) + np.cos(2 * math.pi * 4.02e9 * time))
+        output = 3.0 * tones - 40.0 * tones ** 3
+        with open(tmp_path / f"two_tone_{power}.txt", "w") as file:
+            for point, value in zip(time, output):
+                file.write(f"{point:.12e} {value:.12e}\n")
+    figures = measure.bench_two_tone(tmp_path, measure_options())
+    known = measure.dbm(math.sqrt(4 / 3 * 3.0 / 40.0), 50.0)
+    print(f"two-tone bench intercept {figures['iip3_dbm']:.3f} dBm, known {known:.3f} dBm")
+    assert figures["iip3_dbm"] == pytest.approx(known, abs=0.1)
+    (tmp_path / "two_tone_-20.txt").write_text("garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_two_tone(tmp_path, measure_options())
+
+
+def measure_options():
+    return measure.argparse.Namespace(source_ohms=50.0)
