@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := sparam noise startup powerdown loopgain input_block buffer_block bias_block
+SIZING_CORNERS := tt slow_cold fast_hot
 
 .PHONY: setup check test layout signoff sizing plots crossings model two-tone clean
 
@@ -11,8 +12,9 @@ CROSSING_BENCHES := sparam noise startup powerdown loopgain input_block buffer_b
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Run the tests, then sign-off
-check: test signoff
+# Draw the blocks, run the tests, then sign-off
+# The sizing test simulates the drawn blocks, so the layout is drawn first and once.
+check: layout test signoff
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -28,9 +30,20 @@ signoff: layout
 	  signoff run $$config; \
 	done
 
-# Print the sizing tables at the three corners
+# Print the input stage's sizing tables at the three corners, one core each, outside CI
 sizing:
-	$(PYTHON) -m goodwake.sizing
+	@mkdir -p build/sizing
+	@pids=""; for corner in $(SIZING_CORNERS); do \
+	  echo "signoff sim signoff/goodwake_lna.toml sizing --corner $$corner"; \
+	  signoff sim signoff/goodwake_lna.toml sizing --corner $$corner --samples 0 -j 1 \
+	    --out build/sizing/$$corner > build/sizing/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SIZING_CORNERS); do \
+	  cat build/sizing/$$corner/spec/sizing/$$corner/command.log 2>/dev/null; \
+	  cat build/sizing/$$corner.log; \
+	done; \
+	exit $$status
 
 # Run the shortest benches at the crossings of the specification's ranges, outside CI
 crossings: layout

@@ -33,8 +33,9 @@ case are the reviewers' hand calculations unless a simulation is named.
      - high
      - 16 dB in the TIA shrinks the gain stage's share, the inverter runs at
        3.5 mA, and the ladder is budgeted at 1.0 dB.
-     - Row noise_figure at every corner, and ``make sizing`` printing each
-       contribution beside ``.noise``.
+     - Row noise_figure at every corner, and ``make sizing`` printing the
+       closed-form noise of Rf and the inverter's channels beside each
+       group of ``.noise``.
    * - DR3
      - Both gain stages follow the inverter's gm, which falls to about a
        third of typical at slow_cold at minimum length, so S21 falls 5 to 7 dB.
@@ -61,7 +62,9 @@ case are the reviewers' hand calculations unless a simulation is named.
      - high
      - Budget Cin at 0.6 pF or less and size the ladder against the stage's
        simulated input admittance.
-     - Cin at 5 GHz in ``make sizing``, and row s11_band at every corner.
+     - Cin at 5 GHz in ``make sizing``, in closed form with the junction,
+       overlap and Miller capacitance beside ngspice, and row s11_band at
+       every corner.
    * - DR6
      - A nF-class DC block at the test port recharges in about 75 ns, so
        the envelope at 100 ns is itself unsettled.

@@ -67,13 +67,27 @@ make setup
 
 | Command | What it does |
 |---|---|
-| `make check` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` (the CI test command) |
+| `make check` | draws the blocks, runs the pytest tests, then `signoff run` on every configuration in `signoff/` (the CI test command) |
 | `make layout` | draws the core's five blocks into build/gds with `goodwake/layout.py` |
 | `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
-| `make sizing` | prints the gm/ID sizing tables at the three corners |
+| `make sizing` | runs the sizing bench at tt, slow_cold and fast_hot and prints the input stage's closed forms beside ngspice |
 | `make plots` | draws the datasheet plots from the last sign-off run, and a picture of the drawn blocks |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
+
+## Sizing
+
+The sizing bench (`sizing` in `signoff/goodwake_lna.toml`) runs `goodwake/sizing.py` once for each corner, on the extracted blocks and through signoff's kit header, so its corners are those of the limits file. You run it at all three corners with `make sizing`, or at one with `signoff sim signoff/goodwake_lna.toml sizing --corner tt --samples 0`. Each run leaves its decks, logs and tables in `build/sizing/CORNER/spec/sizing/CORNER/`.
+
+The script first simulates the whole core from 50 ohm and reads the forward bias that `lna_wellbias` sets on VNW and VPW. Its gm/ID tables are swept at well biases from -100 to 500 mV, and the inverter's trip point, gm, output resistance, drain noise and capacitances are taken from them at the measured bias. The closed forms in `goodwake/sizing_equations.py` then give Rin, gain, the noise of Rf and of the inverter's channels, and Cin, which are printed beside ngspice.
+
+| Closed form | What it includes |
+|---|---|
+| Rin and gain | the enable switches as source degeneration, the self-biased load |
+| noise of Rf and channels | the DC block in the source impedance, the drain noise of inverter and load |
+| Cin at 5 GHz | gate, overlap and drain junction capacitance, the extracted wiring, Cgd through the stage's gain, and the gate coil into the gain stage's gate on VX |
+
+Note that the kit enlarges the gate charge and overlap of a schematic device (pre_layout=1), so the tables take pre_layout from the netlist that is simulated. The closed forms leave out the gate-induced noise and the delay of gm. You should expect Cin 15 to 23 percent below ngspice, where the simulated gain falls faster with frequency than the two-node model's. No row reads the bench's figures, so CI runs it only through `tests/test_sizing.py` at tt.
 
 ## Files
 
@@ -81,7 +95,7 @@ make setup
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared test board |
-| goodwake/ | measurement code, sizing script, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
+| goodwake/ | measurement code, the sizing script and its closed forms, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
 | signoff/ | the models configuration of the whole amplifier, one analog configuration for each drawn block, the crossings configuration, the copied limits file and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table and design notes |
