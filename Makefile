@@ -19,7 +19,7 @@ check: layout test signoff
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Draw the core's blocks into build/gds
+# Draw the core and its blocks into build/gds
 layout:
 	$(PYTHON) -m goodwake.layout build/gds
 
@@ -67,7 +67,7 @@ two-tone: layout
 clean:
 	rm -rf build
 
-# Draw the datasheet plots from the last sign-off runs
+# Draw the datasheet plots from the last sign-off runs, and the pictures of the layouts
 plots:
 	$(PYTHON) -m goodwake.plots
-	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/blocks.png
+	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/blocks.png --core-plot doc/plots/core.png

@@ -8,8 +8,8 @@ rload port2 0 50
 
 * Start with every node discharged and ramp the board supply, as at the first power-up.
 .control
-save en xdut.xcore.xinput.gate xdut.xcore.nbias xdut.xcore.vcas xdut.xcore.vnw xdut.xcore.vpw
+save en xdut.xcore.xinput.gate xdut.xcore.nbias xdut.xcore.vcas xdut.vnw xdut.vpw
 tran 20p 115n 0 20p uic
-wrdata startup.txt v(en) v(xdut.xcore.xinput.gate) v(xdut.xcore.nbias) v(xdut.xcore.vcas) v(xdut.xcore.vnw) v(xdut.xcore.vpw)
+wrdata startup.txt v(en) v(xdut.xcore.xinput.gate) v(xdut.xcore.nbias) v(xdut.xcore.vcas) v(xdut.vnw) v(xdut.vpw)
 .endc
 .end

@@ -9,10 +9,11 @@ vhigh source low dc 0 sin(0 {emf} 4.02g)
 rsource source rfin 50
 rload port2 0 50
 
-* Step the power 5 dB at a time, from about 20 dB below the intercept that the model gives.
+* Step the power 5 dB at a time, from about 30 dB below the intercept that the model gives.
+* At -20 dBm a tone the gain stage's output swing already compresses the tones, so stay below it.
 .control
 save port2
-foreach level -30 -25 -20
+foreach level -40 -35 -30 -25
   alterparam power = $level
   reset
   tran 1p 60n 0 5p

@@ -8,8 +8,8 @@ rsource source rfin 50
 rload port2 0 50
 
 .control
-save en port2 xdut.xcore.vnw xdut.xcore.vpw
+save en port2 xdut.vnw xdut.vpw
 tran 1p 210n 0 5p
-wrdata wake.txt v(en) v(port2) v(xdut.xcore.vnw) v(xdut.xcore.vpw)
+wrdata wake.txt v(en) v(port2) v(xdut.vnw) v(xdut.vpw)
 .endc
 .end

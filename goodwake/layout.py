@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -933,6 +934,15 @@ def touching(shapes, space=0.25):
     return found
 
 
+def refuse_shorts(shapes, cell, what):
+    """Stop the build if shapes of different nets touch."""
+    shorts = touching(shapes)
+    for first, second in shorts:
+        print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
+    if shorts:
+        sys.exit(f"{cell}: {len(shorts)} {what} of different nets touch")
+
+
 def build_bias(out_folder):
     started = time.time()
     pcells = out_folder / "pcells" / "lna_bias"
@@ -1171,11 +1181,7 @@ def build_bias(out_folder):
     block.metal(TM1, riser_x, well_tap_y + 0.11, units_left + 2.0, well_tap_y + 2.9)
 
     # check the stubs and tracks for shorts before labelling
-    shorts = touching(shapes)
-    for first, second in shorts:
-        print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
-    if shorts:
-        sys.exit(f"lna_bias: {len(shorts)} stubs or tracks of different nets touch")
+    refuse_shorts(shapes, "lna_bias", "stubs or tracks")
 
     # label the ports and inner nets
     print("labelling", flush=True)
@@ -1618,6 +1624,303 @@ def build_wellbias(out_folder):
     return write_block(block, out_folder / "lna_wellbias.gds", started)
 
 
+# blocks of lna_core: origin (um), rotation (degrees) and mirroring across the x axis
+# The bias block is turned half a turn, so that its ports face the trunks on its
+# right. The buffer is mirrored, so that its bypass hangs down beside the well-bias
+# block and its stopper meets the cascode drain rail.
+CORE_BLOCKS = {
+    "lna_input": ((0.0, 0.0), 0, False),
+    "lna_gain": ((48.0, 0.0), 0, False),
+    "lna_buffer": ((113.0, 37.48), 0, True),
+    "lna_bias": ((-13.0, -17.5), 180, False),
+    "lna_wellbias": ((10.0, -84.0), 0, False),
+}
+
+# port label centres of the drawn blocks, in block coordinates
+# The core wiring lands on the shapes under these labels, so a block whose
+# ports have moved stops the build.
+CORE_BLOCK_PORTS = {
+    "lna_input": {"RFI": (-115.75, -9.475), "VX": (1.0, 18.05), "ENI": (-2.5, -0.33), "ENB": (-2.5, 29.53),
+                  "VNW": (2.2, 6.16), "VPW": (2.0, 7.8), "VDD": (1.0, 33.56), "VSS": (1.0, 1.3)},
+    "lna_gain": {"VG": (-2.5, 15.93), "VCAS": (-2.5, 29.44), "ENI": (-2.5, -0.33), "GOUT": (1.0, 27.81),
+                 "PEAK": (18.42, 32.09), "VPW": (2.0, 14.76), "VNW": (17.945, 18.76), "VSS": (1.0, 1.3)},
+    "lna_buffer": {"GOUT": (-10.5, 9.67), "RFOUT": (1.0, 5.2), "NBIAS": (-2.5, -0.33), "ENB": (-2.5, 16.33),
+                   "VDD": (1.0, 20.36), "VSS": (1.0, 1.3)},
+    "lna_bias": {"EN": (-7.5, 8.875), "ENB": (-7.5, 8.175), "ENI": (-7.5, 9.575), "NBIAS": (-7.5, 6.075),
+                 "VCAS": (-7.5, 10.275), "IREF": (-6.99, 0.72), "VSS": (-6.95, -1.5), "VDD": (0.25, 19.5)},
+    "lna_wellbias": {"NBIAS": (34.56, 9.575), "ENI": (32.315, 13.075), "ENB": (27.165, 11.675),
+                     "COMPARE": (27.42, 10.975), "DRIVE": (41.805, 15.175), "VNW": (2.4, 6.075),
+                     "VPW": (20.95, 10.275), "VSS": (25.65, -1.5), "VDD": (38.78, 23.35)},
+}
+
+# Vertical Metal4 trunks left of the input stage, x of their left edges
+CORE_TRUNKS = {"ENB": -4.5, "ENI": -3.5, "VNW": -2.5, "NBIAS": -1.5, "VCAS": -0.5, "VPW": 0.5}
+# Metal3 bus under the input and gain stages, y of the lower edges
+CORE_BUS = {"ENI": -5.0, "VCAS": -6.2, "VPW": -7.4, "VNW": -8.6, "NBIAS": -9.8, "ENB": -11.0}
+CORE_WIRE = 0.5
+CORE_PORTS = {"RFI", "RFOUT", "PEAK", "VX", "VG", "EN", "IREF", "VDD", "VSS", "VNW", "VPW"}
+
+
+def core_point(name, x, y):
+    (origin_x, origin_y), rotation, mirrored = CORE_BLOCKS[name]
+    if mirrored:
+        y = -y
+    if rotation == 180:
+        return origin_x - x, origin_y - y
+    return origin_x + x, origin_y + y
+
+
+def core_box(name, x0, y0, x1, y1):
+    (ax, ay), (bx, by) = core_point(name, x0, y0), core_point(name, x1, y1)
+    return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+
+def add_block_cell(library, path, name):
+    """Copy a drawn block into the core library without its labels and pin shapes."""
+    source = gdstk.read_gds(str(path))
+    top = source[name]
+    for cell in source.cells:
+        if cell is not top:
+            cell.name = f"{name}_{cell.name}"
+        library.add(cell)
+    found = {label.text: label.origin for label in top.labels if label.texttype == PIN_DATATYPE}
+    for port, (x, y) in CORE_BLOCK_PORTS[name].items():
+        if port not in found or abs(found[port][0] - x) > 0.01 or abs(found[port][1] - y) > 0.01:
+            sys.exit(f"lna_core: port {port} of {name} is no longer at ({x}, {y}) um, redraw the core wiring")
+    top.remove(*top.labels)
+    top.remove(*[polygon for polygon in top.polygons if polygon.datatype == PIN_DATATYPE])
+    return top
+
+
+def build_core(out_folder):
+    started = time.time()
+    block = Block("lna_core", None)
+    shapes = []
+
+    def add(level, net, x0, y0, x1, y1):
+        block.metal(level, x0, y0, x1, y1)
+        shapes.append((level, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+    def pad(low, high, net, x0, y0, x1, y1):
+        for level in range(low, high + 1):
+            add(level, net, x0, y0, x1, y1)
+        block.vias(low, high, x0, y0, x1, y1)
+
+    def trunk_via(net, y0, y1):
+        x0 = CORE_TRUNKS[net]
+        block.vias(M3, M4, x0, y0, x0 + CORE_WIRE, y1)
+
+    # place the drawn blocks, drawing any that are missing
+    print("placing the blocks", flush=True)
+    builders = {"lna_input": build_input, "lna_gain": build_gain, "lna_buffer": build_buffer,
+                "lna_bias": build_bias, "lna_wellbias": build_wellbias}
+    for name, ((x, y), rotation, mirrored) in CORE_BLOCKS.items():
+        path = out_folder / f"{name}.gds"
+        if not path.exists():
+            print(f"drawing {name} first", flush=True)
+            builders[name](out_folder)
+        cell = add_block_cell(block.library, path, name)
+        block.cell.add(gdstk.Reference(cell, (x, y), rotation=math.radians(rotation), x_reflection=mirrored))
+
+    print("wiring", flush=True)
+    reach = {net: [] for net in CORE_TRUNKS}
+
+    # land the bias ports on the trunks
+    for net in ("ENB", "ENI", "NBIAS", "VCAS"):
+        x, y = core_point("lna_bias", *CORE_BLOCK_PORTS["lna_bias"][net])
+        trunk_right = CORE_TRUNKS[net] + CORE_WIRE
+        add(M3, net, x + 0.3, y - 0.15, trunk_right, y + 0.15)
+        trunk_via(net, y - 0.15, y + 0.15)
+        reach[net].append(y - 0.15)
+
+    # land the well-bias ports on the trunks, extending their tracks to the left
+    for net in ("ENB", "ENI", "VNW", "VPW"):
+        x, y = core_point("lna_wellbias", *CORE_BLOCK_PORTS["lna_wellbias"][net])
+        add(M3, net, CORE_TRUNKS[net], y - 0.15, x, y + 0.15)
+        trunk_via(net, y - 0.15, y + 0.15)
+        reach[net].append(y - 0.15)
+
+    # join COMPARE to DRIVE left of the well-bias block
+    join_x = 6.0
+    ends = []
+    for port in ("COMPARE", "DRIVE"):
+        x, y = core_point("lna_wellbias", *CORE_BLOCK_PORTS["lna_wellbias"][port])
+        add(M3, "COMPARE", join_x, y - 0.15, x, y + 0.15)
+        block.vias(M3, M4, join_x, y - 0.15, join_x + CORE_WIRE, y + 0.15)
+        ends.append(y)
+    add(M4, "COMPARE", join_x, min(ends) - 0.15, join_x + CORE_WIRE, max(ends) + 0.15)
+
+    # take the well-bias NBIAS track out to the right, to the drop that the buffer shares
+    x, y = core_point("lna_wellbias", *CORE_BLOCK_PORTS["lna_wellbias"]["NBIAS"])
+    nbias_x = 99.5
+    add(M3, "NBIAS", x, y - 0.15, nbias_x + CORE_WIRE, y + 0.15)
+    block.vias(M3, M4, nbias_x, y - 0.15, nbias_x + CORE_WIRE, y + 0.15)
+    drops = [("NBIAS", nbias_x, y - 0.15)]
+
+    # land the input stage's enables on the trunks
+    for net in ("ENI", "ENB"):
+        x, y = core_point("lna_input", *CORE_BLOCK_PORTS["lna_input"][net])
+        x0 = CORE_TRUNKS[net]
+        add(M2, net, x0, y - 0.15, x + 0.4, y + 0.15)
+        pad(M2, M4, net, x0, y - 0.3, x0 + 0.6, y + 0.3)
+        reach[net].append(y + 0.3)
+
+    # tie the left side of the input stage's isolbox ring to the VNW trunk
+    ring_left = -1.48
+    x0 = CORE_TRUNKS["VNW"] - 0.2
+    add(M1, "VNW", x0, 8.7, ring_left + 0.2, 9.3)
+    pad(M1, M4, "VNW", x0, 8.6, x0 + 0.7, 9.4)
+    reach["VNW"].append(9.4)
+
+    # take the input stage's p-well tie up from its right end, clear of the switched-source plate
+    pad(M1, M4, "VPW", 18.3, 7.38, 21.5, 8.22)
+    drops.append(("VPW", 18.3, 8.22))
+
+    # bring the gain stage's ENI and VCAS out to the left and down
+    for net, x0 in (("ENI", 41.6), ("VCAS", 40.2)):
+        x, y = core_point("lna_gain", *CORE_BLOCK_PORTS["lna_gain"][net])
+        add(M2, net, x0, y - 0.15, x + 0.4, y + 0.15)
+        pad(M2, M4, net, x0, y - 0.3, x0 + 0.6, y + 0.3)
+        drops.append((net, x0, y + 0.3))
+
+    # tie the gain stage's p-well over its isolbox ring on Metal2, clear of the SOURCE plate
+    tie_left, tie_right = core_point("lna_gain", 0.5, 0)[0], core_point("lna_gain", 22.6, 0)[0]
+    tie_low, tie_high = 14.34, 15.18
+    add(M2, "VPW", tie_left, tie_low, tie_right, tie_high)
+    block.vias(M1, M2, tie_left, tie_low, tie_left + 15.5, tie_high)
+    pad(M2, M4, "VPW", tie_right - 0.6, tie_low, tie_right, tie_high)
+    drops.append(("VPW", tie_right - 0.6, tie_high))
+
+    # drop the gain stage's VNW from its ring tie
+    x, y = core_point("lna_gain", *CORE_BLOCK_PORTS["lna_gain"]["VNW"])
+    drops.append(("VNW", x - 0.225, y - 2.0))
+
+    # bring the buffer's NBIAS and ENB out to the left of its bypass and down
+    for net, x0 in (("NBIAS", nbias_x), ("ENB", 98.0)):
+        x, y = core_point("lna_buffer", *CORE_BLOCK_PORTS["lna_buffer"][net])
+        add(M2, net, x0, y - 0.15, x + 0.4, y + 0.15)
+        pad(M2, M4, net, x0, y - 0.3, x0 + 0.6, y + 0.3)
+        drops.append((net, x0, y + 0.3))
+
+    # draw the drops and the bus
+    span = {net: [CORE_TRUNKS[net]] for net in CORE_BUS}
+    for net, x0, top in drops:
+        low = CORE_BUS[net]
+        bottom, upper = (low, top) if top > low else (top, low + CORE_WIRE)
+        width = 0.45 if net == "VNW" else CORE_WIRE
+        add(M4, net, x0, bottom, x0 + width, upper)
+        block.vias(M3, M4, x0, low, x0 + width, low + CORE_WIRE)
+        span[net].append(x0 + width)
+    for net, low in CORE_BUS.items():
+        add(M3, net, CORE_TRUNKS[net], low, max(span[net]), low + CORE_WIRE)
+        trunk_via(net, low, low + CORE_WIRE)
+        reach[net].append(low)
+        reach[net].append(low + CORE_WIRE)
+        block.label(M3, net, CORE_TRUNKS[net] + 1.0, low, CORE_TRUNKS[net] + 2.0, low + CORE_WIRE,
+                    port=net in CORE_PORTS)
+
+    # draw the trunks over the span of their landings
+    for net, ys in reach.items():
+        x0 = CORE_TRUNKS[net]
+        add(M4, net, x0, min(ys), x0 + CORE_WIRE, max(ys))
+
+    # Run VX and VG up to Metal5 pads between the input and gain stages, 3 um
+    # apart so that each can take a TopMetal1 landing for the gate coil.
+    vx_pad = (32.5, 17.05, 34.5, 19.05)
+    add(M3, "VX", 32.0, 17.05, vx_pad[2], 19.05)
+    pad(M3, M5, "VX", *vx_pad)
+    x, y = core_point("lna_gain", *CORE_BLOCK_PORTS["lna_gain"]["VG"])
+    vg_pad = (37.5, y - 0.93, 39.5, y + 1.07)
+    add(M2, "VG", vg_pad[0], y - 0.15, x + 0.4, y + 0.15)
+    pad(M2, M5, "VG", *vg_pad)
+
+    # join GOUT from the cascode drain rail to the buffer's gate stopper
+    x, y = core_point("lna_buffer", *CORE_BLOCK_PORTS["lna_buffer"]["GOUT"])
+    rail_end = core_point("lna_gain", 27.3, 0)[0]
+    add(M3, "GOUT", rail_end, y - 0.5, x + 1.0, y + 0.5)
+    pad(M2, M3, "GOUT", x - 0.5, y - 0.37, x + 0.4, y + 0.53)
+    block.label(M3, "GOUT", rail_end + 1.0, y - 0.5, rail_end + 2.0, y + 0.5, port=False)
+
+    # put PEAK on a Metal5 pad over its stack
+    x, y = core_point("lna_gain", *CORE_BLOCK_PORTS["lna_gain"]["PEAK"])
+    peak = (x - 1.88, y - 0.65, x + 1.88, y + 0.65)
+    add(M5, "PEAK", *peak)
+    block.vias(M4, M5, *peak)
+
+    # Take RFOUT from the end of the sink's drain rail out to the right edge, above
+    # the VSS riser beside it.
+    add(M3, "RFOUT", *core_box("lna_buffer", 60.0, 2.7, 61.0, 7.7))
+    rfout = core_box("lna_buffer", 60.0, 5.2, 75.0, 7.7)
+    add(M3, "RFOUT", *rfout)
+
+    # collect VSS on a Metal5 strap under the input and gain stages
+    strap = (-8.6, -3.5, 99.0, 8.0)
+    add(M5, "VSS", *strap)
+    for x0, x1 in ((1.0, 16.5), (45.5, 64.8), (67.0, 69.3), (71.3, 80.5)):
+        pad(M3, M5, "VSS", x0, -1.85, x1, -0.65)
+    bias_tie = core_box("lna_bias", -7.8, -1.85, -4.4, -1.15)
+    pad(M3, M5, "VSS", *bias_tie)
+    add(M5, "VSS", bias_tie[0], bias_tie[1], bias_tie[0] + 3.0, strap[3])
+    wellbias_tie = core_box("lna_wellbias", 5.0, 0.35, 19.5, 2.25)
+    pad(M3, M5, "VSS", *wellbias_tie)
+    add(M5, "VSS", wellbias_tie[0], wellbias_tie[1], wellbias_tie[0] + 3.0, strap[3])
+
+    # Take the buffer's VSS left round its bypass, whose Metal5 plate is its drain.
+    buffer_tie = core_box("lna_buffer", 1.0, -1.8, 20.0, 2.2)
+    pad(M3, M5, "VSS", *buffer_tie)
+    add(M5, "VSS", strap[2] - 4.0, buffer_tie[1], buffer_tie[2], buffer_tie[3])
+    add(M5, "VSS", strap[2] - 4.0, strap[1], strap[2] - 1.0, buffer_tie[3])
+
+    # Collect VDD on TopMetal1 over the stages. The input stage's VDD straps
+    # already carry Via3 at its top rail, so its pad starts at Metal4.
+    pad(M4, TM1, "VDD", 1.0, 34.0, 25.8, 36.5)
+    buffer_tie = core_box("lna_buffer", 1.0, 19.5, 19.5, 22.4)
+    pad(M3, TM1, "VDD", *buffer_tie)
+    vdd_strap = (1.0, 34.8, buffer_tie[2], 37.8)
+    add(TM1, "VDD", *vdd_strap)
+    add(TM1, "VDD", buffer_tie[0], buffer_tie[1], buffer_tie[2], vdd_strap[3])
+    bias_tie = core_box("lna_bias", 2.0, 16.75, 7.5, 18.65)
+    pad(M3, TM1, "VDD", *bias_tie)
+    wellbias_tie = core_box("lna_wellbias", 10.0, 19.75, 14.0, 21.55)
+    pad(M3, TM1, "VDD", *wellbias_tie)
+    riser = (3.0, 6.0)
+    add(TM1, "VDD", riser[0], wellbias_tie[1], riser[1], vdd_strap[3])
+    add(TM1, "VDD", bias_tie[0], bias_tie[1], riser[1], bias_tie[3])
+    add(TM1, "VDD", riser[0], wellbias_tie[1], wellbias_tie[2], wellbias_tie[3])
+
+    # take EN and IREF down to the lower edge, right of the trunks
+    bottom = core_box("lna_wellbias", 0.0, -46.8, 1.0, 0.0)[1]
+    x, y = core_point("lna_bias", *CORE_BLOCK_PORTS["lna_bias"]["EN"])
+    en_x = 2.0
+    add(M3, "EN", x + 0.3, y - 0.15, en_x + CORE_WIRE, y + 0.15)
+    block.vias(M3, M4, en_x, y - 0.15, en_x + CORE_WIRE, y + 0.15)
+    add(M4, "EN", en_x, bottom, en_x + CORE_WIRE, y + 0.15)
+    x, y = core_point("lna_bias", *CORE_BLOCK_PORTS["lna_bias"]["IREF"])
+    iref_x = 3.0
+    add(M2, "IREF", x + 0.3, y - 0.15, iref_x + 0.6, y + 0.15)
+    pad(M2, M4, "IREF", iref_x, y - 0.3, iref_x + 0.6, y + 0.3)
+    add(M4, "IREF", iref_x, bottom, iref_x + CORE_WIRE, y + 0.3)
+
+    # check the core wiring for shorts before labelling
+    refuse_shorts(shapes, "lna_core", "wires")
+
+    # label the ports and inner nets
+    print("labelling", flush=True)
+    x, y = core_point("lna_input", *CORE_BLOCK_PORTS["lna_input"]["RFI"])
+    block.label(M5, "RFI", x - 2.0, y - 2.0, x + 2.0, y + 2.0)
+    block.label(M3, "RFOUT", rfout[2] - 2.0, rfout[1], rfout[2], rfout[3])
+    block.label(M5, "PEAK", peak[0] + 1.0, peak[1], peak[0] + 2.0, peak[3])
+    block.label(M5, "VX", *vx_pad)
+    block.label(M5, "VG", *vg_pad)
+    block.label(M4, "EN", en_x, bottom, en_x + CORE_WIRE, bottom + 1.0)
+    block.label(M4, "IREF", iref_x, bottom, iref_x + CORE_WIRE, bottom + 1.0)
+    block.label(M4, "VDD", 1.0, 34.0, 3.0, 36.0)
+    block.label(M5, "VSS", strap[0], strap[1], strap[0] + 2.0, strap[3])
+    block.label(M4, "COMPARE", join_x, min(ends), join_x + CORE_WIRE, max(ends), port=False)
+
+    return write_block(block, out_folder / "lna_core.gds", started)
+
+
 # draw a PNG of a GDS through KLayout's LayoutView
 def snapshot(gds, png, width=900, height=420):
     script = gds.parent / "pcells" / "snapshot.py"
@@ -1632,21 +1935,32 @@ def snapshot(gds, png, width=900, height=420):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the layouts of the core's blocks")
+    parser = argparse.ArgumentParser(description="draw the layouts of the core and its blocks")
     parser.add_argument("out", nargs="?", default="build/gds", help="folder for the GDS")
     parser.add_argument("--plot", metavar="PNG", help="also draw a picture of the drawn blocks side by side")
+    parser.add_argument("--core-plot", metavar="PNG", help="also draw a picture of lna_core")
+    parser.add_argument("--core-only", action="store_true",
+                        help="draw lna_core from the blocks already in the folder, drawing only those missing")
+    parser.add_argument("--no-core", action="store_true", help="draw the blocks only")
     args = parser.parse_args()
     if shutil.which("klayout") is None:
         sys.exit("klayout is not on the PATH")
     out_folder = Path(args.out)
     out_folder.mkdir(parents=True, exist_ok=True)
     drawn = []
-    for build in (build_input, build_gain, build_buffer, build_bias, build_wellbias):
-        print(f"drawing {build.__name__.replace('build_', 'lna_')}", flush=True)
-        drawn.append(build(out_folder))
-    if args.plot:
+    if not args.core_only:
+        for build in (build_input, build_gain, build_buffer, build_bias, build_wellbias):
+            print(f"drawing {build.__name__.replace('build_', 'lna_')}", flush=True)
+            drawn.append(build(out_folder))
+    if args.plot and drawn:
         preview = side_by_side(drawn, out_folder / "blocks_preview.gds")
         snapshot(preview.resolve(), Path(args.plot).resolve(), width=1100, height=360)
+    if args.no_core:
+        return
+    print("drawing lna_core", flush=True)
+    core = build_core(out_folder)
+    if args.core_plot:
+        snapshot(core.resolve(), Path(args.core_plot).resolve(), width=1000, height=430)
 
 
 # place the drawn blocks in a row for a picture, renaming their inner cells apart

@@ -248,7 +248,7 @@ def buffer_sweep_deck(environment, centre, output_level):
 
 def settle_deck(environment):
     body = AMPLIFIER + "rsource rfin 0 50\n"
-    nodes = ["en", "xdut.xcore.nbias", "xdut.xcore.vcas", "xdut.xcore.vnw", "xdut.xcore.vpw"]
+    nodes = ["en", "xdut.xcore.nbias", "xdut.xcore.vcas", "xdut.vnw", "xdut.vpw"]
     control = (f"save {' '.join(nodes)}\ntran 20p {SETTLE_STOP_S:g} 0 50p\n"
                f"wrdata settle.txt {' '.join(f'v({node})' for node in nodes)}")
     return transistor_deck("bias settling", environment, body, control, enable="0")

@@ -7,6 +7,7 @@ import pytest
 
 from goodwake import layout, rules
 
+# lna_core comes last, so that it is drawn from the blocks drawn before it
 BLOCKS = {
     "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS"}),
     "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
@@ -14,16 +15,23 @@ BLOCKS = {
     "lna_bias": (layout.build_bias, {"EN", "IREF", "NBIAS", "VCAS", "ENB", "ENI", "VDD", "VSS"}),
     "lna_wellbias": (layout.build_wellbias, {"NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "VNW", "VPW", "VDD",
                                              "VSS"}),
+    "lna_core": (layout.build_core, {"RFI", "RFOUT", "PEAK", "VX", "VG", "EN", "IREF", "VDD", "VSS", "VNW",
+                                     "VPW"}),
 }
 
 
-@pytest.fixture(scope="module", params=sorted(BLOCKS))
-def drawn(request, tmp_path_factory):
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("gds")
+
+
+@pytest.fixture(scope="module", params=list(BLOCKS))
+def drawn(request, folder):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on the PATH")
     name = request.param
     print(f"drawing {name}")
-    return name, BLOCKS[name][0](tmp_path_factory.mktemp("gds"))
+    return name, BLOCKS[name][0](folder)
 
 
 def test_ports_are_labelled(drawn):

@@ -5,9 +5,10 @@ Every leaf block of the core (lna_input, lna_gain, lna_buffer, lna_bias and
 lna_wellbias) is drawn by ``goodwake/layout.py`` from the kit's PCells and
 passes the kit's DRC deck and LVS in its own configuration
 (``signoff/lna_input.toml`` and the like). The models configuration
-simulates all five from their extraction. lna_core itself is not yet drawn
-as one layout, so the wiring between the blocks is an estimated load in
-lna_core. Five problems were met on the way.
+simulates all five from their extraction. lna_core places the five drawn
+blocks and wires them as one layout, which passes in
+``signoff/lna_core.toml`` (section *Drawing lna_core*). Five problems were
+met on the way to the blocks.
 
 The architecture puts the reference diode of lna_bias in one row with the
 40 sink units of lna_buffer. The blocks are drawn apart, so the diode has a
@@ -37,8 +38,8 @@ Estimated wire loads in a drawn block
 -------------------------------------
 
 Signoff's LVS refuses the ``cparasitic`` wire loads of a schematic as ideal
-elements. They were taken out of both drawn blocks, whose wiring now comes
-from the extraction. The loads between blocks stay in lna_core as estimates.
+elements. They were taken out of every drawn block, whose wiring now comes
+from the extraction, and out of lna_core once it was drawn.
 RFOUT carries 94 fF inside the buffer against its 10 fF estimate.
 The extraction gave 89 fF on VX against the 10 fF estimate, most of it
 finger-to-finger coupling to the switched supplies, and about 50 fF on the
@@ -52,10 +53,14 @@ Magic extracts no isolbox device, and the kit's netgen setup names none, so
 the schematics hold no isolbox and LVS matches without one. Each drawn
 isolbox's ring is tied to VNW, which never falls below VPW. Its two
 junctions (VPW to the ring, and the ring to the substrate) are placed in
-lna_core as the kit's isolbox device at the drawn sizes (25.7 x 10.5 µm in
-lna_input, 20.32 x 10.5 µm in lna_gain, 24.5 x 10.5 µm in lna_wellbias),
-so every bench simulates them. The
-row ``isolbox_junctions`` in ``signoff/pending`` keeps this open against
+goodwake_lna as the kit's isolbox device at the drawn sizes (25.7 x 10.5 µm
+in lna_input, 20.32 x 10.5 µm in lna_gain, 24.5 x 10.5 µm in lna_wellbias),
+so every bench of the whole amplifier simulates them. They sat in lna_core
+until it was drawn. Signoff will not extract a cell whose schematic holds an
+isolbox, so lna_core now brings VNW and VPW out as ports for them, and the
+benches probe the wells as ``xdut.vnw`` and ``xdut.vpw``. The move leaves the
+junctions on the same nets, and the junctions bench gives the same figures.
+The row ``isolbox_junctions`` in ``signoff/pending`` keeps this open against
 the tool. lna_gain has no supply port, so it gained a VNW port for its ring.
 
 Simulation time
@@ -77,3 +82,119 @@ stopped in the same way at 100 fs. Both benches now take a first step of
 1 ps and a maximum of 5 ps, which started at all three corners in a 1 ns
 trial. At 50 points to a 4 GHz period the envelope is still resolved well
 inside the 1 dB window.
+
+Drawing lna_core
+----------------
+
+``goodwake/layout.py`` draws lna_core after the blocks, from their GDS
+files, as references to the drawn blocks with their labels taken off. The
+three isolbox cells of the blocks stay as drawn. The build stops if a port
+label of a block is no longer where the core wiring expects it, so you must
+redraw the wiring after you move a block's port. ``python3 -m
+goodwake.layout build/gds --core-only`` redraws lna_core alone from the
+blocks already in the folder.
+
+The input stage, the gain stage and the buffer sit in one row, in the order
+of the signal. The buffer is mirrored, so that its bypass hangs down beside
+the well-bias block and its gate stopper meets the cascode drain rail. The
+bias block is turned half a turn under the input stage's DC block, so that
+its ports face right, and the well-bias block sits under the gain stage.
+The enables, NBIAS, VCAS and the two wells run on Metal4 trunks left of the
+input stage and on a Metal3 bus under the input and gain stages. VSS is
+collected on Metal5 and VDD on TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin
+     - Place
+   * - RFI
+     - Metal5
+     - lower left corner of the DC block's plate
+   * - VX, VG
+     - Metal5
+     - 2 x 2 µm pads 3 µm apart between the input and gain stages, for the gate coil
+   * - PEAK
+     - Metal5
+     - pad over the gain stage's load resistor
+   * - RFOUT
+     - Metal3
+     - right edge
+   * - EN, IREF
+     - Metal4
+     - lower edge, right of the trunks
+   * - VNW, VPW
+     - Metal3
+     - bus under the input stage, for the isolbox junctions in goodwake_lna
+   * - VDD
+     - Metal4
+     - input stage's top rail, under the TopMetal1 strap
+   * - VSS
+     - Metal5
+     - left end of the strap under the input stage
+
+The wiring that lna_core adds to each net is its capacitance in the
+extraction of lna_core less that in the blocks' own extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate that lna_core held
+     - Drawn wiring
+   * - VX
+     - 10 fF
+     - 1.7 fF
+   * - VG
+     - 10 fF
+     - 2.0 fF
+   * - GOUT
+     - 8 fF
+     - 2.9 fF
+   * - RFOUT
+     - 15 fF
+     - 4.8 fF
+   * - ENI
+     - 20 fF
+     - 27 fF
+   * - ENB
+     - 20 fF
+     - 37 fF
+   * - VNW
+     - 10 fF
+     - 34 fF
+   * - VPW
+     - 10 fF
+     - 35 fF
+
+The RFOUT figure ends at the core's edge, so the route to the pad must be
+added at the level above. The enables and the wells run further than
+estimated, which is small beside their gate loads and the wells' 40 µm
+caps.
+
+lna_core takes 417.1 x 173.3 µm (72294 µm²), 1.51 times the 47819 µm² of
+the blocks. ``signoff/lna_core.toml`` runs DRC, LVS, extraction and one
+row, the supply current at the operating point at each corner, in about
+20 s of wall time and under one CPU minute.
+
+The models configuration still lists the five blocks and runs lna_core from
+its schematic, which now holds no wire loads. Listing lna_core's layout
+there as well was tried on one S21 run at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lna_core in the models configuration
+     - Least S21 at slow_cold
+   * - schematic with the wire estimates
+     - 10.85 dB
+   * - schematic without wire loads
+     - 11.08 dB
+   * - drawn layout, extracted as one
+     - 11.02 dB
+
+The benches that probe nets inside a block (``xdut.xcore.xinput.gate``)
+must take the extraction's names (``xdut.xcore.xinput_gate``) before the
+layout can be listed, and the planted fault ``input_wells_on_rails``, which
+patches the schematic of lna_core, would then no longer be simulated.

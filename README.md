@@ -68,11 +68,11 @@ make setup
 | Command | What it does |
 |---|---|
 | `make check` | draws the blocks, runs the pytest tests, then `signoff run` on every configuration in `signoff/` (the CI test command) |
-| `make layout` | draws the core's five blocks into build/gds with `goodwake/layout.py` |
+| `make layout` | draws the core's five blocks and lna_core into build/gds with `goodwake/layout.py` |
 | `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make sizing` | runs the sizing bench at tt, slow_cold and fast_hot and prints the input stage's closed forms beside ngspice |
-| `make plots` | draws the datasheet plots from the last sign-off run, and a picture of the drawn blocks |
+| `make plots` | draws the datasheet plots from the last sign-off run, and pictures of the drawn blocks and of lna_core |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 ## Sizing
