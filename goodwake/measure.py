@@ -431,7 +431,7 @@ def bench_loopgain(folder, options):
 
 
 TWO_TONE_HZ = (3.98e9, 4.02e9)
-TWO_TONE_WINDOW = (10e-9, 60e-9)
+TWO_TONE_WINDOW = (60e-9, 110e-9)
 
 
 def bench_two_tone(folder, options):

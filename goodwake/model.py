@@ -37,7 +37,7 @@ FIT_SPANS = (0.35 / 16, 0.9 / 16, 2.2 / 16)
 FIT_POINTS = 81
 
 # Place both tones and both products on bins of a 50 ns window that starts once the poles have settled.
-TONES_HZ = (3.98e9, 4.02e9)
+TONES_HZ = measure.TWO_TONE_HZ
 WINDOW_S = (10e-9, 60e-9)
 STEP_S = 1e-12
 PROBE_BELOW_DB = (30, 25, 20, 15)

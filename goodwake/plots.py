@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from goodwake import measure
+from goodwake import measure, model
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
@@ -116,7 +116,7 @@ def plot_two_tone(build, output, transistors=None):
         lines.plot(span, products[0] + 3 * (span - powers[0]), color=colour, linewidth=0.8, linestyle="--")
         if corner == "tt":
             time, (record,) = measure.read_columns(folder / sweep[-1][2], 1)
-            start, stop = measure.TWO_TONE_WINDOW
+            start, stop = model.WINDOW_S
             grid = np.linspace(start, stop, 16384, endpoint=False)
             samples = np.interp(grid, time, record)
             amplitude = np.abs(np.fft.rfft(samples)) * 2 / len(grid)

@@ -99,7 +99,7 @@ def test_rewire_moves_one_net_and_adds_port():
 
 
 def test_two_tone_bench_file(tmp_path):
-    time = np.linspace(0, 60e-9, 60001)
+    time = np.linspace(0, 110e-9, 110001)
     for power in (-30, -25, -20):
         emf = model.two_tone_emf(power)
         tones = emf / 2 * (np.cos(2 * math.pi * 3.98e9 * time) + np.cos(2 * math.pi * 4.02e9 * time))
