@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/crossings.toml
-CROSSING_BENCHES := sparam noise startup powerdown loopgain input_block buffer_block bias_block
+CROSSING_BENCHES := sparam noise startup wake powerdown loopgain input_block buffer_block bias_block
 SIZING_CORNERS := tt slow_cold fast_hot
 
 .PHONY: setup check test layout signoff sizing plots crossings model two-tone clean
@@ -59,10 +59,12 @@ model:
 	@mkdir -p build/model
 	openvaf model/goodwake_lna.va -o build/model/goodwake_lna.osdi
 
-# Run the transistor two-tone bench at tt and fast_hot, outside CI (about an hour)
+# Run the transistor two-tone bench at tt and fast_hot, one run for each power, outside CI (about 25 minutes)
 two-tone: layout
 	@mkdir -p build
-	signoff sim signoff/goodwake_lna.toml two_tone --corner tt,fast_hot --samples 0 -j 2 --out build/two_tone 2>&1 | tee build/two_tone.log
+	signoff sim signoff/goodwake_lna.toml two_tone --corner tt,fast_hot --samples 0 --at power=-40,-35,-30,-25 \
+	  -j 8 --out build/two_tone 2>&1 | tee build/two_tone.log
+	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone/spec/two_tone | tee -a build/two_tone.log
 
 clean:
 	rm -rf build

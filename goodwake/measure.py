@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -435,21 +436,40 @@ TWO_TONE_WINDOW = (60e-9, 110e-9)
 
 
 def bench_two_tone(folder, options):
-    records = sorted(folder.glob("two_tone_*.txt"))
-    powers, levels = [], []
-    for path in records:
-        try:
-            power = float(path.stem.removeprefix("two_tone_"))
-        except ValueError:
-            raise MeasureError(f"{path.name}: no input power in the file name") from None
-        time, (output,) = read_columns(path, 1)
-        powers.append(power)
-        levels.append(two_tone_levels(time, output, *TWO_TONE_HZ, *TWO_TONE_WINDOW, options.source_ohms))
-    figures = {"iip3_dbm": input_intercept_dbm(powers, levels)}
-    for power, level in sorted(zip(powers, levels)):
-        name = f"{power:+g}".replace("-", "minus").replace("+", "plus").replace(".", "p")
-        figures[f"tones_at_{name}_dbm"] = min(level["low"], level["high"])
-        figures[f"products_at_{name}_dbm"] = max(level["below"], level["above"])
+    """Levels of one run of the two-tone bench, at the power that signoff set for it."""
+    if options.power is None:
+        raise MeasureError("the run's input power is not given")
+    time, (output,) = read_columns(folder / "two_tone.txt", 1)
+    levels = two_tone_levels(time, output, *TWO_TONE_HZ, *TWO_TONE_WINDOW, options.source_ohms)
+    figures = {f"{name}_dbm": value for name, value in levels.items()}
+    figures["input_dbm"] = options.power
+    return figures
+
+
+RUN_NAME = re.compile(r"^(?P<corner>\w+?)_power_(?P<power>-?[0-9.]+)$")
+
+
+def two_tone_sweeps(folder, source_ohms=50.0):
+    """Input powers and output levels of every two-tone run under `folder`, by corner."""
+    sweeps = {}
+    for run in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        match = RUN_NAME.match(run.name)
+        if not match:
+            continue
+        time, (output,) = read_columns(run / "two_tone.txt", 1)
+        levels = two_tone_levels(time, output, *TWO_TONE_HZ, *TWO_TONE_WINDOW, source_ohms)
+        sweeps.setdefault(match["corner"], []).append((float(match["power"]), levels))
+    if not sweeps:
+        raise MeasureError(f"{folder}: no two-tone runs")
+    return sweeps
+
+
+def bench_two_tone_fit(folder, options):
+    """IIP3 at each corner from the runs that make two-tone left in `folder`."""
+    figures = {}
+    for corner, sweep in sorted(two_tone_sweeps(folder, options.source_ohms).items()):
+        powers = [power for power, _ in sweep]
+        figures[f"iip3_{corner}_dbm"] = input_intercept_dbm(powers, [levels for _, levels in sweep])
     return figures
 
 
@@ -463,6 +483,7 @@ BENCHES = {
     "powerdown": bench_powerdown,
     "loopgain": bench_loopgain,
     "two_tone": bench_two_tone,
+    "two_tone_fit": bench_two_tone_fit,
 }
 
 
@@ -475,6 +496,7 @@ def main(arguments=None):
     parser.add_argument("--source", type=float, default=6.3246e-3, help="tone source EMF amplitude in volts")
     parser.add_argument("--source-ohms", type=float, default=50.0)
     parser.add_argument("--window", type=float, default=10e-9, help="averaging window at the end of the run, in seconds")
+    parser.add_argument("--power", type=float, help="available power of each tone in dBm, for one two-tone run")
     parser.add_argument("--branches", nargs="*", default=[], help="names of the branch currents after the supply current")
     options = parser.parse_args(arguments)
     try:

@@ -140,14 +140,12 @@ def plot_two_tone(build, output, transistors=None):
 
 
 def transistor_intercepts(folder):
-    """IIP3 of the transistor two-tone runs that make two-tone left, by corner."""
-    found = {}
-    for corner in CORNERS:
-        run = folder / "spec" / "two_tone" / corner
-        if run.is_dir() and list(run.glob("two_tone_*.txt")):
-            options = argparse.Namespace(source_ohms=50.0)
-            found[corner] = measure.bench_two_tone(run, options)["iip3_dbm"]
-    return found
+    """IIP3 of the transistor two-tone runs that make two-tone left, by corner, or none."""
+    spec = folder / "spec" / "two_tone"
+    if not spec.is_dir():
+        return {}
+    figures = measure.bench_two_tone_fit(spec, argparse.Namespace(source_ohms=50.0))
+    return {name.removeprefix("iip3_").removesuffix("_dbm"): value for name, value in figures.items()}
 
 
 def main(arguments=None):

@@ -98,23 +98,40 @@ def test_rewire_moves_one_net_and_adds_port():
         model.rewire(text, "nothing", "X1")
 
 
-def test_two_tone_bench_file(tmp_path):
+def test_two_tone_runs_give_intercept_at_each_corner(tmp_path):
     time = np.linspace(0, 110e-9, 110001)
-    for power in (-30, -25, -20):
-        emf = model.two_tone_emf(power)
-        tones = emf / 2 * (np.cos(2 * math.pi * 3.98e9 * time) + np.cos(2 * math.pi * 4.02e9 * time))
-        output = 3.0 * tones - 40.0 * tones ** 3
-        with open(tmp_path / f"two_tone_{power}.txt", "w") as file:
-            for point, value in zip(time, output):
-                file.write(f"{point:.12e} {value:.12e}\n")
-    figures = measure.bench_two_tone(tmp_path, measure_options())
-    known = measure.dbm(math.sqrt(4 / 3 * 3.0 / 40.0), 50.0)
-    print(f"two-tone bench intercept {figures['iip3_dbm']:.3f} dBm, known {known:.3f} dBm")
-    assert figures["iip3_dbm"] == pytest.approx(known, abs=0.1)
-    (tmp_path / "two_tone_-20.txt").write_text("garbled\n")
+    cubics = {"tt": 40.0, "fast_hot": 80.0}
+    for corner, cubic in cubics.items():
+        for power in (-40, -35, -30):
+            emf = model.two_tone_emf(power)
+            tones = emf / 2 * (np.cos(2 * math.pi * 3.98e9 * time) + np.cos(2 * math.pi * 4.02e9 * time))
+            run = tmp_path / f"{corner}_power_{power:.1f}"
+            run.mkdir()
+            with open(run / "two_tone.txt", "w") as file:
+                for point, value in zip(time, 3.0 * tones - cubic * tones ** 3):
+                    file.write(f"{point:.12e} {value:.12e}\n")
+    figures = measure.bench_two_tone_fit(tmp_path, measure_options())
+    for corner, cubic in cubics.items():
+        known = measure.dbm(math.sqrt(4 / 3 * 3.0 / cubic), 50.0)
+        print(f"{corner}: intercept {figures[f'iip3_{corner}_dbm']:.3f} dBm, known {known:.3f} dBm")
+        assert figures[f"iip3_{corner}_dbm"] == pytest.approx(known, abs=0.1)
+
+    # one run's levels, and the power that signoff sets for it
+    single = measure.bench_two_tone(tmp_path / "tt_power_-35.0", measure_options(power=-35.0))
+    assert single["input_dbm"] == -35.0 and single["low_dbm"] > single["below_dbm"]
     with pytest.raises(measure.MeasureError):
-        measure.bench_two_tone(tmp_path, measure_options())
+        measure.bench_two_tone(tmp_path / "tt_power_-35.0", measure_options())
+
+    # a garbled record fails the fit
+    (tmp_path / "tt_power_-30.0" / "two_tone.txt").write_text("garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_two_tone_fit(tmp_path, measure_options())
 
 
-def measure_options():
-    return measure.argparse.Namespace(source_ohms=50.0)
+def test_two_tone_fit_fails_without_runs(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_two_tone_fit(tmp_path, measure_options())
+
+
+def measure_options(power=None):
+    return measure.argparse.Namespace(source_ohms=50.0, power=power)
