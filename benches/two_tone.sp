@@ -14,9 +14,10 @@ rload port2 0 50
 * from 60 ns, once the wells have settled.
 * make two-tone runs this deck once for each power, from about 30 dB below the intercept that the
 * model gives, 5 dB apart. At -20 dBm a tone the gain stage's output swing compresses the tones.
+* Take a 0.5 ps first step. With 1 ps the run at fast_hot and -35 dBm stopped on its first step.
 .control
 save port2
-tran 1p 110n 0 5p
+tran 0.5p 110n 0 5p
 wrdata two_tone.txt v(port2)
 .endc
 .end

@@ -116,9 +116,11 @@ case are the reviewers' hand calculations unless a simulation is named.
        layout key in the models configuration, so that every bench simulates
        its extraction inside ``goodwake_lna``. The wiring between blocks
        stays an estimated load in lna_core.
-     - Every row of ``signoff/goodwake_lna.toml``, with the drawn blocks
-       extracted. The blocks not drawn yet are listed in ``signoff/pending``
-       (extracted_core).
+     - Every row of ``signoff/goodwake_lna.toml``, with the five drawn
+       blocks extracted. lna_core is drawn as one layout and passes DRC,
+       LVS and its own row in ``signoff/lna_core.toml``. The benches still
+       join the extracted blocks through lna_core's schematic, so its drawn
+       wiring is listed in ``signoff/pending`` (core_wiring).
    * - RV1
      - Wires side by side couple (k of 0.3 to a neighbour, 0.1 to the next
        but one), so ten 1 nH ground wires act as 0.168 nH and three supply

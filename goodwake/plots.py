@@ -99,53 +99,60 @@ def read_sweep(path):
         raise measure.MeasureError(f"{path}: garbled two-tone sweep") from None
 
 
-def plot_two_tone(build, output, transistors=None):
+def plot_two_tone(build, output, transistor_folder=None):
     figure, (lines, spectrum) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)
+    colours = {}
     for corner in CORNERS:
-        folder = run_folder(build, "model", corner)
-        sweep = read_sweep(folder / "two_tone.csv")
+        sweep = read_sweep(run_folder(build, "model", corner) / "two_tone.csv")
         powers = np.array([row[0] for row in sweep])
         levels = [dict(zip(("low", "high", "below", "above"), row[1])) for row in sweep]
         intercept = measure.input_intercept_dbm(list(powers), levels)
         tones = np.array([min(level["low"], level["high"]) for level in levels])
         products = np.array([max(level["below"], level["above"]) for level in levels])
         span = np.linspace(powers[0], intercept + 3, 20)
-        colour = lines.plot(powers, tones, "o", label=f"{corner}, IIP3 {intercept:.1f} dBm")[0].get_color()
+        colour = lines.plot(powers, tones, "o", label=f"{corner} model, {intercept:.1f} dBm")[0].get_color()
+        colours[corner] = colour
         lines.plot(powers, products, "s", color=colour)
         lines.plot(span, tones[0] + (span - powers[0]), color=colour, linewidth=0.8)
         lines.plot(span, products[0] + 3 * (span - powers[0]), color=colour, linewidth=0.8, linestyle="--")
-        if corner == "tt":
-            time, (record,) = measure.read_columns(folder / sweep[-1][2], 1)
-            start, stop = model.WINDOW_S
-            grid = np.linspace(start, stop, 16384, endpoint=False)
-            samples = np.interp(grid, time, record)
-            amplitude = np.abs(np.fft.rfft(samples)) * 2 / len(grid)
-            frequency = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
-            keep = (frequency > 3.85e9) & (frequency < 4.15e9)
-            power = 10 * np.log10(np.maximum(amplitude[keep], 1e-12) ** 2 / (2 * 50) / 1e-3)
-            spectrum.plot(frequency[keep] / 1e9, power, linewidth=0.8)
-            spectrum.set_title(f"model at tt, {sweep[-1][0]:.1f} dBm a tone", fontsize=9)
-    for corner, intercept in (transistors or {}).items():
-        lines.axvline(intercept, color="0.4", linewidth=0.8, linestyle=":")
-        lines.text(intercept, lines.get_ylim()[0], f" {corner} transistors", rotation=90, fontsize=7, va="bottom")
+
+    # Overlay the transistor runs, and show the spectrum of the typical one.
+    spec = transistor_folder / "spec" / "two_tone" if transistor_folder else None
+    if spec and spec.is_dir():
+        for corner, sweep in sorted(measure.two_tone_sweeps(spec).items()):
+            powers = [power for power, _ in sweep]
+            intercept = measure.input_intercept_dbm(powers, [levels for _, levels in sweep])
+            tones = [min(levels["low"], levels["high"]) for _, levels in sweep]
+            products = [max(levels["below"], levels["above"]) for _, levels in sweep]
+            colour = colours.get(corner, "k")
+            lines.plot(powers, tones, "x", color=colour, label=f"{corner} transistors, {intercept:.1f} dBm")
+            lines.plot(powers, products, "x", color=colour)
+        record = spec / "tt_power_-30.0" / "two_tone.txt"
+        title = "transistors at tt, -30 dBm a tone"
+        start, stop = measure.TWO_TONE_WINDOW
+    else:
+        record = run_folder(build, "model", "tt") / "model_tone2" / "tone.txt"
+        title = "model at tt"
+        start, stop = model.WINDOW_S
+    time, (output_volts,) = measure.read_columns(record, 1)
+    grid = np.linspace(start, stop, 16384, endpoint=False)
+    samples = np.interp(grid, time, output_volts)
+    amplitude = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(grid)
+    frequency = np.fft.rfftfreq(len(grid), grid[1] - grid[0])
+    keep = (frequency > 3.85e9) & (frequency < 4.15e9)
+    power = 10 * np.log10(np.maximum(amplitude[keep], 1e-12) ** 2 / (2 * 50) / 1e-3)
+    spectrum.plot(frequency[keep] / 1e9, power, linewidth=0.8)
+    spectrum.set_title(title, fontsize=9)
+
     lines.set_xlabel("input power a tone (dBm)")
     lines.set_ylabel("output power (dBm)")
     lines.grid(True, linewidth=0.3)
     lines.legend(fontsize=7)
-    spectrum.set_ylim(-100, 10)
+    spectrum.set_ylim(-110, 0)
     spectrum.set_xlabel("frequency (GHz)")
     spectrum.set_ylabel("output power (dBm)")
     spectrum.grid(True, linewidth=0.3)
     save(figure, output)
-
-
-def transistor_intercepts(folder):
-    """IIP3 of the transistor two-tone runs that make two-tone left, by corner, or none."""
-    spec = folder / "spec" / "two_tone"
-    if not spec.is_dir():
-        return {}
-    figures = measure.bench_two_tone_fit(spec, argparse.Namespace(source_ohms=50.0))
-    return {name.removeprefix("iip3_").removesuffix("_dbm"): value for name, value in figures.items()}
 
 
 def main(arguments=None):
@@ -165,7 +172,7 @@ def main(arguments=None):
         print("plotting wake-up")
         plot_wake(options.build, options.out / "wake.png")
         print("plotting two-tone")
-        plot_two_tone(options.build, options.out / "two_tone.png", transistor_intercepts(options.two_tone))
+        plot_two_tone(options.build, options.out / "two_tone.png", options.two_tone)
     except measure.MeasureError as error:
         print(f"Error: {error}")
         return 1

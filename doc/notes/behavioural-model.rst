@@ -71,8 +71,8 @@ on an ngspice warning about a singular matrix at slow_cold, which
 gmin stepping had already resolved. The log check now fails on errors and
 missing outputs only.
 
-Figures from ``signoff sim signoff/goodwake_lna.toml model --samples 0``,
-2026-12-24, all five blocks extracted:
+Figures from the model bench in the clean-clone ``.ci/run`` of commit
+96f84f5, 2026-12-24, all five blocks extracted:
 
 .. list-table::
    :header-rows: 1
@@ -82,17 +82,17 @@ Figures from ``signoff sim signoff/goodwake_lna.toml model --samples 0``,
      - slow_cold
      - fast_hot
    * - IIP3 (model)
-     - -10.02 dBm
-     - -10.36 dBm
-     - -9.38 dBm
+     - -10.08 dBm
+     - -10.38 dBm
+     - -9.41 dBm
    * - S21 at 4 GHz, transistors
-     - 15.06 dB
-     - 13.27 dB
-     - 14.99 dB
+     - 15.23 dB
+     - 13.48 dB
+     - 15.11 dB
    * - S21 at 4 GHz, model
-     - 14.94 dB
-     - 13.36 dB
-     - 14.68 dB
+     - 15.06 dB
+     - 13.53 dB
+     - 14.76 dB
    * - A = sqrt(4 / (3 abs(c))) of the input stage, gain stage and follower
      - 0.21, 0.53, 1.68 V
      - 0.15, 0.63, 1.29 V
@@ -102,4 +102,6 @@ The gain stage and the follower set most of the intercept, because the
 input stage's gain at 4 GHz (about 4.2 at tt, gate to VG) puts its swing
 on them. Each stage's A is below its budget (0.35, 0.9 and 2.2 V), and the
 cascade still meets the specification's -12 dBm with about 2 dB to spare
-at every corner.
+at every corner. The transistor two-tone run of ``make two-tone`` reads
+1.3 dB lower at tt and 0.6 dB lower at fast_hot (design note *Transistor
+two-tone run*).

@@ -14,26 +14,25 @@ EN, IREF ── lna_bias: enable inverters, reference mirror, cascode gate, star
 
 ## Results
 
-Each figure below is from `signoff run signoff/goodwake_lna.toml`, run by `.ci/run` on a clean clone on 2026-12-24, with every block of the core (lna_input, lna_gain, lna_buffer, lna_bias and lna_wellbias) simulated from its extracted layout. The wiring between the blocks, the coils, the pad and the ESD clamps are estimates, because lna_core is not yet drawn as one layout. The limits are the specification's.
+Each figure below is from `signoff run` on the configurations in `signoff/`, run by `.ci/run` on a clean clone of commit 96f84f5 on 2026-12-24. The transistor figures are extracted: every block of the core (lna_input, lna_gain, lna_buffer, lna_bias and lna_wellbias) is simulated from its extracted layout, joined by the schematic of lna_core, with the coils, pad and ESD clamps as estimates on the test board. The IIP3 row is judged on the behavioural model, fitted at each corner to runs of those extracted blocks. The limits are the specification's.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.56 dB | 10.85 dB | 12.77 dB |
-| S21, ten mismatch samples | at least 10 dB | 12.29 to 12.80 dB | 10.81 to 10.89 dB | 12.57 to 12.92 dB |
-| S11, most over the band | at most -7 dB | -19.38 dB | -14.79 dB | -12.39 dB |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.24 |
-| least mu with 1.5 times the supply wire estimate (project row) | at least 1 | 1.16 | 1.18 | 1.09 |
-| noise figure at 4 GHz | at most 5.5 dB | 3.92 dB | 3.97 dB | 4.18 dB |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | 14.97 dB | 13.18 dB | 14.91 dB |
-| wake-up | at most 40 ns | 12.5 ns | 15.0 ns | 18.5 ns |
-| wells settled after EN (project row) | at most 40 ns | 25.2 ns | 19.0 ns | 2.3 ns |
-| start-up from a discharged state | at most 40 ns | 24.0 ns | 18.9 ns | 26.8 ns |
-| well loop phase margin, tt over -40 to 105 C (project rows) | at least 45 degrees | least 60.3 degrees | | |
-| active power | at most 16 mW, tt only | 14.67 mW | | |
-| power-down current | at most 5 µA, fast_hot only | | | 3.07 µA |
-| IIP3 at 4 GHz (model) | at least -12 dBm | not built | not built | not built |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.73 dB | 11.08 dB | 12.89 dB | extracted |
+| S21, ten mismatch samples | at least 10 dB | 12.47 to 12.98 dB | 11.03 to 11.12 dB | 12.69 to 13.04 dB | extracted |
+| S11, most over the band | at most -7 dB | -18.38 dB | -15.57 dB | -12.01 dB | extracted |
+| noise figure at 4 GHz | at most 5.5 dB | 3.91 dB | 3.96 dB | 4.18 dB | extracted |
+| wake-up | at most 40 ns | 12.5 ns | 15.0 ns | 18.5 ns | extracted |
+| active power | at most 16 mW, tt only | 14.67 mW | | | extracted |
+| power-down current | at most 5 µA, fast_hot only | | | 3.06 µA | extracted |
+| IIP3 at 4 GHz | at least -12 dBm | -10.08 dBm | -10.38 dBm | -9.41 dBm | model |
+| IIP3 at 4 GHz, `make two-tone` (record) | | -11.38 dBm | not run | -10.02 dBm | extracted |
+| model's S21 at 4 GHz against the transistors' | at most 1 dB apart | 0.17 dB | 0.05 dB | 0.34 dB | model |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.14 dB | 13.39 dB | 15.03 dB | extracted |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.24 | extracted |
+| start-up from a discharged state | at most 40 ns | 23.9 ns | 18.9 ns | 26.8 ns | extracted |
 
-The rows that are not met, and the parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the block areas and the plots.
+Every row is met. lna_core is drawn as one layout of 72,294 µm², which passes DRC and LVS in its own configuration. The open items (a listed miss among the planted faults, the drawn wiring between blocks, which the benches do not simulate, the isolbox junctions, and two settling rows at one crossing of the ranges) are listed with their reasons in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the model's parameters, the crossings, the areas and the plots.
 
 ## Ports
 
@@ -52,7 +51,7 @@ The figures assume three VDD pads bonded one pad apart to the package, and eight
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with OSDI support, and KLayout for the kit's PCells.
+- ngspice 45 with OSDI support, OpenVAF for the behavioural model, and KLayout for the kit's PCells.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11 with the packages of `requirements.txt`, and GNU make.
 
@@ -72,7 +71,9 @@ make setup
 | `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make sizing` | runs the sizing bench at tt, slow_cold and fast_hot and prints the input stage's closed forms beside ngspice |
-| `make plots` | draws the datasheet plots from the last sign-off run, and pictures of the drawn blocks and of lna_core |
+| `make plots` | draws the datasheet plots from the last sign-off run and `make two-tone`, and pictures of the drawn blocks and of lna_core |
+| `make model` | compiles the behavioural model into build/model with OpenVAF |
+| `make two-tone` | runs the whole amplifier's two-tone bench on transistors at tt and fast_hot, outside CI, and fits its IIP3 |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 ## Sizing
@@ -95,7 +96,8 @@ Note that the kit enlarges the gate charge and overlap of a schematic device (pr
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared test board |
-| goodwake/ | measurement code, the sizing script and its closed forms, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
-| signoff/ | the models configuration of the whole amplifier, one analog configuration for each drawn block, the crossings configuration, the copied limits file and the pending list |
+| model/ | the behavioural model in Verilog-A |
+| goodwake/ | measurement code with the IIP3 fit, the model's characterisation, the sizing script and its closed forms, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
+| signoff/ | the models configuration of the whole amplifier, one analog configuration for each drawn block and for lna_core, the crossings configuration, the copied limits file and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table and design notes |
