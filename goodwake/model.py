@@ -2,25 +2,22 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from goodwake import measure
+from goodwake import sizing_equations as equations
 from goodwake.measure import MeasureError
+from goodwake.spice import CIRCUITS, PROJECT, SpiceError, deck, run_deck, signoff_run
 
-PROJECT = Path(__file__).resolve().parent.parent
-CIRCUITS = PROJECT / "circuits"
 BOARD = PROJECT / "benches" / "board.inc"
 MODEL_SOURCE = PROJECT / "model" / "goodwake_lna.va"
-UPPER_LEVELS = ("coil.sp", "lna_match.sp", "lna_core.sp", "goodwake_lna.sp")
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -45,11 +42,10 @@ PROBE_BELOW_DB = (30, 25, 20, 15)
 SETTLE_EDGE_S = 5e-9
 SETTLE_STOP_S = 100e-9
 WORKERS = 4
-RUN_LIMIT_S = 1800
 
 
-class ModelError(Exception):
-    """A simulation failed, or its result cannot be read or fitted."""
+class ModelError(SpiceError):
+    """A simulation result cannot be read or fitted."""
 
 
 # netlists
@@ -93,25 +89,9 @@ def board():
     raise ModelError(f"{BOARD}: no amplifier instance")
 
 
-def transistor_deck(title, environment, body, control, enable="{vdd}", upper=""):
-    header = [
-        f"goodwake_lna model {title}",
-        f".include {environment['header']}",
-        f".include {environment['netlist']}",
-    ]
-    header += [f".include {CIRCUITS / name}" for name in UPPER_LEVELS]
-    header += [
-        upper,
-        f".param en_dc={enable} en_delay={SETTLE_EDGE_S} en_high=1 supply_at_zero=1 supply_wire=1n",
-        board(),
-        body,
-        ".control",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(header) + "\n"
+def transistor_deck(title, run, body, control, enable="{vdd}", upper=""):
+    params = f".param en_dc={enable} en_delay={SETTLE_EDGE_S} en_high=1 supply_at_zero=1 supply_wire=1n"
+    return deck(run, f"goodwake_lna model {title}", "\n".join([upper, params, board(), body]), control)
 
 
 AMPLIFIER = """\
@@ -121,35 +101,11 @@ cblock rfout port2 20p
 rload port2 0 50 noisy=0
 """
 
-LOG_FAULT = re.compile(r"^\s*(error|fatal)|unknown subckt|could not find|no such vector|"
-                       r"timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
-
-
-def run_ngspice(folder, name, text):
-    """Run one deck in its own folder and return that folder."""
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / f"{name}.sp").write_text(text)
-    print(f"running {name}", flush=True)
-    started = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {RUN_LIMIT_S} s") from None
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    fault = LOG_FAULT.search(log)
-    if result.returncode != 0 or fault:
-        raise ModelError(f"{name}: ngspice failed ({fault.group(0).strip() if fault else f'exit {result.returncode}'}),"
-                         f" see {work / (name + '.log')}")
-    print(f"finished {name} in {time.time() - started:.0f} s", flush=True)
-    return work
-
-
-def run_all(folder, decks):
+def run_all(folder, decks, outputs):
+    """Run each deck in a folder of its own, a few at a time, and return those folders."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, name, text) for name, text in decks.items()}
+        futures = {name: pool.submit(run_deck, folder / name, name, text, outputs[name])
+                   for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -175,10 +131,10 @@ OPERATING_NODES = {
 }
 
 
-def operating_point_deck(environment):
+def operating_point_deck(run):
     body = AMPLIFIER + "rsource rfin 0 50\n"
     prints = "\n".join(f"print v({node})" for node in OPERATING_NODES.values())
-    return transistor_deck("operating point", environment, body, f"op\n{prints}")
+    return transistor_deck("operating point", run, body, f"op\n{prints}")
 
 
 def band_control(saves, file, injected=None):
@@ -189,19 +145,19 @@ def band_control(saves, file, injected=None):
     return "\n".join(lines)
 
 
-def input_deck(environment):
+def input_deck(run):
     """Ladder, input stage and gate coil, driven from the 50 ohm source and loaded by the stages behind."""
     body = AMPLIFIER + "vsource source 0 dc 0 ac 1\nrsource source rfin 50 noisy=0\n"
     saves = ["source", "rfin", OPERATING_NODES["gate"], "xdut.vx", "xdut.vg", "rfout", "port2"]
     control = (f"noise v(port2) vsource lin 3 {0.975 * CENTRE_HZ:g} {1.025 * CENTRE_HZ:g}\nsetplot previous\nwrdata noise.txt inoise_spectrum\n"
                + band_control(saves, "input.txt"))
-    return transistor_deck("input stage", environment, body, control)
+    return transistor_deck("input stage", run, body, control)
 
 
-def injected_deck(environment, title, node, saves, file):
+def injected_deck(run, title, node, saves, file):
     """Inject an AC current at `node`, which leaves every impedance of the amplifier as it is."""
     body = AMPLIFIER + f"rsource rfin 0 50\niinject 0 {node} dc 0 ac 1\n"
-    return transistor_deck(title, environment, body, band_control(saves, file))
+    return transistor_deck(title, run, body, band_control(saves, file))
 
 
 def sweep_control(source, low, high, saves, file):
@@ -210,16 +166,16 @@ def sweep_control(source, low, high, saves, file):
     return f"dc {source} {low:.6g} {high:.6g} {step:.6g}\nwrdata {file} {vectors}"
 
 
-def input_sweep_deck(environment, centre):
+def input_sweep_deck(run, centre):
     # The DC block is open at DC, so the sweep reaches the inverter's gate net through 50 ohm,
     # as the source does through the DC block at 4 GHz.
     body = AMPLIFIER + "rsource rfin 0 50\nvsweep sweep 0 dc 0\nrsweep sweep xdut.xcore.xinput.gate 50\n"
     span = 2 * FIT_SPANS[0]
     control = sweep_control("vsweep", centre - span, centre + span, [OPERATING_NODES["gate"], "xdut.vx"], "sweep.txt")
-    return transistor_deck("input stage sweep", environment, body, control)
+    return transistor_deck("input stage sweep", run, body, control)
 
 
-def gain_sweep_deck(environment, centre):
+def gain_sweep_deck(run, centre):
     # Drive the gain stage's gate alone, with the gate coil left on the input stage.
     upper = rewire((CIRCUITS / "goodwake_lna.sp").read_text(), "goodwake_lna", "Xcore", nets={"VG": "VG_SWEEP"},
                    extra=("VG_SWEEP",), new_name="goodwake_lna_gain_sweep")
@@ -228,10 +184,10 @@ def gain_sweep_deck(environment, centre):
             "vsweep vg_sweep 0 dc 0\n")
     control = sweep_control("vsweep", centre - FIT_SPANS[1], centre + FIT_SPANS[1], ["vg_sweep", "xdut.xcore.gout"],
                             "sweep.txt")
-    return transistor_deck("gain stage sweep", environment, body, control, upper=upper)
+    return transistor_deck("gain stage sweep", run, body, control, upper=upper)
 
 
-def buffer_sweep_deck(environment, centre, output_level):
+def buffer_sweep_deck(run, centre, output_level):
     # Drive the follower's gate alone, and return its 50 ohm load to its own output level,
     # because the test set's DC block hides that load at DC.
     core = rewire((CIRCUITS / "lna_core.sp").read_text(), "lna_core", "Xbuffer", nets={"GOUT": "GOUT_SWEEP"},
@@ -243,15 +199,15 @@ def buffer_sweep_deck(environment, centre, output_level):
             "vsweep gout_sweep 0 dc 0\n")
     control = sweep_control("vsweep", centre - FIT_SPANS[2], centre + FIT_SPANS[2], ["gout_sweep", "rfout"],
                             "sweep.txt")
-    return transistor_deck("buffer sweep", environment, body, control, upper=upper)
+    return transistor_deck("buffer sweep", run, body, control, upper=upper)
 
 
-def settle_deck(environment):
+def settle_deck(run):
     body = AMPLIFIER + "rsource rfin 0 50\n"
     nodes = ["en", "xdut.xcore.nbias", "xdut.xcore.vcas", "xdut.vnw", "xdut.vpw"]
     control = (f"save {' '.join(nodes)}\ntran 20p {SETTLE_STOP_S:g} 0 50p\n"
                f"wrdata settle.txt {' '.join(f'v({node})' for node in nodes)}")
-    return transistor_deck("bias settling", environment, body, control, enable="0")
+    return transistor_deck("bias settling", run, body, control, enable="0")
 
 
 # fits
@@ -309,25 +265,28 @@ def settle_tau(time, enable, line, supply):
     return float(time[reached[0]] - edge)
 
 
-def characterise(folder, environment):
+def characterise(folder, run):
     """Run the transistor blocks at the corner and fit the model's parameters."""
-    supply = float(environment["vdd"])
-    first = run_all(folder, {"operating_point": operating_point_deck(environment)})
+    supply = run.vdd
+    first = run_all(folder, {"operating_point": operating_point_deck(run)}, {"operating_point": []})
     names = [f"v({node})" for node in OPERATING_NODES.values()]
     point = read_printed(first["operating_point"] / "operating_point.log", names)
     level = {key: point[f"v({node})"] for key, node in OPERATING_NODES.items()}
 
     decks = {
-        "input": input_deck(environment),
-        "gain": injected_deck(environment, "gain stage", "xdut.vg", ["xdut.vg", "xdut.xcore.gout"], "gain.txt"),
-        "buffer": injected_deck(environment, "buffer", "xdut.xcore.gout", ["xdut.xcore.gout", "rfout"], "buffer.txt"),
-        "output": injected_deck(environment, "output impedance", "rfout", ["rfout"], "output.txt"),
-        "input_sweep": input_sweep_deck(environment, level["gate"]),
-        "gain_sweep": gain_sweep_deck(environment, level["vg"]),
-        "buffer_sweep": buffer_sweep_deck(environment, level["gout"], level["rfout"]),
-        "settle": settle_deck(environment),
+        "input": input_deck(run),
+        "gain": injected_deck(run, "gain stage", "xdut.vg", ["xdut.vg", "xdut.xcore.gout"], "gain.txt"),
+        "buffer": injected_deck(run, "buffer", "xdut.xcore.gout", ["xdut.xcore.gout", "rfout"], "buffer.txt"),
+        "output": injected_deck(run, "output impedance", "rfout", ["rfout"], "output.txt"),
+        "input_sweep": input_sweep_deck(run, level["gate"]),
+        "gain_sweep": gain_sweep_deck(run, level["vg"]),
+        "buffer_sweep": buffer_sweep_deck(run, level["gout"], level["rfout"]),
+        "settle": settle_deck(run),
     }
-    runs = run_all(folder, decks)
+    outputs = {"input": ["input.txt", "noise.txt"], "gain": ["gain.txt"], "buffer": ["buffer.txt"],
+               "output": ["output.txt"], "input_sweep": ["sweep.txt"], "gain_sweep": ["sweep.txt"],
+               "buffer_sweep": ["sweep.txt"], "settle": ["settle.txt"]}
+    runs = run_all(folder, decks, outputs)
 
     try:
         # input, ladder and first stage
@@ -428,16 +387,18 @@ def two_tone_emf(power_dbm):
 
 
 def estimated_intercept_dbm(parameters):
-    """Input intercept from 1/A^2 = sum of (gain to stage k)^2 * 3|c_k|/4, to place the probe powers."""
+    """Input intercept of the fitted cascade at the centre, to place the probe powers."""
+    try:
+        amplitudes = [equations.intercept_amplitude(1, parameters[f"cubic{stage}"]) for stage in (1, 2, 3)]
+        gains = [abs(parameters[f"gain{stage}"]) / math.hypot(1, CENTRE_HZ / parameters[f"pole{stage}"])
+                 for stage in (1, 2)]
+        at_gate = equations.cascade_intercept(amplitudes, gains)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+
+    # Refer the gate's amplitude to the source, whose matched node swings half the EMF.
     share = parameters["rin"] / (parameters["rin"] + SOURCE_OHMS)
-    before, total = parameters["ladder"] * share, 0.0
-    for stage in (1, 2, 3):
-        total += before ** 2 * abs(parameters[f"cubic{stage}"]) * 3 / 4
-        pole = parameters.get(f"pole{stage}", math.inf)
-        before *= abs(parameters[f"gain{stage}"]) / math.hypot(1, CENTRE_HZ / pole)
-    if total == 0:
-        raise ModelError("the model has no cubic term")
-    return measure.dbm(1 / math.sqrt(total) / 2, SOURCE_OHMS)
+    return equations.dbm_at_source(at_gate / (parameters["ladder"] * share) / 2, SOURCE_OHMS)
 
 
 def model_figures(folder, osdi, parameters):
@@ -455,7 +416,9 @@ def model_figures(folder, osdi, parameters):
                 f"vhigh source low dc 0 sin(0 {emf:.8g} {TONES_HZ[1]:g})\nrsource source rfin 50")
         control = f"tran {STEP_S:g} {WINDOW_S[1]:g} 0 {STEP_S:g}\nwrdata tone.txt v(port2)"
         decks[f"model_tone{index}"] = model_deck(f"two-tone {power:.1f} dBm", osdi, parameters, body, control)
-    runs = run_all(folder, decks)
+    outputs = {name: ["tone.txt"] for name in decks}
+    outputs["model_ac"] = ["s21.txt", "noise.txt"]
+    runs = run_all(folder, decks, outputs)
 
     try:
         frequency, (port2,) = measure.read_complex(runs["model_ac"] / "s21.txt", 1)
@@ -494,15 +457,6 @@ def compile_model(folder):
     return osdi
 
 
-def environment_from_signoff():
-    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR",
-             "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD"}
-    missing = [variable for variable in names.values() if not os.environ.get(variable)]
-    if missing:
-        raise ModelError(f"run under signoff: {', '.join(missing)} not set")
-    return {key: os.environ[variable] for key, variable in names.items()}
-
-
 def write_parameters(path, corner, parameters):
     lines = [f"* goodwake_lna model parameters at {corner}, written by goodwake.model"]
     lines.append(".model goodwake goodwake_lna")
@@ -514,14 +468,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Fit the behavioural model at one corner and print its figures")
     parser.parse_args(arguments)
     try:
-        environment = environment_from_signoff()
-        folder = Path(environment["folder"])
-        print(f"characterising the model at {environment['corner']}", flush=True)
-        osdi = compile_model(folder)
-        parameters, figures = characterise(folder, environment)
-        write_parameters(folder / f"goodwake_lna.{environment['corner']}.model", environment["corner"], parameters)
-        figures.update(model_figures(folder, osdi, parameters))
-    except ModelError as error:
+        run = signoff_run()
+        print(f"characterising the model at {run.corner}", flush=True)
+        osdi = compile_model(run.folder)
+        parameters, figures = characterise(run.folder, run)
+        write_parameters(run.folder / f"goodwake_lna.{run.corner}.model", run.corner, parameters)
+        figures.update(model_figures(run.folder, osdi, parameters))
+    except SpiceError as error:
         print(f"error: model: {error}", file=sys.stderr)
         print(f"Error: model: {error}")
         return 1

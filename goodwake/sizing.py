@@ -1,9 +1,7 @@
 """Input stage sizing from gm/ID tables"""
 
 import math
-import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -12,11 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from goodwake import sizing_equations as equations
-
-PROJECT = Path(__file__).resolve().parent.parent
-CIRCUITS = PROJECT / "circuits"
-# The leaf blocks come from the netlist that signoff hands over, so only the levels above them are read here.
-LEVELS_ABOVE = ("coil.sp", "lna_match.sp", "lna_core.sp", "goodwake_lna.sp")
+from goodwake.spice import CIRCUITS, SpiceError, deck, signoff_run
+from goodwake.spice import run_deck as run_in
 
 SOURCE_OHM = 50.0
 LOW_HZ = 0.25e9
@@ -56,47 +51,12 @@ FIT_POINTS = 81
 SEARCH_STEPS = 60
 
 
-class SizingError(Exception):
-    """A setting, netlist line or simulation result is missing or cannot be read."""
+class SizingError(SpiceError):
+    """A netlist line or simulation result is missing or cannot be read."""
 
 
 def db(value):
     return 20 * math.log10(abs(value))
-
-
-# signoff settings
-
-@dataclass
-class Run:
-    corner: str
-    vdd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @property
-    def kelvin(self):
-        return self.temp + 273.15
-
-
-def signoff_run(environ=os.environ):
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not environ.get(name)]
-    if missing:
-        raise SizingError(f"{', '.join(missing)} not set, so run it through "
-                          "`signoff sim signoff/goodwake_lna.toml sizing --corner tt --samples 0`")
-    try:
-        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise SizingError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} or SIGNOFF_TEMP "
-                          f"{environ['SIGNOFF_TEMP']!r} is not a number") from None
-    run = Run(environ["SIGNOFF_CORNER"], vdd, temp, Path(environ["SIGNOFF_HEADER"]),
-              Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
-    for path in (run.header, run.netlist):
-        if not path.is_file():
-            raise SizingError(f"{path}: no such file")
-    return run
 
 
 # netlist reading
@@ -339,42 +299,9 @@ def read_bench():
 
 # ngspice runs
 
-def deck(run, title, body, control):
-    includes = [f".include {run.header}", f".include {run.netlist}"]
-    includes += [f".include {CIRCUITS / name}" for name in LEVELS_ABOVE]
-    return "\n".join([f"* {title}", *includes, "", body, "",
-                      ".control", "set num_threads=1", "set filetype=ascii", control, ".endc", ".end", ""])
-
-
-# A singular-matrix warning that gmin stepping then clears is a valid operating point, but a fall-back
-# to a transient operating point is not.
-LOG_FAULT = re.compile(r"^\s*(error|fatal)|unknown subckt|could not find|no such vector|transient op|"
-                       r"timestep too small|gmin stepping failed|source stepping failed",
-                       re.IGNORECASE | re.MULTILINE)
-
-
 def run_deck(run, name, text, outputs):
-    folder = run.folder
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on the PATH") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    fault = LOG_FAULT.search(log)
-    if result.returncode != 0 or fault:
-        reason = fault.group(0).strip() if fault else f"exit code {result.returncode}"
-        raise SizingError(f"{path}: ngspice failed ({reason}), see {name}.log")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise SizingError(f"{path}: ngspice wrote no {output}, see {name}.log")
-    print(f"{run.corner}: {name} ran in {time.monotonic() - start:.1f} s", flush=True)
-    return {output: read_raw(folder / output) for output in outputs}
+    run_in(run.folder, name, text, outputs, label=f"{run.corner}: ")
+    return {output: read_raw(run.folder / output) for output in outputs}
 
 
 def read_raw(path):
@@ -911,7 +838,7 @@ def main():
         run = signoff_run()
         print(f"{run.corner}: simulating in {run.folder}", flush=True)
         result = run_corner(run)
-    except (SizingError, ValueError) as error:
+    except (SpiceError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     report(result)

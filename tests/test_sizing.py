@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from goodwake import sizing
+from goodwake import sizing, spice
 from goodwake import sizing_equations as equations
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -183,14 +183,14 @@ def test_garbled_raw_file_fails(tmp_path):
 
 
 def test_run_outside_signoff_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="SIGNOFF_HEADER"):
-        sizing.signoff_run({"SIGNOFF_CORNER": "tt"})
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
+        spice.signoff_run({"SIGNOFF_CORNER": "tt"})
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     settings = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2 V", "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": str(header),
                 "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path)}
-    with pytest.raises(sizing.SizingError, match="not a number"):
-        sizing.signoff_run(settings)
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.signoff_run(settings)
 
 
 def test_noise_groups():

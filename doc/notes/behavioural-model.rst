@@ -59,7 +59,9 @@ resistance standing in for the real impedances.
 First fit
 ---------
 
-The first cut fitted a gain and a pole to each stage on its own. It
+The figures in this section are from the first runs of the model bench at
+tt (``signoff sim signoff/goodwake_lna.toml model --corner tt --samples
+0``, 2026-12-24, all five blocks extracted). The first cut fitted a gain and a pole to each stage on its own. It
 stopped at tt with no pole for the gain stage, because the peaked load
 makes VG to GOUT rise and fall across the band (2.41, 2.70 and 2.25 at
 3, 4 and 5 GHz), and the input stage fell faster than one pole (5.8 to

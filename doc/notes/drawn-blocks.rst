@@ -135,7 +135,9 @@ collected on Metal5 and VDD on TopMetal1.
      - left end of the strap under the input stage
 
 The wiring that lna_core adds to each net is its capacitance in the
-extraction of lna_core less that in the blocks' own extractions.
+extraction of lna_core less that in the blocks' own extractions, both from
+``signoff run signoff/lna_core.toml`` and the blocks' own configurations on
+2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +182,10 @@ row, the supply current at the operating point at each corner, in about
 
 The models configuration still lists the five blocks and runs lna_core from
 its schematic, which now holds no wire loads. Listing lna_core's layout
-there as well was tried on one S21 run at slow_cold.
+there as well was tried on one S21 run at slow_cold (``signoff sim`` of the
+sparam bench on a trial copy of the configuration, 2026-12-24). The first
+figure is from the clean-clone CI run of commit 39825b7, the second from
+that of commit 96f84f5, and all three have the five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +203,14 @@ The benches that probe nets inside a block (``xdut.xcore.xinput.gate``)
 must take the extraction's names (``xdut.xcore.xinput_gate``) before the
 layout can be listed, and the planted fault ``input_wells_on_rails``, which
 patches the schematic of lna_core, would then no longer be simulated.
+
+Three things failed on the way to lna_core. Signoff refuses a drawn cell
+whose schematic holds ``cparasitic`` wire loads or an isolbox, so the wire
+estimates left lna_core.sp and the three isolbox junctions moved to
+goodwake_lna, on two new ports VNW and VPW. The layout fault of lna_input
+then stopped being caught, because its build redrew lna_core too, and the
+core's wiring refused the exchanged enable labels before LVS could see
+them, so the fault's build now draws the blocks only (``--no-core``). The
+first placement took 103,666 µm², and mirroring the buffer brought it to
+72,294 µm².
+

@@ -41,7 +41,9 @@ the model's IIP3 with about 1.5 dB of margin.
 Failed runs
 -----------
 
-Four runs came before the one above.
+Four runs of the bench came before the one above, all on 2026-12-24 with
+every block extracted, by ``signoff sim signoff/goodwake_lna.toml
+two_tone`` at tt and fast_hot as ``make two-tone`` stood at the time.
 
 .. list-table::
    :header-rows: 1

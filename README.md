@@ -88,7 +88,7 @@ The script first simulates the whole core from 50 ohm and reads the forward bias
 | noise of Rf and channels | the DC block in the source impedance, the drain noise of inverter and load |
 | Cin at 5 GHz | gate, overlap and drain junction capacitance, the extracted wiring, Cgd through the stage's gain, and the gate coil into the gain stage's gate on VX |
 
-Note that the kit enlarges the gate charge and overlap of a schematic device (pre_layout=1), so the tables take pre_layout from the netlist that is simulated. The closed forms leave out the gate-induced noise and the delay of gm. You should expect Cin 15 to 23 percent below ngspice, where the simulated gain falls faster with frequency than the two-node model's. No row reads the bench's figures, so CI runs it only through `tests/test_sizing.py` at tt.
+Note that the kit enlarges the gate charge and overlap of a schematic device (pre_layout=1), so the tables take pre_layout from the netlist that is simulated. The closed forms leave out the gate-induced noise and the delay of gm. You should expect Cin 15 to 23 percent below ngspice (`make sizing` on 2026-12-24, extracted blocks), where the simulated gain falls faster with frequency than the two-node model's. The design note *Input capacitance in the sizing script* gives the figures. No row reads the bench's figures, so CI runs it only through `tests/test_sizing.py` at tt.
 
 ## Files
 
