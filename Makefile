@@ -19,9 +19,10 @@ check: layout test signoff
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Draw the core and its blocks into build/gds
+# Draw the core and its blocks into build/gds, then add the well junctions to the core's extraction
 layout:
 	$(PYTHON) -m goodwake.layout build/gds
+	$(PYTHON) -m goodwake.wells
 
 # Run sign-off on every configuration
 signoff: layout
@@ -72,4 +73,3 @@ clean:
 # Draw the datasheet plots from the last sign-off runs, and the pictures of the layouts
 plots:
 	$(PYTHON) -m goodwake.plots
-	$(PYTHON) -m goodwake.layout build/gds --plot doc/plots/blocks.png --core-plot doc/plots/core.png

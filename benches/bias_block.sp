@@ -11,9 +11,10 @@ ren en_drive en 50
 xdut en iref nbias vcas enb eni vdd 0 lna_bias
 
 * gate loads of the other blocks
-* The sink, the well-bias gates and the cascode are the kit's devices at their
+* The reference diode and sink of lna_buffer, the well-bias gates and the cascode are the kit's devices at their
 * schematic sizes, because their gate capacitance moves with the bias.
 xsink vdd nbias 0 0 sg13_lv_nmos w=200u l=1u ng=40
+xdiode nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 xwellbias vdd nbias 0 0 sg13_lv_nmos w=22.5u l=1u
 vmid mid 0 0.34
 xcascode vdd vcas mid 0 sg13_lv_nmos w=200u l=0.3u ng=40

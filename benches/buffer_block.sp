@@ -9,9 +9,8 @@ xdut gout rfout nbias enb vdd_buffer 0 lna_buffer
 * gain stage output at its operating level, with 1 V of AC
 vgate gout 0 dc 1.0 ac 1
 
-* sink bias from one unit of the reference diode at 100 uA
+* sink bias from the reference diode in the sink's row at 100 uA
 ireference vdd nbias 100u
-xdiode nbias nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1
 
 * test port through its DC block, and the mixer
 cblock rfout port 20p

@@ -2,7 +2,7 @@ lna_input input resistance at 4 GHz
 
 * supplies, enables asserted, wells on their rails
 vsupply vdd 0 {vdd}
-xdut rfi vx vdd 0 vdd 0 vdd 0 lna_input
+xdut rfi vx vdd 0 vdd 0 vdd 0 vdd lna_input
 
 * 1 A AC into RFI, so v(rfi) reads as the input impedance
 iin 0 rfi dc 0 ac 1

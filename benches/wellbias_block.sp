@@ -1,4 +1,4 @@
-lna_wellbias forward bias of the isolated p-well with the loop closed
+lna_wellbias forward bias of the wells with the loop closed
 
 * supplies and the 100 uA reference diode
 vsupply vdd 0 {vdd}
@@ -10,7 +10,12 @@ xdiode nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 veni eni 0 {vdd}
 venb enb 0 0
 vloop compare drive 0
-xdut nbias eni enb compare drive vnw vpw vdd 0 lna_wellbias
+xdut nbias eni enb compare drive sensed vnw vpw vdd 0 lna_wellbias
+
+* close the loop through the input stage's replica, which sits in lna_input
+.include ../circuits/lna_input.sp
+xinput rfi vx eni enb vnw vpw vdd 0 sensed lna_input
+rsource rfi 0 50
 
 .control
 set num_threads=1

@@ -9,11 +9,4 @@ Xgate VX VG coil l=1.4n                            $ about 10 GHz with the gate,
 
 * shunt-peaking coil of the gain stage
 Xpeak VDD PEAK coil l=3.5n                         $ tunes the 0.35 pF on GOUT near 5 GHz, where the TIA has fallen; 4 nH pulls mu to 1.05
-
-* isolated p-well junctions of lna_core
-* Magic extracts no isolbox, so the junctions of the three drawn isolboxes are placed here at their drawn sizes,
-* on the well nets that lna_core brings out for them.
-Xisolbox_input VPW VNW VSS isolbox l=25.7u w=10.5u
-Xisolbox_gain VPW VNW VSS isolbox l=20.32u w=10.5u
-Xisolbox_wellbias VPW VNW VSS isolbox l=24.5u w=10.5u
 .ends goodwake_lna

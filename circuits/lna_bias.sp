@@ -8,7 +8,6 @@ XeniN ENI ENB VSS VSS sg13_lv_nmos w=6u l=0.2u ng=2         $ same ratio as the 
 
 * reference mirror
 XrefPin IREF NBIAS VSS rppd w=4u l=0.5u b=0                        $ pin route, about 35 ohm
-XrefDiode NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1      $ one unit of the buffer sink, 100 uA
 XnbiasCap NBIAS VSS cap_cmim w=20u l=20u                      $ 0.6 pF filters the diode's noise above 0.3 GHz
 XnbiasOff NBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u         $ takes IREF in power-down with under 10 mV
 

@@ -25,6 +25,10 @@ xfollower drain gate RFOUT VSS sg13_lv_nmos w=320u l=0.13u ng=80 $ gm for the ga
 * The sink sits near 0.25 V at slow_cold against about 0.6 V on the diode, and l=1u keeps that ratio error lowest.
 xsink RFOUT NBIAS VSS VSS sg13_lv_nmos w=200u l=1u ng=40 $ 40 units of w=5u l=1u
 
+* Reference diode
+* The diode ends the sink's row on the sink's own source rail, so that the 40:1 mirror sees no VSS drop.
+xdiode NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u $ one unit of the sink, takes IREF
+
 * Output pull-down
 * Size the pull-down to drain the bypass charge, which the follower passes to RFOUT when the enable drops.
 xpulldown RFOUT ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ about 80 ohm

@@ -1,5 +1,5 @@
 * lna_input: inverter TIA input stage
-.subckt lna_input RFI VX ENI ENB VNW VPW VDD VSS
+.subckt lna_input RFI VX ENI ENB VNW VPW VDD VSS SENSED
 
 * DC block
 * Place the bottom plates on RFI so their substrate capacitance stays off the gate.
@@ -23,8 +23,15 @@ Xfooter VSS_SWITCHED ENI VSS VSS sg13_lv_nmos w=170u l=0.13u ng=34 $ 13 mV drop 
 Xinverter_pmos VX GATE VDD_SWITCHED VNW sg13_lv_pmos w=270u l=0.13u ng=54 $ Wp/Wn 1.5 keeps the trip point in 0.55 to 0.65 V
 Xinverter_nmos VX GATE VSS_SWITCHED VPW sg13_lv_nmos w=180u l=0.13u ng=36 $ 3.5 mA and 68 mS at tt, minimum L for Cin
 
-* self-biased load
-Xload_pmos VX VX VDD_SWITCHED VNW sg13_lv_pmos w=10.2u l=0.13u ng=4 $ same ratio as the main inverter
-Xload_nmos VX VX VSS_SWITCHED VPW sg13_lv_nmos w=6.8u l=0.13u ng=2 $ 0.12 mA, sets A0 to 10
+* self-biased load, interleaved at the centre of the inverter's rows
+Xload_pmos VX VX VDD_SWITCHED VNW sg13_lv_pmos w=10u l=0.13u ng=2 $ whole 5 um fingers, about the old 10.2 um
+Xload_nmos VX VX VSS_SWITCHED VPW sg13_lv_nmos w=5u l=0.13u ng=1 $ 0.12 mA, sets A0 to 10 with the PMOS
+
+* well-bias replica at the ends of the inverter's rows
+* The replica and the comparator's sense device sit in the inverter's own wells and on its switched
+* rails, so that the loop holds the inverter's thresholds and source drops rather than a copy's.
+XreplicaPmos TRIP TRIP VDD_SWITCHED VNW sg13_lv_pmos w=15u l=0.13u ng=3 $ 1/18 of the inverter PMOS, 5 um fingers
+XreplicaNmos TRIP TRIP VSS_SWITCHED VPW sg13_lv_nmos w=10u l=0.13u ng=2 $ 1/18 of the inverter NMOS, 0.21 mA at tt
+XcompareN SENSED TRIP VSS_SWITCHED VPW sg13_lv_nmos w=2.5u l=0.13u    $ a quarter of the replica NMOS, the loop's sense current
 
 .ends lna_input

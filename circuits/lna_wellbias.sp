@@ -1,12 +1,5 @@
 * lna_wellbias: replica loop for the input stage's wells
-.subckt lna_wellbias NBIAS ENI ENB COMPARE DRIVE VNW VPW VDD VSS
-
-* replica inverter
-* The load inverter has the same ratio as the main inverter, so the replica leaves it out.
-XreplicaHeader VDDR ENB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6         $ 1/18 of the input header, same drop
-XreplicaFooter VSSR ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2         $ 1/18 of the input footer
-XreplicaPmos TRIP TRIP VDDR VNW sg13_lv_pmos w=15u l=0.13u ng=3         $ 1/18 of the inverter PMOS, 5 um fingers
-XreplicaNmos TRIP TRIP VSSR VPW sg13_lv_nmos w=10u l=0.13u ng=2         $ 1/18 of the inverter NMOS, 0.21 mA at tt
+.subckt lna_wellbias NBIAS ENI ENB COMPARE DRIVE SENSED VNW VPW VDD VSS
 
 * switched rails
 * The drivers draw their own rails. On the shared rails their current moved the comparator's source
@@ -25,8 +18,7 @@ XrefOff PREF ENI VDD VDD sg13_lv_pmos w=1u l=0.13u                     $ holds t
 * comparator
 * The mirror ratio sets the current that the replica is held to. It puts tt near 0.12 V of forward bias,
 * fast_hot on the rails and slow_cold on the clamps.
-XcompareP COMPARE PREF VDDL VDDL sg13_lv_pmos w=4.1u l=0.5u ng=2      $ 2.05 times the reference, 45 uA
-XcompareN SENSED TRIP VSSL VPW sg13_lv_nmos w=2.5u l=0.13u             $ half a finger of the replica NMOS, same wells
+XcompareP COMPARE PREF VDDL VDDL sg13_lv_pmos w=3.4u l=0.5u ng=2      $ 1.7 times the reference, 37 uA, against the sense device on the inverter's footer
 XcompareCascode COMPARE VDDL SENSED VSS sg13_lv_nmos w=2.5u l=0.13u     $ lifts the gain at COMPARE
 XcompareOff COMPARE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u              $ holds both drivers off in power-down
 
@@ -53,7 +45,7 @@ XlimitFilter NBIAS NLIMIT VSS rppd w=0.5u l=19u                        $ about 1
 * COMPARE and DRIVE are one net in lna_core. They are separate ports so that a testbench can break the loop there.
 XnwDrive VNW DRIVE NWLIMIT VSS sg13_lv_nmos w=8u l=0.13u ng=2        $ wide, for gm at 15 uA
 XnwLimit NWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=10u l=1u ng=2           $ two units, 200 uA at most, slews the well at 0.06 V/ns
-XnwPullBack VDD VNW VSS rppd w=0.5u l=15u                              $ about 8 kohm, 15 uA at 0.12 V
+XnwPullBack VDD VNW VSS rppd w=0.5u l=7.5u                             $ about 4 kohm, so the driver keeps its gm near the rail when hot
 XnwClamp VNW VNW VDD VNW sg13_lv_pmos w=300u l=0.13u ng=30             $ takes the limit current at 0.44 V at slow_cold
 XnwReset VNW RESET VDD VDD sg13_lv_pmos w=2u l=0.13u                   $ returns the well to VDD in power-down
 XnwCap VNW VDD cap_cmim w=40u l=40u                                    $ 2.4 pF, dominant pole
@@ -64,7 +56,7 @@ XpwLimit PWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=7.5u l=1u               $ 150 uA
 XpushDiode PUSH PUSH VDDP VDDP sg13_lv_pmos w=2u l=0.13u               $ short, so PUSH stays a high-frequency pole
 XpushOff PUSH ENI VDD VDD sg13_lv_pmos w=1u l=0.13u                    $ holds the push off in power-down
 XpwPush VPW PUSH VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2              $ twice the diode
-XpwPullBack VPW VSS VSS rppd w=0.5u l=15u                              $ same as the n-well
+XpwPullBack VPW VSS VSS rppd w=0.5u l=7.5u                             $ same as the n-well
 XpwClamp VPW VPW VSS VPW sg13_lv_nmos w=160u l=0.13u ng=16             $ in the isolated p-well, takes the push at 0.43 V at slow_cold
 XpwReset VPW RESETB VSS VSS sg13_lv_nmos w=2u l=0.13u                  $ same as the n-well reset
 XpwCap VPW VSS cap_cmim w=40u l=40u                                    $ 2.4 pF, dominant pole

@@ -130,14 +130,24 @@ def phase_margin(frequency, loop_gain):
     return crossing, 180.0 + phase_at
 
 
-def well_bias(supply, nwell, pwell, rail=0.02, clamp=0.42):
-    """Forward bias of each well, failing when either sits on its rail or its clamp."""
+def well_bias(supply, nwell, pwell, clamp_shares, rail=0.02, most=0.45, clamp_share=0.5):
+    """Forward bias of each well, failing when either sits on its rail or is held by its clamp.
+
+    A clamp holds its well once it carries more than half of the driver's current. Its voltage says
+    less, because the clamp's threshold falls with temperature (about 0.44 V cold, 0.32 V at 105 C).
+    """
     forward = {"nwell": supply - nwell, "pwell": pwell}
     for name, value in forward.items():
         if value < rail:
             raise MeasureError(f"the {name} sits on its rail ({1e3 * value:.0f} mV of forward bias), so the loop is open")
-        if value > clamp:
-            raise MeasureError(f"the {name} sits on its clamp ({1e3 * value:.0f} mV of forward bias), so the loop is open")
+        if value > most:
+            raise MeasureError(f"the {name} has {1e3 * value:.0f} mV of forward bias, past its {1e3 * most:.0f} mV")
+        share = clamp_shares[name]
+        if not 0.0 <= share <= 1.5:
+            raise MeasureError(f"the {name} clamp carries {share:.3g} of its driver's current, which no well can")
+        if share > clamp_share:
+            raise MeasureError(f"the {name} sits on its clamp ({100 * share:.0f}% of its driver's current at "
+                               f"{1e3 * value:.0f} mV of forward bias), so the loop is open")
     return forward
 
 
@@ -406,6 +416,15 @@ def bench_powerdown(folder, options):
     start, stop = time[-1] - options.window, time[-1]
     if start < edge + 200e-9:
         raise MeasureError("the window starts less than 200 ns after enable falls")
+
+    # Take the current only once it has settled: over the last tenth of the time after the edge,
+    # its 10 ns means at either end agree within 1%.
+    tenth = (time[-1] - edge) / 10
+    early = mean_between(time, currents[0], time[-1] - tenth, time[-1] - tenth + 10e-9)
+    late = mean_between(time, currents[0], time[-1] - 10e-9, time[-1])
+    if abs(late - early) > SETTLED * abs(late):
+        raise MeasureError(f"the supply current moves from {1e6 * early:.4g} to {1e6 * late:.4g} uA over the run's "
+                           f"last tenth, so it has not settled")
     figures = {}
     for name, current in zip(names, currents):
         key = "idd_ua" if name == "vdd" else f"branch_{name}_ua"
@@ -420,7 +439,13 @@ def bench_powerdown(folder, options):
 
 def bench_loopgain(folder, options):
     _, (supply, nwell, pwell) = read_columns(folder / "wells.txt", 3, least_rows=1)
-    forward = well_bias(float(supply[-1]), float(nwell[-1]), float(pwell[-1]))
+    _, (nwell_clamp, nwell_driver, pwell_clamp, pwell_driver) = read_columns(folder / "clamps.txt", 4, least_rows=1)
+    shares = {}
+    for name, clamp, driver in (("nwell", nwell_clamp, nwell_driver), ("pwell", pwell_clamp, pwell_driver)):
+        if float(driver[-1]) <= 0.0:
+            raise MeasureError(f"the {name} driver carries no current, so the loop is off")
+        shares[name] = float(clamp[-1]) / float(driver[-1])
+    forward = well_bias(float(supply[-1]), float(nwell[-1]), float(pwell[-1]), shares)
     frequency, (returned,) = read_complex(folder / "loopgain.txt", 1)
     crossing, margin = phase_margin(frequency, -returned)
     return {
@@ -428,9 +453,12 @@ def bench_loopgain(folder, options):
         "unity_mhz": crossing / 1e6,
         "nwell_forward_mv": 1e3 * forward["nwell"],
         "pwell_forward_mv": 1e3 * forward["pwell"],
+        "nwell_clamp_share": shares["nwell"],
+        "pwell_clamp_share": shares["pwell"],
     }
 
 
+SETTLED = 0.01
 TWO_TONE_HZ = (3.98e9, 4.02e9)
 TWO_TONE_WINDOW = (60e-9, 110e-9)
 

@@ -50,15 +50,20 @@ class ModelError(SpiceError):
 
 # netlists
 
-def rewire(text, name, instance, nets=None, cell=None, extra=(), new_name=None):
-    """Copy subcircuit `name` from `text` with one instance's nets or cell changed and new ports added."""
+def subckt_lines(text, name):
+    """The lines of subcircuit `name` in `text`, from .subckt to .ends."""
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", name.lower()]), None)
     if start is None:
         raise ModelError(f"no subcircuit {name}")
     stop = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
-    body = lines[start:stop + 1]
+    return lines[start:stop + 1]
+
+
+def rewire(text, name, instance, nets=None, cell=None, extra=(), new_name=None):
+    """Copy subcircuit `name` from `text` with one instance's nets or cell changed and new ports added."""
+    body = subckt_lines(text, name)
 
     # Add the new ports, then change the one instance.
     body[0] = " ".join([".subckt", new_name or name] + body[0].split()[2:] + list(extra))
@@ -124,7 +129,7 @@ def read_printed(path, names):
 # transistor runs
 
 OPERATING_NODES = {
-    "gate": "xdut.xcore.xinput.gate",
+    "gate": "xdut.xcore.xinput_gate",
     "vg": "xdut.vg",
     "gout": "xdut.xcore.gout",
     "rfout": "rfout",
@@ -169,7 +174,7 @@ def sweep_control(source, low, high, saves, file):
 def input_sweep_deck(run, centre):
     # The DC block is open at DC, so the sweep reaches the inverter's gate net through 50 ohm,
     # as the source does through the DC block at 4 GHz.
-    body = AMPLIFIER + "rsource rfin 0 50\nvsweep sweep 0 dc 0\nrsweep sweep xdut.xcore.xinput.gate 50\n"
+    body = AMPLIFIER + "rsource rfin 0 50\nvsweep sweep 0 dc 0\nrsweep sweep xdut.xcore.xinput_gate 50\n"
     span = 2 * FIT_SPANS[0]
     control = sweep_control("vsweep", centre - span, centre + span, [OPERATING_NODES["gate"], "xdut.vx"], "sweep.txt")
     return transistor_deck("input stage sweep", run, body, control)
@@ -187,11 +192,29 @@ def gain_sweep_deck(run, centre):
     return transistor_deck("gain stage sweep", run, body, control, upper=upper)
 
 
+def split_net(text, name, net, new_net, beside, new_name):
+    """Copy the flat subcircuit `name` with `net` renamed `new_net` on every element that also reaches `beside`."""
+    lines = subckt_lines(text, name)
+    body = [" ".join([".subckt", new_name] + lines[0].split()[2:] + [new_net])]
+    moved = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0].lower() in "xcr" and beside in [word.lower() for word in words]:
+            renamed = [new_net if word.lower() == net else word for word in words]
+            moved += renamed != words
+            line = " ".join(renamed)
+        body.append(line)
+    if not moved:
+        raise ModelError(f"no element of {name} joins {net} to {beside}")
+    return "\n".join(body) + "\n"
+
+
 def buffer_sweep_deck(run, centre, output_level):
-    # Drive the follower's gate alone, and return its 50 ohm load to its own output level,
-    # because the test set's DC block hides that load at DC.
-    core = rewire((CIRCUITS / "lna_core.sp").read_text(), "lna_core", "Xbuffer", nets={"GOUT": "GOUT_SWEEP"},
-                  extra=("GOUT_SWEEP",), new_name="lna_core_buffer_sweep")
+    # Drive the follower's gate stopper alone, and return its 50 ohm load to its own output level,
+    # because the test set's DC block hides that load at DC. The core is flat once extracted, so
+    # GOUT is cut where it meets the stopper.
+    core = split_net(run.netlist.read_text(), "lna_core", "gout", "GOUT_SWEEP", "xbuffer_gate",
+                     "lna_core_buffer_sweep")
     upper = core + rewire((CIRCUITS / "goodwake_lna.sp").read_text(), "goodwake_lna", "Xcore",
                           cell="lna_core_buffer_sweep", extra=("GOUT_SWEEP",), new_name="goodwake_lna_buffer_sweep")
     body = ("Xdut rfin rfout en iref vdd vss gout_sweep goodwake_lna_buffer_sweep\n"

@@ -1,8 +1,12 @@
 """Datasheet plots"""
 
 import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
+
+import gdstk
 
 import matplotlib
 
@@ -11,6 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from goodwake import measure, model
+from goodwake.layout.common import KLAYOUT_PATH
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
@@ -155,11 +160,65 @@ def plot_two_tone(build, output, transistor_folder=None):
     save(figure, output)
 
 
+SNAPSHOT_SCRIPT = """
+import pya
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, int(width), int(height))
+"""
+
+
+# draw a PNG of a GDS through KLayout's LayoutView
+def snapshot(gds, png, width=900, height=420):
+    script = gds.parent / "snapshot.py"
+    script.write_text(SNAPSHOT_SCRIPT)
+    lyp = KLAYOUT_PATH / "tech" / "sg13g2.lyp"
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}",
+               "-rd", f"lyp={lyp}", "-rd", f"width={width}", "-rd", f"height={height}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    subprocess.run(command, env=environment, check=True, capture_output=True, text=True)
+    print(f"wrote {png}: {png.stat().st_size // 1024} kB", flush=True)
+
+
+# place the drawn blocks in a row for a picture, renaming their inner cells apart
+def side_by_side(paths, out, gap=20.0):
+    library = gdstk.Library("blocks")
+    top = library.new_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = gdstk.read_gds(str(path))
+        block = source.top_level()[0]
+        for cell in source.cells:
+            if cell is not block:
+                cell.name = f"{block.name}_{cell.name}"
+            library.add(cell)
+        (left, bottom), (right, _) = block.bounding_box()
+        top.add(gdstk.Reference(block, (x - left, -bottom)))
+        x += right - left + gap
+    library.write_gds(str(out))
+    return out
+
+
+def plot_layouts(gds, output):
+    """Picture the drawn blocks side by side, and lna_core alone."""
+    blocks = [gds / f"{name}.gds" for name in ("lna_input", "lna_gain", "lna_buffer", "lna_bias", "lna_wellbias")]
+    preview = side_by_side(blocks, gds / "blocks_preview.gds")
+    snapshot(preview.resolve(), (output / "blocks.png").resolve(), width=1100, height=360)
+    snapshot((gds / "lna_core.gds").resolve(), (output / "core.png").resolve(), width=1000, height=430)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off runs")
     parser.add_argument("--build", type=Path, default=Path("build/signoff"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--two-tone", type=Path, default=Path("build/two_tone"), help="runs of make two-tone")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="drawn blocks and lna_core")
     options = parser.parse_args(arguments)
     options.out.mkdir(parents=True, exist_ok=True)
     try:
@@ -173,6 +232,8 @@ def main(arguments=None):
         plot_wake(options.build, options.out / "wake.png")
         print("plotting two-tone")
         plot_two_tone(options.build, options.out / "two_tone.png", options.two_tone)
+        print("picturing the layouts")
+        plot_layouts(options.gds, options.out)
     except measure.MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -31,6 +31,9 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
+# Every via joins a metal to the one above it, so a block that draws a metal draws every one below.
+METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
 # Layout rules 7.2, LU.b
 TIE_REACH = 20.0
 CIRCLE_POINTS = 256
@@ -226,6 +229,19 @@ def check_spacing_rule(block, rule):
     return violations
 
 
+def check_metal_stack(block):
+    """Fail a metal that has no shapes below one that has, which only a wrong layer number gives."""
+    drawn = [name for name in METAL_STACK if not block.region(name).is_empty()]
+    if not drawn:
+        raise RuleError(f"no shapes on {', '.join(METAL_STACK)} in {block.cell.name}")
+    highest = METAL_STACK.index(drawn[-1])
+    for name in METAL_STACK[:highest]:
+        if block.region(name).is_empty():
+            layer, datatype = LAYERS[name]
+            raise RuleError(f"{name} ({layer}/{datatype}) has no shapes in {block.cell.name}, which draws "
+                            f"{drawn[-1]} above it, so the layer table is wrong")
+
+
 def check_wide_spacing(block):
     """Wide-metal spacing on Metal1 to Metal5 and TopMetal2."""
     print("wide-metal spacing: M1.e, M1.f, Mn.e, Mn.f, TM2.bR")
@@ -269,6 +285,7 @@ def main(argv=None):
             layer, datatype = LAYERS[name]
             print(f"  {name} ({layer}/{datatype}): {block.region(name).count()} merged shapes")
 
+        check_metal_stack(block)
         failed = []
         for name in args.rule or list(CHECKS):
             violations = CHECKS[name](block)

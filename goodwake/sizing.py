@@ -51,6 +51,9 @@ FIT_POINTS = 81
 SEARCH_STEPS = 60
 
 
+SCHEMATICS = ("lna_input", "lna_gain", "lna_buffer", "lna_bias", "lna_wellbias", "lna_core")
+
+
 class SizingError(SpiceError):
     """A netlist line or simulation result is missing or cannot be read."""
 
@@ -225,11 +228,13 @@ def read_input_stage(netlist):
     load = tuple(device_group(devices(kind, output), kind, output, stage.where) for kind in ("nmos", "pmos"))
     feedback = stage.find(lambda inst: inst.cell == "rppd" and set(inst.nets[:2]) == {gate, output}, "feedback rppd")[0]
 
-    # enable switches from the inverter's sources to the rails
+    # enable switches from the inverter's sources to the supply ports
+    # The replica and the loop's sense device share the switched rails, and stop at inner nets.
     def switches(group):
         rail = group.source
         return [inst for inst in stage.instances if inst.cell == f"sg13_lv_{group.kind}"
                 and rail in (inst.nets[0], inst.nets[2]) and {inst.nets[0], inst.nets[2]} - {rail}
+                and {inst.nets[0], inst.nets[2]} - {rail} <= set(stage.ports)
                 and inst.nets[1] not in (gate, output, rail)]
     switch = tuple(device_group(switches(group), group.kind, group.source, stage.where) for group in inverter)
 
@@ -832,10 +837,21 @@ def figures(result):
     }
 
 
+def schematic_netlist(folder):
+    """The blocks' schematics and lna_core's in one file, which the sizing tables read and simulate."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "schematic.spice"
+    path.write_text("".join((CIRCUITS / f"{name}.sp").read_text() for name in SCHEMATICS))
+    return path
+
+
 def main():
     start = time.monotonic()
     try:
         run = signoff_run()
+
+        # Size on the schematics, because the drawn core is extracted flat and holds no block to read.
+        run.netlist = schematic_netlist(run.folder)
         print(f"{run.corner}: simulating in {run.folder}", flush=True)
         result = run_corner(run)
     except (SpiceError, ValueError) as error:

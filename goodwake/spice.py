@@ -9,7 +9,7 @@ from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
-LEVELS_ABOVE = ("coil.sp", "lna_match.sp", "lna_core.sp", "goodwake_lna.sp")
+LEVELS_ABOVE = ("coil.sp", "lna_match.sp", "goodwake_lna.sp")
 
 
 class SpiceError(Exception):
@@ -55,7 +55,7 @@ def signoff_run(environ=os.environ):
 # decks
 
 def deck(run, title, body, control):
-    """A deck on signoff's header and netlist, with the levels above the drawn blocks from circuits/."""
+    """A deck on signoff's header and netlist, with the levels above the drawn core from circuits/."""
     includes = [f".include {run.header}", f".include {run.netlist}"]
     includes += [f".include {CIRCUITS / name}" for name in LEVELS_ABOVE]
     return "\n".join([f"* {title}", *includes, "", body, "",

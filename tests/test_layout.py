@@ -9,12 +9,12 @@ from goodwake import layout, rules
 
 # lna_core comes last, so that it is drawn from the blocks drawn before it
 BLOCKS = {
-    "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS"}),
+    "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS", "SENSED"}),
     "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
     "lna_buffer": (layout.build_buffer, {"GOUT", "RFOUT", "NBIAS", "ENB", "VDD", "VSS"}),
     "lna_bias": (layout.build_bias, {"EN", "IREF", "NBIAS", "VCAS", "ENB", "ENI", "VDD", "VSS"}),
-    "lna_wellbias": (layout.build_wellbias, {"NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "VNW", "VPW", "VDD",
-                                             "VSS"}),
+    "lna_wellbias": (layout.build_wellbias, {"NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW",
+                                             "VDD", "VSS"}),
     "lna_core": (layout.build_core, {"RFI", "RFOUT", "PEAK", "VX", "VG", "EN", "IREF", "VDD", "VSS", "VNW",
                                      "VPW"}),
 }

@@ -203,24 +203,50 @@ def test_phase_margin_fails_on_positive_feedback_and_dead_loop():
 
 
 def test_well_bias_fails_on_rail_and_clamp_in_both_wells():
-    forward = measure.well_bias(1.2, 1.0, 0.15)
+    idle = {"nwell": 0.01, "pwell": 0.02}
+    forward = measure.well_bias(1.2, 1.0, 0.15, idle)
     assert forward["nwell"] == pytest.approx(0.2)
     assert forward["pwell"] == pytest.approx(0.15)
-    for nwell, pwell in ((1.2, 0.2), (1.0, 0.0), (0.75, 0.2), (1.0, 0.45)):
+    for nwell, pwell in ((1.2, 0.2), (1.0, 0.0), (0.7, 0.2), (1.0, 0.46)):
         with pytest.raises(MeasureError):
-            measure.well_bias(1.2, nwell, pwell)
+            measure.well_bias(1.2, nwell, pwell, idle)
+
+
+def test_hot_clamp_is_caught_below_the_cold_clamp_voltage():
+    # At 105 C the clamps hold the wells near 0.32 V, where a voltage bound of 0.42 V sees nothing.
+    for held in ({"nwell": 0.8, "pwell": 0.02}, {"nwell": 0.02, "pwell": 0.8}):
+        with pytest.raises(MeasureError, match="clamp"):
+            measure.well_bias(1.2, 0.88, 0.32, held)
+    forward = measure.well_bias(1.2, 0.88, 0.32, {"nwell": 0.3, "pwell": 0.45})
+    assert forward["nwell"] == pytest.approx(0.32)
+    with pytest.raises(MeasureError, match="no well"):
+        measure.well_bias(1.2, 1.0, 0.15, {"nwell": 3.0, "pwell": 0.0})
+
+
+def write_wells(folder, wells, clamps):
+    (folder / "wells.txt").write_text(" ".join(f"1.2 {value}" for value in wells) + "\n")
+    (folder / "clamps.txt").write_text(" ".join(f"1.2 {value}" for value in clamps) + "\n")
 
 
 def test_loopgain_bench_file(tmp_path):
     frequency = np.logspace(3, 10, 701)
     # The bench returns the signal at the break as -T for negative feedback.
     write_complex(tmp_path / "loopgain.txt", frequency, -two_pole_loop(frequency, 100.0, 1e5, 1e12))
-    (tmp_path / "wells.txt").write_text("1.2 1.2 1.2 1.0 1.2 0.15\n")
+    write_wells(tmp_path, (1.2, 1.0, 0.15), (1e-7, 2e-5, 3e-7, 4e-5))
     figures = measure.bench_loopgain(tmp_path, measure_options())
     assert figures["phase_margin_deg"] == pytest.approx(180.0 - math.degrees(math.atan(100.0)), abs=0.2)
     assert figures["nwell_forward_mv"] == pytest.approx(200.0)
-    (tmp_path / "wells.txt").write_text("1.2 1.2 1.2 1.2 1.2 0.15\n")
+    assert figures["pwell_clamp_share"] == pytest.approx(3e-7 / 4e-5)
+    write_wells(tmp_path, (1.2, 1.2, 0.15), (1e-7, 2e-5, 3e-7, 4e-5))
     with pytest.raises(MeasureError, match="rail"):
+        measure.bench_loopgain(tmp_path, measure_options())
+
+    # a hot p-well clamp at 0.32 V, which carries most of the push
+    write_wells(tmp_path, (1.2, 1.0, 0.32), (1e-7, 2e-5, 3.5e-5, 4e-5))
+    with pytest.raises(MeasureError, match="clamp"):
+        measure.bench_loopgain(tmp_path, measure_options())
+    (tmp_path / "clamps.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
         measure.bench_loopgain(tmp_path, measure_options())
 
 
@@ -271,6 +297,19 @@ def test_powerdown_bench_waits_for_falling_edge(tmp_path):
     supply = np.where(time < 60e-9, 5e-3, 1.5e-6)
     write_real(tmp_path / "powerdown.txt", time, enable, supply)
     assert measure.bench_powerdown(tmp_path, measure_options())["idd_ua"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_powerdown_still_rising_fails(tmp_path):
+    # A current that still climbs about 2% over the last tenth, as a short run at fast_hot did, is no figure.
+    time = np.linspace(0, 2e-6, 20001)
+    enable = np.where((time > 5e-9) & (time < 55e-9), SUPPLY, 0.0)
+    supply = np.where(time < 60e-9, 5e-3, 2.9e-6 + 0.6e-6 * time / 2e-6)
+    write_real(tmp_path / "powerdown.txt", time, enable, supply)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.bench_powerdown(tmp_path, measure_options())
+    supply = np.where(time < 60e-9, 5e-3, 3.6e-6 + 0.3e-6 * np.exp(-time / 100e-9))
+    write_real(tmp_path / "powerdown.txt", time, enable, supply)
+    assert measure.bench_powerdown(tmp_path, measure_options())["idd_ua"] == pytest.approx(3.6, rel=1e-4)
 
 
 def test_powerdown_with_swapped_edge_fails(tmp_path):

@@ -102,6 +102,25 @@ def test_rewire_moves_one_net_and_adds_port():
         model.rewire(text, "nothing", "X1")
 
 
+def test_split_net_cuts_a_flat_net_at_one_device():
+    # The stopper and its coupling capacitor move to the new net; the cascode drain and load stay.
+    text = "\n".join([".subckt lna_core RFI RFOUT VSS", "X1 xgain_mid vcas gout VSS sg13_lv_nmos w=5u",
+                      "X2 gout xbuffer_gate VSS rppd w=6u l=0.5u", "X3 PEAK gout VSS rppd w=4u",
+                      "Cw1 gout xbuffer_gate 1f", "Cw2 gout VSS 2f", ".ends"]) + "\n"
+    copy = model.split_net(text, "lna_core", "gout", "GOUT_SWEEP", "xbuffer_gate", "lna_core_sweep")
+    print(copy)
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt lna_core_sweep RFI RFOUT VSS GOUT_SWEEP"
+    assert "X2 GOUT_SWEEP xbuffer_gate VSS rppd w=6u l=0.5u" in lines
+    assert "Cw1 GOUT_SWEEP xbuffer_gate 1f" in lines
+    assert "X1 xgain_mid vcas gout VSS sg13_lv_nmos w=5u" in lines
+    assert "Cw2 gout VSS 2f" in lines
+    with pytest.raises(ModelError, match="joins"):
+        model.split_net(text, "lna_core", "gout", "G", "xnothing", "copy")
+    with pytest.raises(ModelError, match="no subcircuit"):
+        model.split_net(text, "lna_input", "gout", "G", "xbuffer_gate", "copy")
+
+
 def test_two_tone_runs_give_intercept_at_each_corner(tmp_path):
     time = np.linspace(0, 110e-9, 110001)
     cubics = {"tt": 40.0, "fast_hot": 80.0}

@@ -212,7 +212,9 @@ def test_script_passes_clean_block(tmp_path):
 
 
 def test_script_fails_on_violations(tmp_path):
-    path = draw(tmp_path / "dirty.gds", tie(0, 0) + nplus(1 + 21, 0) + pair("Metal2", 0.5, 0.23))
+    # Metal1 is drawn too, because a block that draws Metal2 draws the metal under it.
+    shapes = tie(0, 0) + nplus(1 + 21, 0) + pair("Metal2", 0.5, 0.23) + [("Metal1", 0, 5, 1, 6)]
+    path = draw(tmp_path / "dirty.gds", shapes)
     result = run_script(path, "top")
     assert result.returncode == 1
     assert "lu_b: 1 violations" in result.stdout
@@ -248,3 +250,39 @@ def test_rule_values_match_kit(tmp_path):
         print(rule.name, key, deck[key], deck[f"{key}_w"], deck[f"{key}_cr"])
         assert (rule.space, rule.width, rule.run) == (deck[key], deck[f"{key}_w"], deck[f"{key}_cr"])
     assert rules.TIE_REACH == deck["LU_b"]
+
+
+# Layer table
+
+def kit_layer_definitions():
+    """Layer and datatype of each drawing, from the layer definitions of the kit's KLayout DRC deck."""
+    path = rules.Path(rules.os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
+    assert path.is_file(), f"{path}: no such file (set PDK_ROOT)"
+    found = re.findall(r"^(\w+) = get_polygons\((\d+), (\d+)\)", path.read_text(), re.MULTILINE)
+    return {name: (int(layer), int(datatype)) for name, layer, datatype in found}
+
+
+def test_layer_table_matches_kit():
+    kit = kit_layer_definitions()
+    for name, layer in rules.LAYERS.items():
+        key = name.lower().replace(".", "_") if "." in name else f"{name.lower()}_drw"
+        print(f"{name}: {layer}, kit {key} {kit.get(key)}")
+        assert kit.get(key) == layer
+
+
+def test_wrong_metal_number_fails_a_drawn_block(tmp_path, monkeypatch):
+    # A block that draws Metal1 to Metal4 reads as one with no Metal3 once Metal3 has a wrong number.
+    shapes = tie(0, 0) + nplus(10, 0) + [(f"Metal{level}", 0, 0, 1, 1) for level in range(1, 5)]
+    path = draw(tmp_path / "stack.gds", shapes)
+    assert rules.main([str(path), "top"]) == 0
+    monkeypatch.setitem(rules.LAYERS, "Metal3", (33, 0))
+    assert rules.main([str(path), "top"]) == 2
+    with pytest.raises(AssertionError):
+        test_layer_table_matches_kit()
+
+
+def test_top_metal_without_the_metal_below_fails(tmp_path):
+    shapes = tie(0, 0) + nplus(10, 0) + [("Metal1", 0, 0, 1, 1), ("Metal2", 0, 0, 1, 1), ("Metal4", 0, 0, 1, 1)]
+    result = run_script(draw(tmp_path / "gap.gds", shapes), "top")
+    assert result.returncode == 2
+    assert "Metal3 (30/0) has no shapes" in result.stdout

@@ -1,0 +1,180 @@
+"""Layout of lna_wellbias"""
+
+import time
+
+from .common import (
+    Block, M1, M2, M3, M4, M5, NBULAY, NWELL, RAIL_HIGH, RAIL_LOW, Row, TM1, TRACK_PITCH, TRACK_WIDTH,
+    isolated_well, mim_array, refuse_shorts, write_block,
+)
+
+# rows by well, left to right: w (um), fingers, l (um), low rail, high rail, gate, stubs (low, high, gate)
+# The n-well clamp's 10 um fingers and the p-well limit's 7.5 um finger are drawn as
+# 5 um and 3.75 um fingers of the same total width, to fit the rows.
+NMOS = [
+    ("VPW", ["160 16 0.13 VSS VPW VPW -"]),
+    ("VSS", ["2 1 0.13 VSS VPW RESETB hg", "0.5 1 0.13 VSS RESET2 RESETB -", "0.5 1 0.13 RESET RESET2 RESETB l",
+             "0.5 1 0.13 RESETB DELB2 DELAYED lg", "0.5 1 0.13 VSS DELB2 DELAYED -", "1 1 0.13 VSS COMPARE ENB hg",
+             "2.5 1 0.13 SENSED COMPARE VDDL lg", "20 4 0.13 VSS VSSL ENI g", "2.5 1 1 REFMID VSSL NBIAS g",
+             "2.5 1 1 REFMID PREF NBIAS h", "4 1 0.13 PWLIMIT PUSH DRIVE hg", "7.5 2 1 PWLIMIT VSSD NLIMIT g",
+             "20 4 0.13 VSS VSSD ENI lg", "10 2 1 NWLIMIT VSSD NLIMIT g", "8 2 0.13 NWLIMIT VNW DRIVE hg"]),
+]
+PMOS = [
+    ("VNW", ["300 60 0.13 VNW VDD VNW -"]),
+    ("VDD", ["2 1 0.13 VNW VDD RESET lg", "1 1 0.13 RESET1 VDD RESETB g", "1 1 0.13 RESET1 RESET RESETB h",
+             "1 1 0.13 DELB1 RESETB DELAYED hg", "1 1 0.13 DELB1 VDD DELAYED -", "1 1 0.13 PREF VDD ENI lg",
+             "1 1 0.13 PUSH VDD ENI l", "20 4 0.13 VDDL VDD ENB lg", "20 4 0.13 VDD VDDP ENB l"]),
+    ("VDDP", ["4 2 0.13 VPW VDDP PUSH l", "2 1 0.13 PUSH VDDP PUSH l"]),
+    ("VDDL", ["2 1 0.5 PREF VDDL PREF l", "3.4 2 0.5 COMPARE VDDL PREF lh"]),
+]
+
+# channel tracks from the NMOS row up
+# Nets on one track have spans that lie apart, and where an NMOS and a PMOS stub share an x the NMOS net is lower.
+TRACKS = {"SENSED": 0, "DRIVE": 0, "PUSH": 1, "RESET": 2, "VSS": 2, "RESETB": 3, "VDD": 3, "NBIAS": 4, "NLIMIT": 5,
+          "ENI": 6, "ENB": 7, "PREF": 8, "VNW": 9, "VDDL": 10, "COMPARE": 11, "DELAYED": 12, "VPW": 13}
+
+# resistors right of the rows: length (um), net on the lower head's track, net of the upper head
+RESISTORS = [(19.0, "DELAYED", "ENI"), (19.0, "NLIMIT", "NBIAS"), (7.5, "VNW", "VDD"), (7.5, "VPW", "VSS")]
+PORTS = ["NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW"]
+
+
+def build_wellbias(out_folder):
+    started = time.time()
+    block = Block("lna_wellbias", out_folder / "pcells" / "lna_wellbias")
+    block.pcell_folder.mkdir(parents=True, exist_ok=True)
+    nmos_y, channel_y = 0.0, 5.925
+    pmos_y = channel_y + max(TRACKS.values()) * TRACK_PITCH + TRACK_WIDTH + 0.925
+    tap_y, well_tap_y, well_top = nmos_y - 2.0, pmos_y + 5.9, nmos_y + 5.8
+    shapes, spans, segments = [], {}, {}
+    tracks = {net: (channel_y + index * TRACK_PITCH, channel_y + index * TRACK_PITCH + TRACK_WIDTH)
+              for net, index in TRACKS.items()}
+
+    # run a stub from y to the net's track, with vias into a Metal3 rail if one is given
+    def stub(level, net, x0, y, rail=None):
+        low, high = tracks[net]
+        block.metal(level, x0, min(y, low), x0 + 0.3, max(y, high))
+        shapes.append((level, x0, min(y, low), x0 + 0.3, max(y, high), net))
+        block.vias(min(level, M3), max(level, M3), x0, low, x0 + 0.3, high)
+        if rail:
+            block.vias(M3, M4, x0, rail[0], x0 + 0.3, rail[1])
+        spans.setdefault(net, []).extend((x0, x0 + 0.3))
+
+    # draw both rows well by well, tying diode gates to their near rail and widening lone gates (M1.d)
+    print("placing and wiring", flush=True)
+    for rows, y, kind in ((NMOS, nmos_y, "nmos"), (PMOS, pmos_y, "pmos")):
+        upward, x, placed = kind == "nmos", 0.0, []
+        for well, entries in rows:
+            # Leave 4 um between the devices of two wells, which clears the isolbox ring and NW.b1.
+            x += 3.0 if placed else 0.0
+            for entry in entries:
+                w, fingers, length, low, high, gate, stubbed = entry.split()
+                finger, fingers, length = round(float(w) / int(fingers), 3), int(fingers), float(length)
+                name = f"{kind}{len(placed)}"
+                block.device(name, kind, w=f"{w}u", l=f"{length}u", ng=fingers)
+                row = Row(block, y, low, high, length)
+                bar = row.mos(name, x, fingers, finger, *((low, high) if upward else (high, low)), gate,
+                              "top" if upward else "bottom", offset=5.0 - finger if upward else 0.0)
+                row.draw_rails()
+                if gate == (high if upward else low):
+                    near = y + (RAIL_HIGH[1] - 0.1 if upward else RAIL_LOW[0] + 0.1)
+                    block.metal(M2, bar[0], min(near, bar[1]), bar[2], max(near, bar[3]))
+                if bar[2] - bar[0] < 0.35:
+                    middle = (bar[0] + bar[2]) / 2
+                    block.metal(M1, middle - 0.18, bar[1] + 0.015, middle + 0.18, bar[3] - 0.015)
+
+                # drop the rail stubs at the device's ends and the gate stub at its bar
+                for flag, net, x0 in (("l", low, x), ("h", high, row.right - 0.3)):
+                    if flag in stubbed:
+                        rail = row.rail_span(net)
+                        stub(M4, net, x0, rail[0] if upward else rail[1], rail)
+                if "g" in stubbed:
+                    stub(M2, gate, bar[0], bar[3] if upward else bar[1])
+                placed.append(dict(row=row, bar=bar, low=low, high=high, gate=gate, left=x, right=row.right))
+                x = row.right + 1.0
+            segment = placed[-len(entries):]
+            left, right = segments[well] = segment[0]["left"], segment[-1]["right"]
+
+            # draw the isolbox under the p-well clamp and tie its p-well to the clamp's VPW rail
+            if well == "VPW":
+                inner_left, inner_right, pwell_tap_y = isolated_well(block, right, y - 5.0, y - 7.6, well_top, 0.1)
+                block.stack(M1, M4, 1.0, pwell_tap_y + 0.11, 1.3, pwell_tap_y + 0.89)
+                block.metal(M4, 1.0, pwell_tap_y + 0.11, 1.3, y + RAIL_HIGH[1])
+                block.vias(M3, M4, 1.0, y + RAIL_HIGH[0], 1.3, y + RAIL_HIGH[1])
+                continue
+
+            # tie the substrate or the n-well from the outer rails, or by a Metal4 strip from an inner one
+            tap = tap_y if upward else well_tap_y
+            block.device(f"{well}_tap", "ptap1" if upward else "ntap1", w=f"{right - left:.2f}u", l="1u")
+            block.place(f"{well}_tap", left, tap)
+            block.stack(M1, M3, left + 0.1, tap + 0.11, right - 0.1, tap + 0.89)
+            for item in (item for item in segment if well in (item["low"], item["high"])):
+                low, high = item["row"].rail_span(well)
+                if item["low" if upward else "high"] == well:
+                    for level in (M2, M3):
+                        block.metal(level, item["left"], min(low, tap + 0.11), item["right"], max(high, tap + 0.89))
+                else:
+                    x0 = item["right"] - 0.5
+                    block.metal(M4, x0, low, x0 + 0.3, tap + 0.89)
+                    block.vias(M3, M4, x0, low, x0 + 0.3, high)
+                    block.vias(M3, M4, x0, tap + 0.11, x0 + 0.3, tap + 0.89)
+            if well == "VNW":
+                # Merge the clamp's n-well with the isolbox ring, and close the nBuLay notch above it (NBL.b).
+                left, right = min(left, inner_left + 0.05), max(right, inner_right - 0.05)
+                block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
+            if not upward:
+                block.rect(NWELL, left - 1.0, well_top if well == "VNW" else y - 1.0, right + 1.0, tap + 1.24)
+
+        # join equal rails and equal gates of neighbours
+        for first, second in zip(placed, placed[1:]):
+            for position in ("low", "high"):
+                if first[position] == second[position]:
+                    low, high = first["row"].rail_span(first[position])
+                    for level in (M2, M3):
+                        block.metal(level, first["right"], low, second["left"], high)
+            if first["gate"] == second["gate"]:
+                block.metal(M2, first["bar"][2], first["bar"][1], second["bar"][0], first["bar"][3])
+
+    # place the resistors right of the rows, each lower head on its track
+    right = max(segments["VSS"][1], segments["VDDL"][1])
+    for index, (length, lower, upper) in enumerate(RESISTORS):
+        x, (low, high) = right + 10.0 + 2.5 * index, tracks[lower]
+        head = low + 0.56 + length
+        block.device(f"resistor{index}", "rppd", w="0.5u", l=f"{length}u", b="0")
+        block.place(f"resistor{index}", x, low + 0.43)
+        block.stack(M1, M3, x - 0.3, low, x + 0.8, high)
+        block.stack(M1, M3, x - 0.3, head, x + 1.1, head + 0.3)
+        spans[lower].extend((x - 0.3, x + 0.8))
+        stub(M4, upper, x + 0.8, head + 0.3, (head, head + 0.3))
+
+    # place the caps on Metal5 plates, VSS below the rows and VDD above, and take
+    # each top plate from its track to a landing on TopMetal1
+    low_landing, high_landing = tap_y - 2.6, well_tap_y + 2.0
+    caps = ((40.0, "VPW", right - 38.1, low_landing - 42.2, right + 0.5, low_landing),
+            (10.0, "DELAYED", right + 3.9, low_landing - 12.2, right + 6.0, low_landing),
+            (40.0, "VNW", right - 36.6, high_landing + 3.0, right + 2.0, high_landing))
+    for side, net, x, y, tie, landing in caps:
+        block.device(f"{net}_cap", "cmim", w=f"{side}u", l=f"{side}u")
+        mim_array(block, f"{net}_cap", side, 1, 1, x, y)
+        stub(M4, net, tie, landing + (2.0 if landing > 0 else 0.0))
+        block.stack(M4, TM1, tie - 1.1, landing, tie + 1.4, landing + 2.0)
+        block.metal(TM1, tie - 1.1, landing + 1.0, tie + 1.4, y + 0.6 + side / 2)
+
+    # take VSS and VDD from the ties to the plates
+    (tap_left, tap_right), vdd_left = segments["VSS"], segments["VDD"][0]
+    block.metal(M5, right + 3.0, low_landing - 12.2, right + 4.0, low_landing - 1.0)
+    block.stack(M3, M5, tap_right - 2.5, tap_y + 0.11, tap_right - 0.1, tap_y + 0.89)
+    block.metal(M5, tap_right - 2.5, low_landing - 1.0, tap_right - 0.1, tap_y + 0.89)
+    block.stack(M3, M5, vdd_left + 0.1, well_tap_y + 0.11, vdd_left + 2.5, well_tap_y + 0.89)
+    block.metal(M5, vdd_left + 0.1, well_tap_y + 0.11, vdd_left + 2.5, high_landing + 3.0)
+
+    # draw the tracks over their stubs, label them at their left ends, and check for shorts
+    for net, xs in spans.items():
+        low, high = tracks[net]
+        block.metal(M3, min(xs), low, max(max(xs), min(xs) + 1.0), high)
+        shapes.append((M3, min(xs), low, max(max(xs), min(xs) + 1.0), high, net))
+        if net in PORTS + ["PREF", "PUSH"]:
+            block.label(M3, net, min(xs), low, min(xs) + 1.0, high, port=net in PORTS)
+    block.label(M3, "VSS", tap_left + 0.1, tap_y + 0.11, tap_left + 2.0, tap_y + 0.89)
+    block.label(M3, "VDD", vdd_left + 0.1, well_tap_y + 0.11, vdd_left + 2.0, well_tap_y + 0.89)
+    refuse_shorts(shapes, "lna_wellbias", "stubs or tracks")
+
+    return write_block(block, out_folder / "lna_wellbias.gds", started)

@@ -55,19 +55,20 @@ The project needs these tools on the machine:
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11 with the packages of `requirements.txt`, and GNU make.
 
-On a fresh machine these two commands do the set-up:
+On a fresh machine, as root or as a user with sudo, each of these commands installs what it needs (GNU make through apt, then the Python packages of `requirements.txt`) and runs one job:
 
-```
-sudo apt-get install -y make
-make setup
-```
+| Command | Job |
+|---|---|
+| `./run.sh signoff` | draws the core and its blocks, then runs `signoff run` on every configuration in `signoff/` |
+| `./run.sh test` | draws the core, then runs the pytest tests |
+| `./run.sh check` | both, the tests first (the CI test command) |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make check` | draws the blocks, runs the pytest tests, then `signoff run` on every configuration in `signoff/` (the CI test command) |
-| `make layout` | draws the core's five blocks and lna_core into build/gds with `goodwake/layout.py` |
+| `make check` | draws the core, runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the five blocks and lna_core into build/gds with `goodwake/layout/`, then writes the core's netlist with its well junctions into build/wells with `goodwake/wells.py` |
 | `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make sizing` | runs the sizing bench at tt, slow_cold and fast_hot and prints the input stage's closed forms beside ngspice |
