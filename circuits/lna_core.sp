@@ -6,12 +6,10 @@ Xbuffer GOUT RFOUT NBIAS ENB VDD VSS lna_buffer
 Xbias EN IREF NBIAS VCAS ENB ENI VDD VSS lna_bias
 Xwellbias NBIAS ENI ENB COMPARE COMPARE SENSED VNW VPW VDD VSS lna_wellbias
 
-* well junctions at their drawn sizes
-* Magic extracts no well junction, so make layout holds these sizes to the drawn isolboxes and the
-* n-well beside each, and adds these lines to the core's extraction.
+* isolbox junctions at their drawn sizes
+* Magic extracts no isolbox, so make layout holds these sizes to the drawn isolboxes and adds these
+* lines to the core's extraction, with each n-well's junction to the substrate as its capacitance.
 Xisolbox_input VPW VNW VSS isolbox l=27.02u w=10.5u          $ isolated p-well to its ring, ring to substrate
 Xisolbox_gain VPW VNW VSS isolbox l=20.32u w=10.5u
 Xisolbox_wellbias VPW VNW VSS isolbox l=12.16u w=15.5u
-Xnwell_input VNW VSS ddnwpsub l=35.8u w=6.02u                $ the kit's only n-well to substrate diode, PMOS well
-Xnwell_wellbias VNW VSS ddnwpsub l=34.4u w=16.84u            $ the n-well clamp's well to substrate
 .ends lna_core

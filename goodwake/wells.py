@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -89,6 +90,31 @@ def typed_junctions(schematic):
     return typed
 
 
+def nwell_farad(length, width, folder):
+    """Zero-bias capacitance of the kit's n-well to substrate diode (ddnwpsub), from one ngspice .ac point."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib"
+    if not models.is_file():
+        sys.exit(f"{models}: no such file (set PDK_ROOT)")
+    deck = folder / "nwell.sp"
+    deck.write_text(f"""n-well junction
+.lib {models} dio_tt
+vwell well 0 dc 0 ac 1
+xwell well 0 ddnwpsub l={length:.3f}u w={width:.3f}u
+.control
+set num_threads=1
+ac lin 1 1e9 1e9
+let farad = imag(-i(vwell)) / (2 * pi * 1e9)
+print farad
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder)
+    match = re.search(r"^farad\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not match:
+        sys.exit(f"ngspice gave no junction capacitance for {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return float(match.group(1))
+
+
 def compare(drawn, typed):
     errors = []
     for key in sorted(set(drawn) | set(typed)):
@@ -123,9 +149,11 @@ def main(argv=None):
     drawn = drawn_junctions(args.gds, "lna_core")
     for (kind, block), (length, width) in sorted(drawn.items()):
         print(f"  {kind} of {block}: l={length:.2f}u w={width:.2f}u", flush=True)
+    # The schematic holds the isolboxes, and the benches on schematics the n-wells too.
+    isolboxes = {key: size for key, size in drawn.items() if key[0] == "isolbox"}
     failed = 0
-    for path in [args.schematic, *args.bench]:
-        errors = compare(drawn, typed_junctions(path))
+    for path, wells in [(args.schematic, isolboxes)] + [(bench, drawn) for bench in args.bench]:
+        errors = compare(wells, typed_junctions(path))
         for error in errors:
             print(f"  {path}: {error}")
         failed += len(errors)
@@ -154,6 +182,14 @@ def main(argv=None):
     text = extracted.read_text()
     if text.count(".ends") != 1:
         sys.exit(f"{extracted}: expected one subcircuit")
+    # Give each n-well on VNW its junction as a capacitor to the substrate at zero bias, the largest
+    # it takes, because signoff takes the kit's ddnwpsub neither as a device nor as a subcircuit.
+    # Its reverse current, about 0.1 nA at 105 C, is left out.
+    for (kind, block), (length, width) in sorted(drawn.items()):
+        if kind == "nwell":
+            farad = nwell_farad(length, width, out)
+            print(f"  n-well of {block}: {1e15 * farad:.1f} fF to the substrate at zero bias", flush=True)
+            junctions.append(f"Cnwell_{block} VNW VSS {1e15 * farad:.2f}f")
     header = "* well junctions at their drawn sizes, added by goodwake.wells\n"
     (out / "lna_core.spice").write_text(text.replace(".ends", header + "\n".join(junctions) + "\n.ends"))
     print(f"wrote {out / 'lna_core.spice'} with {len(junctions)} well junctions", flush=True)

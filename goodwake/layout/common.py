@@ -10,21 +10,17 @@ from pathlib import Path
 
 import gdstk
 
-PROJECT = Path(__file__).resolve().parents[2]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
-PCELL_CACHE = PROJECT / "build" / "pcells"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+PCELL_CACHE = Path(__file__).resolve().parents[2] / "build" / "pcells"
 
-ACTIV, GATPOLY, CONT, NWELL, NBULAY, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
+GATPOLY, CONT, NWELL, NBULAY, PSD = (5, 0), (6, 0), (31, 0), (32, 0), (14, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 PIN_DATATYPE, TEXT_DATATYPE = 2, 25
 M1, M2, M3, M4, M5, TM1 = range(6)
 
 # wiring rules (um)
-GRID = 0.005
-FINGER_PITCH = 0.51
-CONT_SIZE, CONT_SPACE = 0.16, 0.18
+GRID, FINGER_PITCH, CONT_SIZE = 0.005, 0.51, 0.16
 VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE = 0.19, 0.22, 0.05
 VIA_ARRAY_SPACE = 0.29           # more than three rows and columns
 TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENCLOSURE = 0.42, 0.42, 0.42
@@ -32,10 +28,9 @@ GATE_BAR = (0.18, 0.48)          # poly bar beyond the active edge
 GATE_METAL = (0.20, 0.46)        # Metal1 over its contacts
 RAIL_LOW = (0.3, 2.3)            # source and drain rails, from the active's lower edge
 RAIL_HIGH = (2.7, 4.7)
+TRACK_PITCH, TRACK_WIDTH = 0.7, 0.3    # channel tracks between an NMOS and a PMOS row
 
-PCELL_SCRIPT = """
-import hashlib
-import json
+PCELL_SCRIPT = """import json
 import pya
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -45,9 +40,7 @@ if device is None:
 top = layout.create_cell(name)
 top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 top.flatten(True)
-options = pya.SaveLayoutOptions()
-options.select_cell(top.cell_index())
-layout.write(out, options)
+top.write(out)
 """
 
 
@@ -55,31 +48,33 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+# top cell with its drawing helpers
 class Block:
-    """A top cell with the rectangle, via and label helpers the wiring needs"""
-
     def __init__(self, name, pcell_folder):
         self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
         self.pcell_folder = pcell_folder
         self.devices = {}
 
-    # generate one PCell in KLayout, or reuse one made with the same parameters
+    # generate one PCell in KLayout, or reuse one made with the same name or parameters
     def device(self, name, pcell, **params):
+        if name in self.devices:
+            return self.devices[name]
         params = {key: str(value) for key, value in params.items()}
         digest = hashlib.sha1(json.dumps([pcell, params], sort_keys=True).encode()).hexdigest()[:16]
         out = PCELL_CACHE / f"{pcell}_{digest}.gds"
         if not out.exists():
             out.parent.mkdir(parents=True, exist_ok=True)
+            self.pcell_folder.mkdir(parents=True, exist_ok=True)
             script = self.pcell_folder / "pcell.py"
             script.write_text(PCELL_SCRIPT)
             # Write under a name of this process's own, so that builds running side by side share the cache.
             written = out.with_suffix(f".{os.getpid()}.gds")
             command = ["klayout", "-zz", "-r", str(script), "-rd", f"pcell={pcell}", "-rd", f"name={name}",
                        "-rd", f"out={written}", "-rd", f"params={json.dumps(params)}"]
-            environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
             print(f"  PCell {pcell} {name} {params}", flush=True)
-            result = subprocess.run(command, env=environment, capture_output=True, text=True)
+            result = subprocess.run(command, env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)),
+                                    capture_output=True, text=True)
             if result.returncode != 0 or not written.exists():
                 sys.exit(f"PCell {pcell} failed:\n{result.stdout}\n{result.stderr}")
             os.replace(written, out)
@@ -105,58 +100,46 @@ class Block:
 
     # fill a rectangle with a centred array of cuts
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        columns = max(1, int((x1 - x0 + space) // (size + space)))
-        rows = max(1, int((y1 - y0 + space) // (size + space)))
-        if columns > 3 and rows > 3 and space == VIA_SPACE:
+        def count(length):
+            return max(1, int((abs(length) + space) // (size + space)))
+
+        if space == VIA_SPACE and count(x1 - x0) > 3 and count(y1 - y0) > 3:
             space = VIA_ARRAY_SPACE
-            columns = max(1, int((x1 - x0 + space) // (size + space)))
-            rows = max(1, int((y1 - y0 + space) // (size + space)))
+        columns, rows = count(x1 - x0), count(y1 - y0)
         left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
         bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
         for column in range(columns):
             for row in range(rows):
-                x = snap(left + column * (size + space))
-                y = snap(bottom + row * (size + space))
+                x, y = snap(left + column * (size + space)), snap(bottom + row * (size + space))
                 self.rect(layer, x, y, x + size, y + size)
 
     # fill a rectangle that both metals cover with vias
     def vias(self, low, high, x0, y0, x1, y1):
         for level in range(low, high):
-            if level == M5:
-                inset = TOPVIA_ENCLOSURE
-                self.cuts(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset,
-                          TOPVIA_SIZE, TOPVIA_SPACE)
-            else:
-                inset = VIA_ENCLOSURE
-                self.cuts(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset,
-                          VIA_SIZE, VIA_SPACE)
+            size, space, inset = ((TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENCLOSURE) if level == M5
+                                  else (VIA_SIZE, VIA_SPACE, VIA_ENCLOSURE))
+            self.cuts(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
 
-    def stack(self, low, high, x0, y0, x1, y1):
+    def metals(self, low, high, x0, y0, x1, y1):
         for level in range(low, high + 1):
             self.metal(level, x0, y0, x1, y1)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        self.metals(low, high, x0, y0, x1, y1)
         self.vias(low, high, x0, y0, x1, y1)
 
     # label a port with a pin shape, an inner net with a text
     def label(self, level, text, x0, y0, x1, y1, port=True):
-        layer, _ = METALS[level]
-        x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        layer = METALS[level][0]
         if port:
-            self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                          layer=layer, datatype=PIN_DATATYPE))
-            self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=PIN_DATATYPE))
-        else:
-            self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=TEXT_DATATYPE))
+            self.rect((layer, PIN_DATATYPE), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer,
+                                  texttype=PIN_DATATYPE if port else TEXT_DATATYPE))
 
 
+# Row of MOS PCells with one finger width, its rails and its gate bars. y is the
+# lower edge of the active of the row's 5 um fingers; rails are Metal2 under Metal3.
 class Row:
-    """A row of MOS PCells with one finger width, its rails and its gate bars
-
-    y is the lower edge of the active of the row's 5 um fingers. Rails are
-    Metal2 with Metal3 on top.
-    """
-
     def __init__(self, block, y, low_net, high_net, length=0.13):
         self.block, self.y = block, y
         self.rails = {low_net: RAIL_LOW, high_net: RAIL_HIGH}
@@ -168,93 +151,97 @@ class Row:
         low, high = self.rails[net]
         return self.y + low, self.y + high
 
-    # place one MOS PCell and tie its strips to the rails
-    def mos(self, name, x, fingers, finger_w, source, drain, gate, gate_side,
-            dummies=0, offset=0.0, strip_nets=None):
-        block = self.block
-        block.place(name, x, self.y + offset)
+    # drop a via column from one strip into its rail
+    def strap(self, centre, net):
+        low, high = self.rail_span(net)
+        self.block.metal(M1, centre - 0.105, low, centre + 0.105, high)
+        self.block.vias(M1, M3, centre - 0.145, low, centre + 0.145, high)
+        return low, high
+
+    # Place one MOS PCell and tie its strips to the rails. Fingers under 5 um
+    # end at the gate side of the row, next to the channel.
+    def mos(self, name, x, fingers, finger_w, source, drain, gate, gate_side, dummies=0, strip_nets=None):
+        offset = 5.0 - finger_w if gate_side == "top" else 0.0
+        self.block.place(name, x, self.y + offset)
         bottom, top = self.y + offset, self.y + offset + finger_w
         strips = fingers + 2 * dummies + 1
         for index in range(strips):
             main = index - dummies
-            net = drain if 0 <= main <= fingers and main % 2 == 1 else source
-            if strip_nets:
-                net = strip_nets[index]
+            net = strip_nets[index] if strip_nets else drain if 0 < main <= fingers and main % 2 else source
             centre = x + 0.15 + index * self.pitch
-            low, high = self.rail_span(net)
+            low, high = self.strap(centre, net)
+            self.block.metal(M1, centre - 0.08, min(bottom, low), centre + 0.08, max(top, high))
 
-            # reach the rail, then drop a via column into it
-            block.metal(M1, centre - 0.08, min(bottom, low), centre + 0.08, max(top, high))
-            block.metal(M1, centre - 0.105, low, centre + 0.105, high)
-            block.cuts(VIAS[M1], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095,
-                       high - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
-            block.cuts(VIAS[M2], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095,
-                       high - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
-
-        # join the main gates
+        # join the main gates, widening a lone gate to the least Metal1 area (M1.d)
         first = x + self.gate_offset + dummies * self.pitch
-        last = first + (fingers - 1) * self.pitch
-        bar = self.gate_bar(first, last, bottom, top, gate_side)
+        bar = self.gate_bar(first, first + (fingers - 1) * self.pitch, bottom, top, gate_side)
+        if bar[2] - bar[0] < 0.35:
+            middle = (bar[0] + bar[2]) / 2
+            self.block.metal(M1, middle - 0.18, bar[1] + 0.015, middle + 0.18, bar[3] - 0.015)
 
         # tie each dummy gate to its own strips on the far side
-        for index in ([0, fingers + dummies] if dummies else []):
+        far, reach = "bottom" if gate_side == "top" else "top", self.gate_offset - 0.07
+        for index in ((0, fingers + dummies) if dummies else ()):
             centre = x + self.gate_offset + index * self.pitch
-            far = "bottom" if gate_side == "top" else "top"
             self.poly_contact(centre, centre, bottom, top, far)
-            low, high = self.bar_span(bottom, top, far, GATE_METAL)
-            reach = self.gate_offset - 0.07
-            if far == "bottom":
-                block.metal(M1, centre - reach, low, centre + reach, bottom + 0.05)
-            else:
-                block.metal(M1, centre - reach, top - 0.05, centre + reach, high)
+            low, high = self.bar_span(bottom, top, far, (-0.05, GATE_METAL[1]))
+            self.block.metal(M1, centre - reach, low, centre + reach, high)
 
-        self.left = x if self.left is None else min(self.left, x)
         right = x + 0.3 + (strips - 1) * self.pitch
+        self.left = x if self.left is None else min(self.left, x)
         self.right = right if self.right is None else max(self.right, right)
         return bar
 
     @staticmethod
     def bar_span(bottom, top, side, span):
-        if side == "top":
-            return top + span[0], top + span[1]
-        return bottom - span[1], bottom - span[0]
+        return (top + span[0], top + span[1]) if side == "top" else (bottom - span[1], bottom - span[0])
 
-    def poly_contact(self, first, last, bottom, top, side):
-        block = self.block
-        low, high = self.bar_span(bottom, top, side, GATE_BAR)
-        block.rect(GATPOLY, first - 0.15, low, last + 0.15, high)
+    # put one square cut on each gate along a bar
+    def bar_cuts(self, layer, first, last, low, high, half):
+        middle = (low + high) / 2
         for index in range(round((last - first) / self.pitch) + 1):
             centre = first + index * self.pitch
-            middle = (low + high) / 2
-            block.rect(CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+            self.block.rect(layer, centre - half, middle - half, centre + half, middle + half)
+
+    def poly_contact(self, first, last, bottom, top, side):
+        low, high = self.bar_span(bottom, top, side, GATE_BAR)
+        self.block.rect(GATPOLY, first - 0.15, low, last + 0.15, high)
+        self.bar_cuts(CONT, first, last, low, high, 0.08)
 
     # draw a gate bar in poly, Metal1 and Metal2
     def gate_bar(self, first, last, bottom, top, side):
-        block = self.block
         self.poly_contact(first, last, bottom, top, side)
         low, high = self.bar_span(bottom, top, side, GATE_METAL)
-        block.metal(M1, first - 0.15, low, last + 0.15, high)
-        for index in range(round((last - first) / self.pitch) + 1):
-            centre = first + index * self.pitch
-            middle = (low + high) / 2
-            block.rect(VIAS[M1], centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
-        block.metal(M2, first - 0.15, low - 0.015, last + 0.15, high + 0.015)
+        self.block.metal(M1, first - 0.15, low, last + 0.15, high)
+        self.bar_cuts(VIAS[M1], first, last, low, high, 0.095)
+        self.block.metal(M2, first - 0.15, low - 0.015, last + 0.15, high + 0.015)
         return first - 0.15, low - 0.015, last + 0.15, high + 0.015
 
-    # draw the Metal2 and Metal3 rails
+    # draw one net's rail on Metal2 and Metal3
+    def rail(self, net, x0, x1):
+        low, high = self.rail_span(net)
+        self.block.metals(M2, M3, x0, low, x1, high)
+
     def draw_rails(self, nets=None):
-        for net, (low, high) in self.rails.items():
-            if nets is None or net in nets:
-                self.block.metal(M2, self.left, self.y + low, self.right, self.y + high)
-                self.block.metal(M3, self.left, self.y + low, self.right, self.y + high)
+        for net in nets or self.rails:
+            self.rail(net, self.left, self.right)
 
 
 def finger_width(device):
     return round(device["w"] / device["ng"], 3)
 
 
+# start a block and its PCell folder, and return it with its start time
+def start_block(name, out_folder):
+    started = time.time()
+    block = Block(name, out_folder / "pcells" / name)
+    block.pcell_folder.mkdir(parents=True, exist_ok=True)
+    print("placing and wiring", flush=True)
+    return block, started
+
+
+# write the GDS and print its size
 def write_block(block, out, started):
-    """Write a drawn block's GDS and print its size."""
     block.library.write_gds(str(out))
     (left, bottom), (right, top) = block.cell.bounding_box()
     print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
@@ -262,26 +249,54 @@ def write_block(block, out, started):
     return out
 
 
-def upper_header_row(block, row_low, low_y, high_y, fingers, inner_net):
-    """Place the upper row of a header that shares its lower row's gate bar, and strap its fingers."""
+# Place one MOS PCell in a row of its own with its rails, and tie a diode's gate to
+# the rail beside its bar. The source rail is the lower one unless rails says otherwise.
+def mos_row(block, name, kind, device, x, y, source, drain, gate, side, rails=None):
+    low, high = rails or (source, drain)
+    block.device(name, kind, w=f"{device['w']}u", l=f"{device['l']}u", ng=device["ng"])
+    row = Row(block, y, low, high, device["l"])
+    bar = row.mos(name, x, device["ng"], finger_width(device), source, drain, gate, side)
+    row.draw_rails()
+    if gate == (high if side == "top" else low):
+        near = y + (RAIL_HIGH[1] - 0.1 if side == "top" else RAIL_LOW[0] + 0.1)
+        block.metal(M2, bar[0], min(near, bar[1]), bar[2], max(near, bar[3]))
+    return row, bar
+
+
+# place a substrate or n-well tie and strap it on Metal1 to Metal3
+def tie(block, name, kind, x0, x1, y):
+    block.device(name, kind, w=f"{x1 - x0:.2f}u", l="1u")
+    block.place(name, x0, y)
+    block.stack(M1, M3, x0 + 0.1, y + 0.11, x1 - 0.1, y + 0.89)
+
+
+# place an rppd resistor, contact its heads up to the given metals, and return the heads' spans
+def resistor(block, name, x, y, width, length, levels=(M2, M2)):
+    block.device(name, "rppd", w=f"{width}u", l=f"{length}u", b="0")
+    block.place(name, x, y)
+    heads = [(y - 0.43, y - 0.13), (y + length + 0.13, y + length + 0.43)]
+    for (low, high), level in zip(heads, levels):
+        block.stack(M1, level, x + 0.02, low, x + width - 0.02, high)
+    return heads
+
+
+# place a header's upper row on its lower row's gate bar, and tie their n-well above it
+def upper_header_row(block, row_low, device, low_y, high_y, tap_y, inner_net):
     row_high = Row(block, high_y, inner_net, "VDD")
     block.place("header", 0.0, high_y)
     row_high.left, row_high.right = row_low.left, row_low.right
-    for index in range(fingers + 1):
-        net = inner_net if index % 2 else "VDD"
-        centre = 0.15 + index * FINGER_PITCH
-        low, high = row_high.rail_span(net)
-        block.metal(M1, centre - 0.105, low, centre + 0.105, high)
-        for level in (M1, M2):
-            block.cuts(VIAS[level], centre - 0.095, low + VIA_ENCLOSURE, centre + 0.095, high - VIA_ENCLOSURE,
-                       VIA_SIZE, VIA_SPACE)
+    for index in range(device["ng"] + 1):
+        row_high.strap(0.15 + index * FINGER_PITCH, inner_net if index % 2 else "VDD")
     row_high.draw_rails()
     block.rect(PSD, -0.18, low_y + 5.0, row_low.right + 0.18, high_y)
+    tie(block, "header_tap", "ntap1", 0.0, row_low.right, tap_y)
+    block.metals(M2, M3, row_low.left, high_y + RAIL_HIGH[0], row_low.right, tap_y + 0.89)
+    block.rect(NWELL, -0.81, low_y + 5.0 - finger_width(device) - 0.31, row_low.right + 0.81, tap_y + 1.24)
     return row_high
 
 
-def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset):
-    """Draw an isolbox around a row of NMOS fingers, with its p-well tie and a contacted top ring."""
+# draw an isolbox around an NMOS row, with its p-well tie
+def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset, notch=False):
     inner_left, inner_right = -0.8, row_right + 0.8
     block.device("isolbox", "isolbox", l=f"{inner_right - inner_left + 2.1:.2f}u",
                  w=f"{well_top - well_bottom + 2.1:.2f}u", cont_ring="t")
@@ -295,37 +310,28 @@ def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset):
     block.metal(M1, inner_left - 0.68, ring_low + 0.155, inner_right + 0.68, ring_high - 0.155)
     block.cuts(CONT, inner_left + cut_inset, ring_low + 0.205, inner_right - cut_inset, ring_high - 0.205,
                CONT_SIZE, 0.84)
+
+    # The kit grows nBuLay under any n-well wider than 3 um, which would leave a
+    # notch under 1.5 um (NBL.b) above the isolbox, so close that gap.
+    if notch:
+        block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
     return inner_left, inner_right, pwell_tap_y
 
 
-# channel tracks between an NMOS and a PMOS row
-TRACK_PITCH, TRACK_WIDTH = 0.7, 0.3
-
-
-def touching(shapes, space=0.25):
-    """Pairs of shapes on one layer of different nets that lie closer than space"""
-    found = []
-    for index, first in enumerate(shapes):
-        for second in shapes[index + 1:]:
-            if first[0] != second[0] or first[5] == second[5]:
-                continue
-            if (first[1] < second[3] + space and second[1] < first[3] + space
-                    and first[2] < second[4] + space and second[2] < first[4] + space):
-                found.append((first, second))
-    return found
-
-
-def refuse_shorts(shapes, cell, what):
-    """Stop the build if shapes of different nets touch."""
-    shorts = touching(shapes)
+# stop the build if shapes of different nets on one layer lie closer than space
+def refuse_shorts(shapes, cell, what, space=0.25):
+    shorts = [(first, second) for index, first in enumerate(shapes) for second in shapes[index + 1:]
+              if first[0] == second[0] and first[5] != second[5]
+              and all(first[k] < second[k + 2] + space and second[k] < first[k + 2] + space for k in (1, 2))]
     for first, second in shorts:
         print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
     if shorts:
         sys.exit(f"{cell}: {len(shorts)} {what} of different nets touch")
 
 
+# place MIM units on one Metal5 plate and join their top plates with TopMetal1 bridges
 def mim_array(block, name, unit, rows, columns, left, bottom):
-    """Place MIM units on one Metal5 plate and join their top plates with TopMetal1 bridges."""
+    block.device(name, "cmim", w=f"{unit}u", l=f"{unit}u")
     pitch = unit + 1.2
     for row in range(rows):
         for column in range(columns):

@@ -1,23 +1,19 @@
 """Layout of lna_input"""
 
 import itertools
-import time
 
-from .common import (
-    Block, GATE_METAL, M1, M2, M3, M4, M5, NBULAY, NWELL, PSD, RAIL_HIGH, RAIL_LOW, Row, TM1, VIA_SIZE, VIA_SPACE,
-    VIAS, isolated_well, mim_array, upper_header_row, write_block,
-)
+from .common import (GATE_METAL, M1, M2, M3, M4, M5, NWELL, PSD, RAIL_HIGH, RAIL_LOW, Row, TM1, isolated_well,
+                     mim_array, mos_row, resistor, start_block, tie, upper_header_row, write_block)
 
 # lna_input sizes, equal to its schematic
 DCBLOCK = dict(side=25.8, rows=2, columns=4)
 FEEDBACK = dict(w=2.0, l=2.8)
-HEADER = dict(w=520.0, ng=104)             # in two rows
-FOOTER = dict(w=170.0, ng=34)
+HEADER = dict(w=520.0, ng=104, l=0.13)     # in two rows
+FOOTER = dict(w=170.0, ng=34, l=0.13)
 LENGTH = "0.13u"
 
-# Inverter rows, with the load at the centre and the replica at the right end, one PCell a line
-# as kind, finger width, strip nets and gate nets. A run of gates on a net that one of its own
-# strips carries (dummies, load, replica) is tied to that strip on the side away from the bars.
+# inverter rows, load at the centre and replica at the right end: kind, finger width, strip nets, gate nets
+# A run of gates on the net of one of its own strips (dummies, load, replica) is tied to it away from the bars.
 S, D, X, T = "VSS_SWITCHED", "VDD_SWITCHED", "VX", "TRIP"
 ROWS = {
     "inverter_nmos": ("nmos", 5.0, [S] + [S, X] * 19, [S] + ["GATE"] * 18 + [X] + ["GATE"] * 18),
@@ -28,31 +24,32 @@ ROWS = {
 }
 
 
-def draw_fingers(row, name, x, kind, width, strips, gates, side):
-    block = row.block
-    block.device(name, kind, w=f"{width * len(gates):.3f}u", l=LENGTH, ng=len(gates))
+def draw_fingers(row, name, kind, width, strips, gates):
+    # place the PCell 0.5 um right of the row's last one, against the channel
+    block, x = row.block, 0.0 if row.right is None else row.right + 0.5
+    side, far = ("top", "bottom") if kind == "nmos" else ("bottom", "top")
     bottom = row.y + (5.0 - width if side == "top" else 0.0)
     top = bottom + width
+    block.device(name, kind, w=f"{width * len(gates):.3f}u", l=LENGTH, ng=len(gates))
     block.place(name, x, bottom)
     centres = [x + 0.15 + index * row.pitch for index in range(len(strips))]
     row.left, row.right = 0.0, centres[-1] + 0.15
-    for net, level in itertools.product(set(strips), (M2, M3)):
-        block.metal(level, x, row.rail_span(net)[0], row.right, row.rail_span(net)[1])
+
+    # tie the strips to their rails
+    for net in set(strips):
+        row.rail(net, x, row.right)
     for centre, net in zip(centres, strips):
         low, high = row.rail_span(net)
         block.metal(M1, centre - 0.08, min(bottom, low), centre + 0.08, max(top, high))
-        block.metal(M1, centre - 0.105, low, centre + 0.105, high)
-        for level in (M1, M2):
-            block.cuts(VIAS[level], centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, VIA_SIZE, VIA_SPACE)
+        row.strap(centre, net)
 
     # bar each run of gates, or tie it to the first strip of its own net
-    far = "bottom" if side == "top" else "top"
     for net, run in itertools.groupby(range(len(gates)), key=gates.__getitem__):
         run = list(run)
         first, last = centres[run[0]] + 0.255, centres[run[-1]] + 0.255
         tie = next((i for i in [*run[1:], run[-1] + 1, run[0]] if strips[i] == net), None)
         if tie is None:
-            # widen the Metal1 bar, which over one finger is below the least area
+            # Widen the Metal1 bar, which over one finger is below the least area.
             bar = row.gate_bar(first, last, bottom, top, side)
             block.metal(M1, bar[0] - 0.1, bar[1] + 0.015, bar[2] + 0.1, bar[3] - 0.015)
         else:
@@ -65,72 +62,41 @@ def draw_fingers(row, name, x, kind, width, strips, gates, side):
 
 
 def build_input(out_folder):
-    started = time.time()
-    block = Block("lna_input", out_folder / "pcells" / "lna_input")
-    block.pcell_folder.mkdir(parents=True, exist_ok=True)
-
-    # generate the PCells, one at a time
-    print("generating PCells", flush=True)
-    header_fingers = HEADER["ng"] // 2
-    block.device("header", "pmos", w=f"{HEADER['w'] / 2:.3f}u", l=LENGTH, ng=header_fingers)
-    block.device("footer", "nmos", w=f"{FOOTER['w']}u", l=LENGTH, ng=FOOTER["ng"])
-    block.device("feedback", "rppd", w=f"{FEEDBACK['w']}u", l=f"{FEEDBACK['l']}u", b="0")
-    block.device("dcblock", "cmim", w=f"{DCBLOCK['side']}u", l=f"{DCBLOCK['side']}u")
+    block, started = start_block("lna_input", out_folder)
 
     # stack the rows from the footer up
-    print("placing and wiring", flush=True)
     well_bottom = 5.0 + 1.7                    # inner edge of the isolbox, above the footer
     nmos_y, well_top, pmos_y = well_bottom + 2.6, well_bottom + 8.4, well_bottom + 10.05
     header_low_y, header_high_y = pmos_y + 7.45, pmos_y + 13.11
 
-    # place the footer and bring ENI out to the left
-    row_footer = Row(block, 0.0, "VSS", S)
-    eni_bar = row_footer.mos("footer", 0.0, FOOTER["ng"], FOOTER["w"] / FOOTER["ng"], "VSS", S, "ENI", "bottom")
-    row_footer.draw_rails()
-    block.metal(M2, -3.0, eni_bar[1], eni_bar[2], eni_bar[3])
+    # place the footer and the two header rows, which share the ENB poly bar, and bring ENI and ENB out to the left
+    header = dict(HEADER, w=HEADER["w"] / 2, ng=HEADER["ng"] // 2)
+    row_footer, eni_bar = mos_row(block, "footer", "nmos", FOOTER, 0.0, 0.0, "VSS", S, "ENI", "bottom")
+    row_low, enb_bar = mos_row(block, "header", "pmos", header, 0.0, header_low_y, "VDD", D, "ENB", "top", (D, "VDD"))
+    for bar in (eni_bar, enb_bar):
+        block.metal(M2, -3.0, bar[1], bar[2], bar[3])
+    row_high = upper_header_row(block, row_low, header, header_low_y, header_high_y, header_high_y + 5.9, D)
 
-    # place the inverter rows, PCell after PCell with a 0.5 um break, and join their supply rails and pSD
+    # place the inverter rows PCell after PCell, and join their supply rails and pSD
     row_n, row_p = Row(block, nmos_y, S, X), Row(block, pmos_y, X, D)
     row_n.rails.update(SENSED=RAIL_HIGH, TRIP=RAIL_HIGH)
     row_p.rails[T] = RAIL_LOW
-    spans = {}
-    for name, device in ROWS.items():
-        row, side = (row_n, "top") if device[0] == "nmos" else (row_p, "bottom")
-        spans[name] = draw_fingers(row, name, 0.0 if row.right is None else row.right + 0.5, *device, side)
+    spans = {name: draw_fingers(row_n if device[0] == "nmos" else row_p, name, *device)
+             for name, device in ROWS.items()}
     row_n.draw_rails([S])
     row_p.draw_rails([D])
     block.rect(PSD, 0.0, pmos_y - 0.3, row_p.right, pmos_y + 5.3)
 
-    # place the header in two rows that share the ENB poly bar, and bring ENB out to the left
-    row_low = Row(block, header_low_y, D, "VDD")
-    enb_bar = row_low.mos("header", 0.0, header_fingers, HEADER["w"] / HEADER["ng"], "VDD", D, "ENB", "top")
-    row_low.draw_rails()
-    block.metal(M2, -3.0, enb_bar[1], enb_bar[2], enb_bar[3])
-    row_high = upper_header_row(block, row_low, header_low_y, header_high_y, header_fingers, D)
-
-    # tie the header n-well along the top, and merge the switched supplies into plates
-    tap_y = header_high_y + 5.9
-    block.device("header_tap", "ntap1", w=f"{row_low.right:.2f}u", l="1u")
-    block.place("header_tap", 0.0, tap_y)
-    block.rect(NWELL, -0.31 - 0.5, header_low_y - 0.31, row_low.right + 0.81, tap_y + 1.24)
-    for level in (M2, M3):
-        block.metal(level, row_low.left, header_high_y + RAIL_HIGH[0], row_low.right, tap_y + 0.89)
-        block.vias(level - 1, level, 0.1, tap_y + 0.11, row_low.right - 0.1, tap_y + 0.89)
-        block.metal(level, 0.0, pmos_y + RAIL_HIGH[0], row_low.right, header_low_y + RAIL_LOW[1])
-        block.metal(level, 0.0, RAIL_HIGH[0], row_footer.right, nmos_y + RAIL_LOW[1])
+    # tie the substrate, and merge the switched supplies into plates
+    tie(block, "substrate_tap", "ptap1", 0.0, row_footer.right, -2.0)
+    block.metal(M3, 0.0, -1.89, row_footer.right, RAIL_LOW[1])
+    block.metals(M2, M3, 0.0, pmos_y + RAIL_HIGH[0], row_low.right, header_low_y + RAIL_LOW[1])
+    block.metals(M2, M3, 0.0, RAIL_HIGH[0], row_footer.right, nmos_y + RAIL_LOW[1])
 
     # draw the isolbox and the n-well on VNW
-    inner_left, inner_right, pwell_tap_y = isolated_well(block, row_n.right, nmos_y, well_bottom, well_top, -0.5)
+    inner_left, inner_right, pwell_tap_y = isolated_well(block, row_n.right, nmos_y, well_bottom, well_top, -0.5,
+                                                         notch=True)
     block.rect(NWELL, inner_left - 1.05, well_top, max(row_p.right + 0.81, inner_right + 1.05), pmos_y + 5.31)
-    # The kit grows nBuLay under any n-well wider than 3 um, which would leave
-    # a notch under 1.5 um (NBL.b) above the isolbox, so close that gap.
-    block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
-
-    # tie the substrate below the footer
-    block.device("substrate_tap", "ptap1", w=f"{row_footer.right:.2f}u", l="1u")
-    block.place("substrate_tap", 0.0, -2.0)
-    block.stack(M1, M3, 0.1, -1.89, row_footer.right - 0.1, -1.11)
-    block.metal(M3, 0.0, -1.89, row_footer.right, RAIL_LOW[1])
 
     # join the gate bars, and TRIP from the replica NMOS rail to the replica PMOS rail beyond them
     channel = (nmos_y + 5.0 + GATE_METAL[0] - 0.015, pmos_y - GATE_METAL[0] + 0.015)
@@ -151,23 +117,18 @@ def build_input(out_folder):
             block.vias(M3, M4, x, low_h, x + 1.5, high_h)
 
     # place the feedback resistor between VX and GATE
-    resistor_x = inner_left - 1.05 - 1.6 - 2.2
-    resistor_y = (channel[0] + channel[1]) / 2 + 0.28
-    block.place("feedback", resistor_x, resistor_y)
-    for head in (-0.43, 2.93):
-        block.vias(M1, M2, resistor_x + 0.02, resistor_y + head, resistor_x + 1.98, resistor_y + head + 0.3)
+    resistor_x, resistor_y = inner_left - 1.05 - 1.6 - 2.2, (channel[0] + channel[1]) / 2 + 0.28
+    resistor(block, "feedback", resistor_x, resistor_y, FEEDBACK["w"], FEEDBACK["l"])
     vx_low, vx_high = row_p.rail_span("VX")
     block.metal(M2, resistor_x, vx_low, 0.0, vx_high)
     block.metal(M2, resistor_x, resistor_y + 2.8, resistor_x + 2.0, vx_high)
 
-    # place the DC block units
+    # place the DC block units left of it, and take GATE down from their top plates
     unit, rows, columns = DCBLOCK["side"], DCBLOCK["rows"], DCBLOCK["columns"]
     array_right = resistor_x - 3.5 - 0.6
     array_left = array_right - columns * (unit + 1.2)
     array_bottom = (channel[0] + channel[1]) / 2 - rows * (unit + 1.2) / 2
     mim_array(block, "dcblock", unit, rows, columns, array_left, array_bottom)
-
-    # take GATE down from the top plates
     stack_x = array_right + 0.9
     block.metal(TM1, array_right - 14.0, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)
     block.stack(M2, TM1, stack_x, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)

@@ -1,11 +1,7 @@
 """Layout of lna_wellbias"""
 
-import time
-
-from .common import (
-    Block, M1, M2, M3, M4, M5, NBULAY, NWELL, RAIL_HIGH, RAIL_LOW, Row, TM1, TRACK_PITCH, TRACK_WIDTH,
-    isolated_well, mim_array, refuse_shorts, write_block,
-)
+from .common import (M1, M2, M3, M4, M5, NWELL, RAIL_HIGH, TM1, TRACK_PITCH, TRACK_WIDTH, isolated_well, mim_array,
+                     mos_row, refuse_shorts, resistor, start_block, tie, write_block)
 
 # rows by well, left to right: w (um), fingers, l (um), low rail, high rail, gate, stubs (low, high, gate)
 # The n-well clamp's 10 um fingers and the p-well limit's 7.5 um finger are drawn as
@@ -38,9 +34,7 @@ PORTS = ["NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW"]
 
 
 def build_wellbias(out_folder):
-    started = time.time()
-    block = Block("lna_wellbias", out_folder / "pcells" / "lna_wellbias")
-    block.pcell_folder.mkdir(parents=True, exist_ok=True)
+    block, started = start_block("lna_wellbias", out_folder)
     nmos_y, channel_y = 0.0, 5.925
     pmos_y = channel_y + max(TRACKS.values()) * TRACK_PITCH + TRACK_WIDTH + 0.925
     tap_y, well_tap_y, well_top = nmos_y - 2.0, pmos_y + 5.9, nmos_y + 5.8
@@ -58,28 +52,18 @@ def build_wellbias(out_folder):
             block.vias(M3, M4, x0, rail[0], x0 + 0.3, rail[1])
         spans.setdefault(net, []).extend((x0, x0 + 0.3))
 
-    # draw both rows well by well, tying diode gates to their near rail and widening lone gates (M1.d)
-    print("placing and wiring", flush=True)
-    for rows, y, kind in ((NMOS, nmos_y, "nmos"), (PMOS, pmos_y, "pmos")):
+    # draw both rows well by well
+    for rows, y, kind, tap in ((NMOS, nmos_y, "nmos", tap_y), (PMOS, pmos_y, "pmos", well_tap_y)):
         upward, x, placed = kind == "nmos", 0.0, []
         for well, entries in rows:
             # Leave 4 um between the devices of two wells, which clears the isolbox ring and NW.b1.
             x += 3.0 if placed else 0.0
             for entry in entries:
                 w, fingers, length, low, high, gate, stubbed = entry.split()
-                finger, fingers, length = round(float(w) / int(fingers), 3), int(fingers), float(length)
-                name = f"{kind}{len(placed)}"
-                block.device(name, kind, w=f"{w}u", l=f"{length}u", ng=fingers)
-                row = Row(block, y, low, high, length)
-                bar = row.mos(name, x, fingers, finger, *((low, high) if upward else (high, low)), gate,
-                              "top" if upward else "bottom", offset=5.0 - finger if upward else 0.0)
-                row.draw_rails()
-                if gate == (high if upward else low):
-                    near = y + (RAIL_HIGH[1] - 0.1 if upward else RAIL_LOW[0] + 0.1)
-                    block.metal(M2, bar[0], min(near, bar[1]), bar[2], max(near, bar[3]))
-                if bar[2] - bar[0] < 0.35:
-                    middle = (bar[0] + bar[2]) / 2
-                    block.metal(M1, middle - 0.18, bar[1] + 0.015, middle + 0.18, bar[3] - 0.015)
+                device = dict(w=float(w), ng=int(fingers), l=float(length))
+                source, drain = (low, high) if upward else (high, low)
+                row, bar = mos_row(block, f"{kind}{len(placed)}", kind, device, x, y, source, drain, gate,
+                                   "top" if upward else "bottom", (low, high))
 
                 # drop the rail stubs at the device's ends and the gate stub at its bar
                 for flag, net, x0 in (("l", low, x), ("h", high, row.right - 0.3)):
@@ -95,31 +79,27 @@ def build_wellbias(out_folder):
 
             # draw the isolbox under the p-well clamp and tie its p-well to the clamp's VPW rail
             if well == "VPW":
-                inner_left, inner_right, pwell_tap_y = isolated_well(block, right, y - 5.0, y - 7.6, well_top, 0.1)
+                inner_left, inner_right, pwell_tap_y = isolated_well(block, right, y - 5.0, y - 7.6, well_top, 0.1,
+                                                                     notch=True)
                 block.stack(M1, M4, 1.0, pwell_tap_y + 0.11, 1.3, pwell_tap_y + 0.89)
                 block.metal(M4, 1.0, pwell_tap_y + 0.11, 1.3, y + RAIL_HIGH[1])
                 block.vias(M3, M4, 1.0, y + RAIL_HIGH[0], 1.3, y + RAIL_HIGH[1])
                 continue
 
             # tie the substrate or the n-well from the outer rails, or by a Metal4 strip from an inner one
-            tap = tap_y if upward else well_tap_y
-            block.device(f"{well}_tap", "ptap1" if upward else "ntap1", w=f"{right - left:.2f}u", l="1u")
-            block.place(f"{well}_tap", left, tap)
-            block.stack(M1, M3, left + 0.1, tap + 0.11, right - 0.1, tap + 0.89)
+            tie(block, f"{well}_tap", "ptap1" if upward else "ntap1", left, right, tap)
             for item in (item for item in segment if well in (item["low"], item["high"])):
                 low, high = item["row"].rail_span(well)
                 if item["low" if upward else "high"] == well:
-                    for level in (M2, M3):
-                        block.metal(level, item["left"], min(low, tap + 0.11), item["right"], max(high, tap + 0.89))
+                    block.metals(M2, M3, item["left"], min(low, tap + 0.11), item["right"], max(high, tap + 0.89))
                 else:
                     x0 = item["right"] - 0.5
                     block.metal(M4, x0, low, x0 + 0.3, tap + 0.89)
                     block.vias(M3, M4, x0, low, x0 + 0.3, high)
                     block.vias(M3, M4, x0, tap + 0.11, x0 + 0.3, tap + 0.89)
             if well == "VNW":
-                # Merge the clamp's n-well with the isolbox ring, and close the nBuLay notch above it (NBL.b).
+                # merge the clamp's n-well with the isolbox ring
                 left, right = min(left, inner_left + 0.05), max(right, inner_right - 0.05)
-                block.rect(NBULAY, inner_left - 0.05, well_top + 0.6, inner_right + 0.65, well_top + 1.05)
             if not upward:
                 block.rect(NWELL, left - 1.0, well_top if well == "VNW" else y - 1.0, right + 1.0, tap + 1.24)
 
@@ -127,9 +107,7 @@ def build_wellbias(out_folder):
         for first, second in zip(placed, placed[1:]):
             for position in ("low", "high"):
                 if first[position] == second[position]:
-                    low, high = first["row"].rail_span(first[position])
-                    for level in (M2, M3):
-                        block.metal(level, first["right"], low, second["left"], high)
+                    first["row"].rail(first[position], first["right"], second["left"])
             if first["gate"] == second["gate"]:
                 block.metal(M2, first["bar"][2], first["bar"][1], second["bar"][0], first["bar"][3])
 
@@ -138,25 +116,22 @@ def build_wellbias(out_folder):
     for index, (length, lower, upper) in enumerate(RESISTORS):
         x, (low, high) = right + 10.0 + 2.5 * index, tracks[lower]
         head = low + 0.56 + length
-        block.device(f"resistor{index}", "rppd", w="0.5u", l=f"{length}u", b="0")
-        block.place(f"resistor{index}", x, low + 0.43)
+        resistor(block, f"resistor{index}", x, low + 0.43, 0.5, length, ())
         block.stack(M1, M3, x - 0.3, low, x + 0.8, high)
         block.stack(M1, M3, x - 0.3, head, x + 1.1, head + 0.3)
         spans[lower].extend((x - 0.3, x + 0.8))
         stub(M4, upper, x + 0.8, head + 0.3, (head, head + 0.3))
 
-    # place the caps on Metal5 plates, VSS below the rows and VDD above, and take
-    # each top plate from its track to a landing on TopMetal1
+    # place the caps on Metal5 plates and take each top plate from its track to a TopMetal1 landing
     low_landing, high_landing = tap_y - 2.6, well_tap_y + 2.0
     caps = ((40.0, "VPW", right - 38.1, low_landing - 42.2, right + 0.5, low_landing),
             (10.0, "DELAYED", right + 3.9, low_landing - 12.2, right + 6.0, low_landing),
             (40.0, "VNW", right - 36.6, high_landing + 3.0, right + 2.0, high_landing))
-    for side, net, x, y, tie, landing in caps:
-        block.device(f"{net}_cap", "cmim", w=f"{side}u", l=f"{side}u")
+    for side, net, x, y, stub_x, landing in caps:
         mim_array(block, f"{net}_cap", side, 1, 1, x, y)
-        stub(M4, net, tie, landing + (2.0 if landing > 0 else 0.0))
-        block.stack(M4, TM1, tie - 1.1, landing, tie + 1.4, landing + 2.0)
-        block.metal(TM1, tie - 1.1, landing + 1.0, tie + 1.4, y + 0.6 + side / 2)
+        stub(M4, net, stub_x, landing + (2.0 if landing > 0 else 0.0))
+        block.stack(M4, TM1, stub_x - 1.1, landing, stub_x + 1.4, landing + 2.0)
+        block.metal(TM1, stub_x - 1.1, landing + 1.0, stub_x + 1.4, y + 0.6 + side / 2)
 
     # take VSS and VDD from the ties to the plates
     (tap_left, tap_right), vdd_left = segments["VSS"], segments["VDD"][0]
