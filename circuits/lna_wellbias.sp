@@ -45,7 +45,7 @@ XlimitFilter NBIAS NLIMIT VSS rppd w=0.5u l=19u                        $ about 1
 * COMPARE and DRIVE are one net in lna_core. They are separate ports so that a testbench can break the loop there.
 XnwDrive VNW DRIVE NWLIMIT VSS sg13_lv_nmos w=8u l=0.13u ng=2        $ wide, for gm at 15 uA
 XnwLimit NWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=10u l=1u ng=2           $ two units, 200 uA at most, slews the well at 0.06 V/ns
-XnwPullBack VDD VNW VSS rppd w=0.5u l=7.5u                             $ about 4 kohm, so the driver keeps its gm near the rail when hot
+XnwPullBack VDD VNW VSS rppd w=0.5u l=15u                              $ about 8 kohm, 15 uA at 0.12 V
 XnwClamp VNW VNW VDD VNW sg13_lv_pmos w=300u l=0.13u ng=30             $ takes the limit current at 0.44 V at slow_cold
 XnwReset VNW RESET VDD VDD sg13_lv_pmos w=2u l=0.13u                   $ returns the well to VDD in power-down
 XnwCap VNW VDD cap_cmim w=40u l=40u                                    $ 2.4 pF, dominant pole
@@ -56,7 +56,7 @@ XpwLimit PWLIMIT NLIMIT VSSD VSS sg13_lv_nmos w=7.5u l=1u               $ 150 uA
 XpushDiode PUSH PUSH VDDP VDDP sg13_lv_pmos w=2u l=0.13u               $ short, so PUSH stays a high-frequency pole
 XpushOff PUSH ENI VDD VDD sg13_lv_pmos w=1u l=0.13u                    $ holds the push off in power-down
 XpwPush VPW PUSH VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2              $ twice the diode
-XpwPullBack VPW VSS VSS rppd w=0.5u l=7.5u                             $ same as the n-well
+XpwPullBack VPW VSS VSS rppd w=0.5u l=15u                              $ same as the n-well
 XpwClamp VPW VPW VSS VPW sg13_lv_nmos w=160u l=0.13u ng=16             $ in the isolated p-well, takes the push at 0.43 V at slow_cold
 XpwReset VPW RESETB VSS VSS sg13_lv_nmos w=2u l=0.13u                  $ same as the n-well reset
 XpwCap VPW VSS cap_cmim w=40u l=40u                                    $ 2.4 pF, dominant pole

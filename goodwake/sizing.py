@@ -51,9 +51,6 @@ FIT_POINTS = 81
 SEARCH_STEPS = 60
 
 
-SCHEMATICS = ("lna_input", "lna_gain", "lna_buffer", "lna_bias", "lna_wellbias", "lna_core")
-
-
 class SizingError(SpiceError):
     """A netlist line or simulation result is missing or cannot be read."""
 
@@ -211,9 +208,10 @@ def device_group(devices, kind, output, where):
     return Group(kind, [device.name for device in devices], width, lengths.pop() * 1e-9, sources.pop(), bulks.pop())
 
 
-def read_input_stage(netlist):
-    stage = read_subckt(netlist, "lna_input")
-    rfi, output = stage.ports[0], stage.ports[1]
+def read_input_stage(netlist, name="lna_input", rfi=None, output=None):
+    """The input stage of lna_input, or of the flat extracted lna_core given its RFI and VX."""
+    stage = read_subckt(netlist, name)
+    rfi, output = rfi or stage.ports[0], output or stage.ports[1]
     dcblock = [inst for inst in stage.instances if inst.cell == "cap_cmim" and rfi in inst.nets[:2]]
     gates = {net for inst in dcblock for net in inst.nets[:2] if net != rfi}
     if len(gates) != 1:
@@ -228,13 +226,13 @@ def read_input_stage(netlist):
     load = tuple(device_group(devices(kind, output), kind, output, stage.where) for kind in ("nmos", "pmos"))
     feedback = stage.find(lambda inst: inst.cell == "rppd" and set(inst.nets[:2]) == {gate, output}, "feedback rppd")[0]
 
-    # enable switches from the inverter's sources to the supply ports
-    # The replica and the loop's sense device share the switched rails, and stop at inner nets.
+    # enable switches from the inverter's sources to the supplies
+    # The replica and the loop's sense device share the switched rails, but only a switch has its
+    # far side on its own bulk, which is a supply.
     def switches(group):
         rail = group.source
         return [inst for inst in stage.instances if inst.cell == f"sg13_lv_{group.kind}"
-                and rail in (inst.nets[0], inst.nets[2]) and {inst.nets[0], inst.nets[2]} - {rail}
-                and {inst.nets[0], inst.nets[2]} - {rail} <= set(stage.ports)
+                and rail in (inst.nets[0], inst.nets[2]) and {inst.nets[0], inst.nets[2]} - {rail} == {inst.nets[3]}
                 and inst.nets[1] not in (gate, output, rail)]
     switch = tuple(device_group(switches(group), group.kind, group.source, stage.where) for group in inverter)
 
@@ -265,8 +263,7 @@ def read_input_stage(netlist):
 @dataclass
 class Bench:
     lines: list
-    input_prefix: str
-    gain_prefix: str
+    core_prefix: str
     nets: dict
     gate_coil: Instance
     wire_vx: float
@@ -297,8 +294,7 @@ def read_bench():
     # estimated wiring of lna_core on both ends of that coil
     def wire(net):
         return sum(inst.number("c") for inst in core.instances if inst.cell == "cparasitic" and net in inst.nets)
-    return Bench(lines, f"{core_inst.name}.{input_inst.name}",
-                 f"{core_inst.name}.{gain_inst.name}", nets, gate_coil,
+    return Bench(lines, core_inst.name, nets, gate_coil,
                  wire(input_inst.nets[1]), wire(gain_inst.nets[0]))
 
 
@@ -565,25 +561,31 @@ def bench_lines(run, bench, drive):
     return "\n".join(lines + bench.lines + drive)
 
 
-def gain_stage_gates(netlist):
-    stage = read_subckt(netlist, "lna_gain")
-    devices = [inst.name for inst in stage.instances if inst.cell == "sg13_lv_nmos" and inst.nets[1] == stage.ports[0]]
-    if not devices:
-        raise SizingError(f"{stage.where}: no NMOS gate on {stage.ports[0]} in lna_gain")
-    return devices
+def gain_stage(netlist):
+    """Devices of the gain stage in the flat extracted core: its inner nets, its gate VG and its load to PEAK."""
+    core = read_subckt(netlist, "lna_core")
+    peak, vg = core.ports[2], core.ports[4]
+    devices = [inst for inst in core.instances if inst.cell != "c" and (
+        any(net.startswith("xgain_") for net in inst.nets) or peak in inst.nets[:2]
+        or (inst.cell == "sg13_lv_nmos" and inst.nets[1] == vg))]
+    gates = [inst.name for inst in devices if inst.cell == "sg13_lv_nmos" and inst.nets[1] == vg]
+    if not gates:
+        raise SizingError(f"{core.where}: no NMOS gate on {vg} in lna_core")
+    return [inst.name for inst in devices], gates
 
 
 def run_corner(run):
+    # Read the input and gain stages from the core's flat extraction, where every device sits in lna_core.
     bench = read_bench()
-    stage = read_input_stage(run.netlist)
-    gain_gates = [f"@n.{bench.gain_prefix}.{name}.nsg13_lv_nmos[{opvar}]" for name in gain_stage_gates(run.netlist)
-                  for opvar in ("cgg", "cgsol", "cgdol")]
+    stage = read_input_stage(run.netlist, "lna_core", "rfi", "vx")
+    gain_devices, gain_nmos = gain_stage(run.netlist)
+    prefix = bench.core_prefix
+    gain_gates = [f"@n.{prefix}.{name}.nsg13_lv_nmos[{opvar}]" for name in gain_nmos for opvar in ("cgg", "cgsol", "cgdol")]
     run.folder.mkdir(parents=True, exist_ok=True)
-    prefix = bench.input_prefix
 
     def inner(net):
         if net in stage.ports:
-            raise SizingError(f"{run.netlist}: lna_input's {net} was expected to be an inner net")
+            raise SizingError(f"{run.netlist}: lna_core's {net} was expected to be an inner net")
         return f"{prefix}.{net}"
 
     gate, nets = inner(stage.gate), bench.nets
@@ -679,7 +681,7 @@ def run_corner(run):
     spice_noise = noise_groups(totals, {
         "Rf": [f"{prefix}.{stage.feedback.name}"],
         "inverter channel": [f"{prefix}.{name}" for group in groups for name in group.names],
-        "gain stage": [bench.gain_prefix]}, source_psd)
+        "gain stage": [f"{prefix}.{name}" for name in gain_devices]}, source_psd)
     for group in ("Rf", "inverter channel", "gain stage", "rest"):
         spice_noise.setdefault(group, np.zeros(len(picks)))
 
@@ -837,21 +839,10 @@ def figures(result):
     }
 
 
-def schematic_netlist(folder):
-    """The blocks' schematics and lna_core's in one file, which the sizing tables read and simulate."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "schematic.spice"
-    path.write_text("".join((CIRCUITS / f"{name}.sp").read_text() for name in SCHEMATICS))
-    return path
-
-
 def main():
     start = time.monotonic()
     try:
         run = signoff_run()
-
-        # Size on the schematics, because the drawn core is extracted flat and holds no block to read.
-        run.netlist = schematic_netlist(run.folder)
         print(f"{run.corner}: simulating in {run.folder}", flush=True)
         result = run_corner(run)
     except (SpiceError, ValueError) as error:

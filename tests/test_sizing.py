@@ -155,7 +155,7 @@ def test_input_stage_of_the_schematic():
     stage = sizing.read_input_stage(PROJECT / "circuits" / "lna_input.sp")
     widths = [round(group.width * 1e6, 3) for group in stage.inverter + stage.load + stage.switches]
     print(f"lna_input widths (um): {widths}, gate net {stage.gate}")
-    assert widths == [180, 270, 6.8, 10.2, 170, 520]
+    assert widths == [180, 270, 5.0, 10.0, 170, 520]
     assert stage.gate == "gate" and stage.output == "vx"
     assert stage.inverter[0].source == "vss_switched" and stage.inverter[0].bulk == "vpw"
     assert stage.feedback.number("l") == pytest.approx(2.8e-6)

@@ -29,7 +29,7 @@ TRACKS = {"SENSED": 0, "DRIVE": 0, "PUSH": 1, "RESET": 2, "VSS": 2, "RESETB": 3,
           "ENI": 6, "ENB": 7, "PREF": 8, "VNW": 9, "VDDL": 10, "COMPARE": 11, "DELAYED": 12, "VPW": 13}
 
 # resistors right of the rows: length (um), net on the lower head's track, net of the upper head
-RESISTORS = [(19.0, "DELAYED", "ENI"), (19.0, "NLIMIT", "NBIAS"), (7.5, "VNW", "VDD"), (7.5, "VPW", "VSS")]
+RESISTORS = [(19.0, "DELAYED", "ENI"), (19.0, "NLIMIT", "NBIAS"), (15.0, "VNW", "VDD"), (15.0, "VPW", "VSS")]
 PORTS = ["NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW"]
 
 
