@@ -60,9 +60,8 @@ The drawn core, lna_core, also brings out these nets:
    * - VX, VG
      - the two ends of the 1.4 nH series gate coil
    * - VNW, VPW
-     - nothing outside the IP; they carry the input stage's well bias, and
-       the junctions of the three isolated p-wells are placed on them in
-       goodwake_lna
+     - nothing outside the IP; they carry the input stage's well bias and
+       serve as probe points
 
 Both coils are lumped models with a Q of 10 at 4 GHz, outside the core.
 Keep the gate coil at or under 1.4 nH, because 1.6 nH lowers mu below 1
@@ -83,8 +82,8 @@ The figures assume this bonding, which the test board models:
 Neighbouring wires couple with k of 0.3 and the next but one with 0.1, so
 the pads are spaced one apart to keep each wire coupled only to the next
 but one. Both RF ports return to board ground. Supply IREF as 100 µA from a
-supply of its own. Hold EN low for at least 200 ns before you count a
-power-down current.
+supply of its own. Hold EN low for at least 1 µs before you count a
+power-down current, because it peaks about 200 ns after EN falls.
 
 Operating conditions
 --------------------

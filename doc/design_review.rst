@@ -4,6 +4,8 @@ Design review
 The plan was reviewed twice before the first circuit was built, and again
 when the input stage's wells were given a forward-bias loop (rows RV1 to
 RV3), each time by reading and hand calculation against the specification.
+The drawn core was then reviewed against the plan's *Layout* section and the
+sign-off files (rows LR1 to LR11).
 The table keeps each fault
 that held, the fix, and the test or run that covers it now. A row marked
 pending names the open item in ``signoff/pending``. The figures of a failing
@@ -116,11 +118,8 @@ case are the reviewers' hand calculations unless a simulation is named.
        layout key in the models configuration, so that every bench simulates
        its extraction inside ``goodwake_lna``. The wiring between blocks
        stays an estimated load in lna_core.
-     - Every row of ``signoff/goodwake_lna.toml``, with the five drawn
-       blocks extracted. lna_core is drawn as one layout and passes DRC,
-       LVS and its own row in ``signoff/lna_core.toml``. The benches still
-       join the extracted blocks through lna_core's schematic, so its drawn
-       wiring is listed in ``signoff/pending`` (core_wiring).
+     - Every row of ``signoff/goodwake_lna.toml``. The benches now simulate
+       lna_core from its own extraction as one cell (row LR1).
    * - RV1
      - Wires side by side couple (k of 0.3 to a neighbour, 0.1 to the next
        but one), so ten 1 nH ground wires act as 0.168 nH and three supply
@@ -147,10 +146,10 @@ case are the reviewers' hand calculations unless a simulation is named.
        well_loop_margin_cold and well_loop_margin_hot (at least 45 degrees),
        VNW and VPW among the lines of the startup row, and the project's row
        well_settling from the wake bench. The planted fault
-       ``tests/faults/input_wells_on_rails.patch`` must fail s21_band. The
-       fault ``tests/faults/well_drivers_exchanged.patch`` is a listed miss,
-       because it patches the schematic of a block that is now simulated
-       from its layout.
+       ``tests/faults/core_wells_on_rails.patch`` must fail s21_band. The
+       faults ``input_wells_on_rails`` and ``well_drivers_exchanged`` are
+       listed misses, because they patch schematics of the drawn core, which
+       no bench simulates.
    * - RV3
      - The model would take the TIA from a block run with its wells on the
        rails, about 4 dB low at slow_cold.
@@ -161,3 +160,126 @@ case are the reviewers' hand calculations unless a simulation is named.
      - The model bench runs the input stage inside the whole core, with
        lna_wellbias and lna_bias driving it, and fits the wells' settling
        time from the same core. Row model_s21 at every corner.
+   * - LR1
+     - The benches joined the five extracted blocks through lna_core's
+       schematic, so the drawn wiring between them (about 0.2 pF: lna_core
+       extracted with 1588 fF against 1385 fF for the five blocks) was in no
+       figure, and the open item that listed it gave 1.6 pF.
+     - high
+     - List lna_core as the one drawn cell of ``signoff/goodwake_lna.toml``
+       and of the crossings configuration, with its layout and the six
+       schematics, and probe the extracted core's net names. What stays
+       estimated lies outside the core (coils, pad, ESD clamps, bond wires).
+     - Every row of ``signoff/goodwake_lna.toml`` in the clean-clone
+       ``.ci/run`` of the datasheet, on lna_core's own extraction
+       (figure lna_core.wiring_fF in ``signoff/lna_core.toml``).
+   * - LR2
+     - The open item on the isolbox junctions blamed the tool without trying
+       signoff's ``extracted`` route, the schematic placed the well-bias
+       isolbox at 24.5 µm where 24.45 µm was drawn, and nothing held the
+       n-well to substrate junction of VNW.
+     - medium
+     - ``make layout`` (``goodwake/wells.py``) reads each drawn isolbox and
+       the n-well beside it from the GDS, fails unless the sizes typed in
+       ``circuits/lna_core.sp`` and ``benches/loopgain.sp`` agree within 1%,
+       and writes the core's netlist from Magic's extraction with the kit's
+       isolbox at each drawn size and each VNW n-well as its zero-bias
+       junction capacitance. The route was tried and works for the
+       isolboxes. Two refusals of signoff are what remains, and the
+       ``well_junctions`` row in ``signoff/pending`` says what was seen.
+     - ``make layout`` in every ``.ci/run``, and the planted fault
+       ``isolbox_terminals_exchanged``, which must fail powerdown_current
+       through the junction lines (415.6 µA in a trial run).
+   * - LR3
+     - The buffer's 40:1 mirror was split across the die. The reference
+       diode sat in lna_bias about 170 µm from the 40 sink units, with the
+       whole VSS strap between their sources, about a tenth of the 4 mA by
+       hand estimate, which a capacitance-only extraction cannot show.
+     - high
+     - Move the diode into lna_buffer, at the end of the sink's row on the
+       sink's own source rail, with a dummy beyond it.
+     - LVS of lna_buffer and lna_core, the row of ``signoff/lna_buffer.toml``,
+       and every row of ``signoff/goodwake_lna.toml`` on the drawn core.
+   * - LR4
+     - The core's VSS detour rested on a comment that called the buffer's
+       bypass plate its drain. The plate is VSS, and the strap stopped 3 µm
+       short of it.
+     - low
+     - Run the core's VSS strap onto the bypass plate, drop the buffer's VSS
+       rail straight down to it, and say what is drawn.
+     - DRC and LVS of ``signoff/lna_core.toml``, and its supply_current row.
+   * - LR5
+     - The load inverter sat beyond the inverter's dummies with 3.4 and
+       2.55 µm fingers, and the well-bias replica sat in wells of its own
+       about 90 µm away, so the loop held only the replica.
+     - high
+     - Give the load whole 5 µm fingers (5/10 µm, S21 within 0.04 dB of the
+       old 6.8/10.2 µm on the schematic) and interleave it at the centre of
+       the inverter's rows, with dummies at the outer ends. Move the
+       replica and the comparator's sense device into the input stage's
+       isolbox and n-well at the rows' ends, on the inverter's own switched
+       rails. The sense device then lost the extra 10 mV of gate drive that
+       its separate footer gave it, so the comparator's mirror went from
+       2.05 to 1.7 times the reference to keep the forward bias at tt near
+       0.1 V.
+     - LVS of lna_input and lna_core, the row pwell_forward_bias of
+       ``signoff/lna_wellbias.toml`` at three corners, and the rows
+       well_loop_margin, well_loop_margin_cold and well_loop_margin_hot.
+   * - LR6
+     - A wrong layer number in ``goodwake/rules.py`` passed everything,
+       because a layer with no shapes reports no violation.
+     - medium
+     - Hold the layer table to the layer definitions of the kit's DRC deck
+       in a test, and fail a drawn cell that has no shapes on a metal below
+       one that it draws.
+     - ``test_layer_table_matches_kit``,
+       ``test_wrong_metal_number_fails_a_drawn_block`` and
+       ``test_top_metal_without_the_metal_below_fails`` in
+       ``tests/test_rules.py``.
+   * - LR7
+     - The layout script had grown to 1,986 lines with 44 repeated runs, a
+       track allocator and clearance search, its own GDS writer for one
+       block, and the picture code.
+     - medium
+     - One file a block under ``goodwake/layout/``, one helper for each
+       repeated pattern (MIM arrays, ties, resistor heads, rail joins, GDS
+       writing), fixed tracks in lna_wellbias, and the pictures in
+       ``goodwake/plots.py``. The package is 1,269 lines. PCells are cached
+       by their parameters, so the whole core draws in seconds.
+     - DRC and LVS of every block and of lna_core in their own
+       configurations, ``tests/test_layout.py``, and ``duplicates``.
+   * - LR8
+     - At ss, 105 C and 1.32 V with wcs passives, start-up and well settling
+       missed 40 ns, because VPW settles slowly near its rail.
+     - medium
+     - Three attempts are recorded in the design note *Crossings of the
+       ranges*. A stronger pull-back settles the crossing but leaves the
+       loop dead at tt, 60 C and 1.2 V, where a row of the project holds it,
+       so the 8 kohm pull-backs stay and the crossing stays open.
+     - ``make crossings``, recorded in the design note, and the open item
+       crossing_settling in ``signoff/pending``.
+   * - LR9
+     - The power-down figure at fast_hot was still rising at the end of its
+       270 ns transient.
+     - medium
+     - Run 2 µs, where the current peaks about 200 ns after EN falls and is
+       flat from about 1 µs, and fail the measurement unless the last tenth
+       of the time after the edge changes by less than 1%.
+     - Row powerdown_current, and ``test_powerdown_still_rising_fails``.
+   * - LR10
+     - The loop-gain bench called a well clamped only above 0.42 V, while
+       at 105 C the clamps hold the wells near 0.32 V.
+     - medium
+     - Take each clamp's current beside its driver's, and call the well
+       clamped once the clamp carries more than half.
+     - The rows well_loop_margin, well_loop_margin_cold and
+       well_loop_margin_hot, and
+       ``test_hot_clamp_is_caught_below_the_cold_clamp_voltage``.
+   * - LR11
+     - The README's set-up began with ``sudo apt-get install``, which fails
+       as root on a machine with no sudo.
+     - low
+     - ``./run.sh signoff``, ``./run.sh test`` and ``./run.sh check``
+       install make through apt, with sudo only where it is there and
+       needed, and the Python packages, then run their job.
+     - ``.ci/run``, which runs ``./run.sh check`` with an empty HOME.

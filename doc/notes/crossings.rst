@@ -4,9 +4,10 @@ Crossings of the ranges
 The signoff corners pair slow process with low supply and cold, and fast
 process with high supply and hot. The crossings below pair them the other
 way, and ``make crossings`` runs the shortest bench of each block there on
-``signoff/crossings/crossings.toml``, outside CI. All five drawn blocks run
-from their extraction. The junctions bench probes devices by name, so it
-runs on the schematic.
+``signoff/crossings/crossings.toml``, outside CI. The whole-amplifier
+benches run on the drawn core's extraction, and the block benches on the
+blocks' schematics. The junctions bench probes devices by name, so it runs
+on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -92,21 +93,62 @@ Results
      - n-well on its rail
 
 Every block works at every crossing. The specification's rows hold there,
-and the wake-up row, run at ss_hot_high as the slowest case, is 14.3 ns.
+and the wake-up row, run at ss_hot_high as the slowest case, is 14.5 ns.
 Two of the project's settling rows miss at ss_hot_high: start-up from a
-discharged state takes 51.4 ns and the wells settle in 50.6 ns, against
-40 ns for each. In both runs VPW is the last line. It rests 16 mV above
-VSS there, and after the enable kick it returns the last 10 mV through its
-8 kohm pull-back and 2.4 pF well capacitor, a time constant of about 19 ns.
-The output envelope is within 1 dB of its final value long before, at
-14.3 ns.
-Both misses are listed in ``signoff/pending``. A faster pull-back would
-raise the block's current at the clamps and move the loop's dominant pole,
-so it is left for a revision of lna_wellbias with its loop margin rerun.
+discharged state takes 47.4 ns and the wells settle in 47.8 ns, against
+40 ns for each (``signoff sim signoff/crossings/crossings.toml startup wake
+--corner ss_hot_high --samples 0`` on the extracted core of commit ada1a33,
+2026-12-24). The crossings configuration holds both as rows
+(startup_crossings and well_settling_crossings). VPW is the last line. The
+loop holds it about 24 mV above VSS there, so its p-well driver carries
+only about 3 µA into the 8 kohm pull-back, and its gm, and with it the
+loop's speed, is lowest. The output envelope is within 1 dB of its final
+value long before, at 14.5 ns.
 
-When lna_wellbias still ran from its schematic here, start-up at
-ss_hot_high took 38.5 ns. The extracted block's wiring and the removal of
-the estimated wire loads between blocks moved it to 51.4 ns.
+Settling at ss_hot_high
+-----------------------
+
+Three attempts were made to settle the wells at ss_hot_high within 40 ns.
+Each was run with ``signoff sim`` on 2026-12-24, the schematic runs with
+``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Start-up, wells at ss_hot_high
+     - What else moved
+   * - 4 kohm pull-backs (half of today's)
+     - 35.4 ns and 36.1 ns on the extracted core, 29.7 ns and 30.6 ns on
+       the schematic
+     - the loop is dead at tt, 60 C and 1.2 V (loop gain 0.75 at 10 kHz),
+       where the row well_loop_margin holds it; the cold margin fell from
+       81 to 74 degrees, and the wells at slow_cold from 436 to 423 mV
+   * - 5.3 kohm pull-backs
+     - 34.6 ns and 35.5 ns on the schematic
+     - the loop is dead at tt, 60 C and 1.2 V (loop gain 0.88 at 10 kHz)
+   * - 8 kohm pull-backs with the well resets held about four times longer
+       (a 0.6 pF delay capacitor)
+     - wells 42.8 ns on the schematic, against 43.6 ns without
+     - none, because VPW now rises to its rest from below, so a longer
+       reset only holds it at the rail for longer
+
+The first two show the trade. Near its rail the driver's current is the
+well's forward bias over the pull-back, so a smaller pull-back gives the
+driver more gm at the same bias and settles the well faster. At tt, 60 C
+and 1.2 V the wells also sit near their rails, and there the same change
+lowers the loop's gain below one. Both conditions are set by the driver's
+standing current, and no pull-back meets both. A driver whose gm stays up
+near the rail, with its own standing current, would, and it needs a
+revision of lna_wellbias with its loop margin run again at every
+condition of the well_loop_margin rows. The 8 kohm pull-backs stay, and the
+crossing stays open in ``signoff/pending`` with its figures.
+
+Before the core was drawn as one cell, the wells returned to their rest
+from above at this crossing (51.4 ns and 50.6 ns on the extracted blocks),
+because the comparator's sense device drew more current than the replica.
+With the sense device on the replica's own rail (design note *Signing off
+the drawn core*) the overshoot is gone.
 
 The loop cannot be broken at these crossings, because the wells rest on
 their clamps or their rails there, as intended. Its margin is held by the

@@ -1,8 +1,13 @@
 Drawing the first blocks
 ========================
 
+This note records the first drawing of the blocks and of lna_core. The core
+has since been redrawn with the matching that the plan asks for, and every
+bench now simulates it as one extracted cell. The design note *Signing off
+the drawn core* describes it as it is now.
+
 Every leaf block of the core (lna_input, lna_gain, lna_buffer, lna_bias and
-lna_wellbias) is drawn by ``goodwake/layout.py`` from the kit's PCells and
+lna_wellbias) is drawn by the layout script (now ``goodwake/layout/``) from the kit's PCells and
 passes the kit's DRC deck and LVS in its own configuration
 (``signoff/lna_input.toml`` and the like). The models configuration
 simulates all five from their extraction. lna_core places the five drawn
@@ -10,11 +15,11 @@ blocks and wires them as one layout, which passes in
 ``signoff/lna_core.toml`` (section *Drawing lna_core*). Five problems were
 met on the way to the blocks.
 
-The architecture puts the reference diode of lna_bias in one row with the
-40 sink units of lna_buffer. The blocks are drawn apart, so the diode has a
+In the first drawing the reference diode of lna_bias was not in one row with
+the 40 sink units of lna_buffer, as the plan asks. The diode had a
 dummy on each side in lna_bias and the sink has its own dummies in
-lna_buffer, and the ratio between them is not matched by a shared row. In
-the same way the replica of lna_wellbias sits in wells of its own, not
+lna_buffer, and the ratio between them was not matched by a shared row. In
+the same way the replica of lna_wellbias sat in wells of its own, not
 beside the inverter in the input stage's wells.
 
 Source resistor under the kit's least length
@@ -86,7 +91,7 @@ inside the 1 dB window.
 Drawing lna_core
 ----------------
 
-``goodwake/layout.py`` draws lna_core after the blocks, from their GDS
+The layout script draws lna_core after the blocks, from their GDS
 files, as references to the drawn blocks with their labels taken off. The
 three isolbox cells of the blocks stay as drawn. The build stops if a port
 label of a block is no longer where the core wiring expects it, so you must

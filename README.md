@@ -70,16 +70,16 @@ On a fresh machine, as root or as a user with sudo, each of these commands insta
 | `make check` | draws the core, runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the five blocks and lna_core into build/gds with `goodwake/layout/`, then writes the core's netlist with its well junctions into build/wells with `goodwake/wells.py` |
 | `make signoff` | draws the blocks, then runs `signoff run` on every configuration in `signoff/` |
-| `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make sizing` | runs the sizing bench at tt, slow_cold and fast_hot and prints the input stage's closed forms beside ngspice |
 | `make plots` | draws the datasheet plots from the last sign-off run and `make two-tone`, and pictures of the drawn blocks and of lna_core |
+| `make crossings` | runs the shortest benches at the crossings of the specification's ranges, outside CI, and holds start-up and well settling there to 40 ns |
 | `make model` | compiles the behavioural model into build/model with OpenVAF |
 | `make two-tone` | runs the whole amplifier's two-tone bench on transistors at tt and fast_hot, outside CI, and fits its IIP3 |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 ## Sizing
 
-The sizing bench (`sizing` in `signoff/goodwake_lna.toml`) runs `goodwake/sizing.py` once for each corner, on the extracted blocks and through signoff's kit header, so its corners are those of the limits file. You run it at all three corners with `make sizing`, or at one with `signoff sim signoff/goodwake_lna.toml sizing --corner tt --samples 0`. Each run leaves its decks, logs and tables in `build/sizing/CORNER/spec/sizing/CORNER/`.
+The sizing bench (`sizing` in `signoff/goodwake_lna.toml`) runs `goodwake/sizing.py` once for each corner, on the extracted core and through signoff's kit header, so its corners are those of the limits file. You run it at all three corners with `make sizing`, or at one with `signoff sim signoff/goodwake_lna.toml sizing --corner tt --samples 0`. Each run leaves its decks, logs and tables in `build/sizing/CORNER/spec/sizing/CORNER/`.
 
 The script first simulates the whole core from 50 ohm and reads the forward bias that `lna_wellbias` sets on VNW and VPW. Its gm/ID tables are swept at well biases from -100 to 500 mV, and the inverter's trip point, gm, output resistance, drain noise and capacitances are taken from them at the measured bias. The closed forms in `goodwake/sizing_equations.py` then give Rin, gain, the noise of Rf and of the inverter's channels, and Cin, which are printed beside ngspice.
 
@@ -98,7 +98,7 @@ Note that the kit enlarges the gate charge and overlap of a schematic device (pr
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the shared test board |
 | model/ | the behavioural model in Verilog-A |
-| goodwake/ | measurement code with the IIP3 fit, the model's characterisation, the sizing script and its closed forms, layout script, the rule measurement of LU.b and wide-metal spacing, and plots |
+| goodwake/ | measurement code with the IIP3 fit, the model's characterisation, the sizing script and its closed forms, the layout script (`goodwake/layout/`, one file a block), the well junctions of the drawn core (`wells.py`), the rule measurement of LU.b and wide-metal spacing, and plots |
 | signoff/ | the models configuration of the whole amplifier, one analog configuration for each drawn block and for lna_core, the crossings configuration, the copied limits file and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table and design notes |
