@@ -47,13 +47,16 @@ sizing:
 	exit $$status
 
 # Run the shortest benches at the crossings of the specification's ranges, outside CI
+# A bench whose row misses does not stop the others, and the target fails at the end.
 crossings: layout
-	@mkdir -p build
-	@set -e; for bench in $(CROSSING_BENCHES); do \
-	  echo "signoff sim $(CROSSINGS) $$bench"; \
-	  signoff sim $(CROSSINGS) $$bench --samples 0; \
-	done 2>&1 | tee build/crossings.log
-	signoff sim $(CROSSINGS) junctions --schematic --samples 0 2>&1 | tee -a build/crossings.log
+	@mkdir -p build; : > build/crossings.log; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "signoff sim $(CROSSINGS) $$bench" | tee -a build/crossings.log; \
+	  signoff sim $(CROSSINGS) $$bench --samples 0 >> build/crossings.log 2>&1 || status=1; \
+	done; \
+	echo "signoff sim $(CROSSINGS) junctions --schematic" | tee -a build/crossings.log; \
+	signoff sim $(CROSSINGS) junctions --schematic --samples 0 >> build/crossings.log 2>&1 || status=1; \
+	grep -E '^(signoff sim|[a-z_]+ [a-z_]+:|row )' build/crossings.log; exit $$status
 
 # Compile the behavioural model into build/model
 model:

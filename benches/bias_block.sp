@@ -1,4 +1,5 @@
 lna_bias settling of NBIAS and VCAS after enable
+.include ../circuits/lna_bias.sp
 
 * supplies and the 100 uA reference
 vsupply vdd 0 {vdd}

@@ -1,4 +1,5 @@
 lna_buffer gain from GOUT to RFOUT at 4 GHz
+.include ../circuits/lna_buffer.sp
 
 * supplies, enable asserted
 vsupply vdd 0 {vdd}

@@ -1,4 +1,5 @@
 lna_input input resistance at 4 GHz
+.include ../circuits/lna_input.sp
 
 * supplies, enables asserted, wells on their rails
 vsupply vdd 0 {vdd}

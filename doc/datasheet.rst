@@ -12,15 +12,16 @@ follower drive the mixer and a 50 ohm test port.
 
 Unless another run is named, every figure below comes from ``signoff run``
 on each configuration in ``signoff/``, run by ``.ci/run`` on a clean clone
-of commit 96f84f5 with an empty HOME on 2026-12-24 (36 minutes on 8
+of commit f4ead18 with an empty HOME on 2026-12-24 (21 minutes on 8
 cores). Each figure is marked with its source:
 
-- **extracted**: transistors, with all five blocks of the core simulated
-  from their extracted layouts (capacitance only), joined by the schematic
-  of lna_core, inside the schematic of goodwake_lna with its coils, pad and
-  ESD clamps on the test board of ``benches/board.inc``,
+- **extracted**: transistors, with lna_core simulated from its own
+  extraction (capacitance only) as one drawn cell, the junctions of its
+  isolated p-wells and n-wells added at their drawn sizes, inside the
+  schematic of goodwake_lna with its coils, pad and ESD clamps on the test
+  board of ``benches/board.inc``,
 - **model**: the behavioural model ``model/goodwake_lna.va``, fitted at
-  that corner by the model bench to runs of the extracted blocks,
+  that corner by the model bench to runs of the extracted core,
 - **schematic**: transistors from the hand-written SPICE.
 
 Ports
@@ -131,31 +132,31 @@ project's own.
      - Source
    * - S21, least over 3.0 to 5.0 GHz
      - at least 10 dB
-     - 12.73 dB
-     - 11.08 dB
-     - 12.89 dB
+     - 12.72 dB
+     - 11.00 dB
+     - 12.88 dB
      - extracted
    * - S11, most over the band
      - at most -7 dB
-     - -18.38 dB
-     - -15.57 dB
-     - -12.01 dB
+     - -18.80 dB
+     - -15.31 dB
+     - -12.10 dB
      - extracted
    * - noise figure at 4 GHz, 290 K source
      - at most 5.5 dB
-     - 3.91 dB
-     - 3.96 dB
-     - 4.18 dB
+     - 3.90 dB
+     - 3.97 dB
+     - 4.17 dB
      - extracted
    * - wake-up to within 1 dB of a -40 dBm tone's 100 ns level
      - at most 40 ns
-     - 12.5 ns
+     - 12.75 ns
      - 15.0 ns
-     - 18.5 ns
+     - 18.25 ns
      - extracted
    * - active power, IREF counted
      - at most 16 mW at tt
-     - 14.67 mW
+     - 14.63 mW
      -
      -
      - extracted
@@ -163,15 +164,15 @@ project's own.
      - at most 5 µA at fast_hot
      -
      -
-     - 3.06 µA
+     - 3.64 µA
      - extracted
    * - IIP3 at 4 GHz, two-tone
      - at least -12 dBm
-     - -10.08 dBm
-     - -10.38 dBm
-     - -9.41 dBm
+     - -10.03 dBm
+     - -10.19 dBm
+     - -9.44 dBm
      - model
-   * - IIP3 at 4 GHz, two-tone, ``make two-tone``
+   * - IIP3 at 4 GHz, two-tone, ``make two-tone`` on the earlier layout
      - none (record)
      - -11.38 dBm
      - not run
@@ -179,60 +180,61 @@ project's own.
      - extracted
    * - model's S21 at 4 GHz against the transistors'
      - at most 1 dB apart
-     - 0.17 dB
-     - 0.05 dB
-     - 0.34 dB
+     - 0.15 dB
+     - 0.07 dB
+     - 0.33 dB
      - model and extracted
    * - gain of a -40 dBm tone at 4 GHz, EN raised through its pin
      - at least 10 dB
      - 15.14 dB
-     - 13.39 dB
+     - 13.32 dB
      - 15.03 dB
      - extracted
    * - least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.22
+     - 1.21
      - 1.19
      - 1.24
      - extracted
    * - start-up from a discharged state
      - at most 40 ns
-     - 23.9 ns
-     - 18.9 ns
-     - 26.8 ns
+     - 28.2 ns
+     - 19.1 ns
+     - 27.2 ns
      - extracted
    * - least mu with every supply wire at 1.5 times its estimate
      - at least 1 (project)
-     - 1.20
+     - 1.19
      - 1.18
-     - 1.14
+     - 1.12
      - extracted
    * - wells within 10 mV of their 100 ns values after EN
      - at most 40 ns (project)
-     - 25.2 ns
-     - 19.0 ns
-     - 2.3 ns
+     - 31.9 ns
+     - 19.5 ns
+     - 21.2 ns
      - extracted
    * - noise figure at 4 GHz, stretch
      - at most 4 dB at tt
-     - 3.91 dB
+     - 3.90 dB
      -
      -
      - extracted
    * - S11 over the band, stretch
      - at most -10 dB at tt
-     - -18.38 dB
+     - -18.80 dB
      -
      -
      - extracted
 
-Every row is met, the two stretch rows included. The lna_core
-configuration adds one row of its own on the drawn core, its supply current
-with the wiring between the blocks extracted: 12.3 mA at tt, 9.4 mA at
-slow_cold and 21.3 mA at fast_hot (bounds 8.4 to 23.4 mA). Most of the
-rise at fast_hot is the inverter's, whose self-biased trip-point current
-rises steeply with fast process and temperature (``make sizing`` gave
-9.9 mA in the inverter's NMOS at fast_hot against 3.8 mA at tt).
+Every row of the specification is met, the two stretch rows included. Of
+the project's rows, the well-loop margin is open at one of its six
+conditions (section *Well bias*). The lna_core configuration adds one row
+of its own on the drawn core, its supply current at the operating point:
+12.2 mA at tt, 9.27 mA at slow_cold and 21.1 mA at fast_hot (bounds 8.4 to
+23.4 mA). Most of the rise at fast_hot is the inverter's, whose
+self-biased trip-point current rises steeply with fast process and
+temperature.
 
 Mismatch
 --------
@@ -248,32 +250,34 @@ corner (extracted).
      - Mean
      - Greatest
    * - tt
-     - 12.47 dB
-     - 12.76 dB
-     - 12.98 dB
+     - 12.42 dB
+     - 12.79 dB
+     - 13.08 dB
    * - slow_cold
+     - 10.89 dB
+     - 10.97 dB
      - 11.03 dB
-     - 11.08 dB
-     - 11.12 dB
    * - fast_hot
-     - 12.69 dB
-     - 12.93 dB
-     - 13.04 dB
+     - 12.70 dB
+     - 12.91 dB
+     - 13.06 dB
 
 IIP3
 ----
 
 The IIP3 row is judged on the behavioural model, which the model bench fits
-at each corner to DC sweeps and .ac runs of the extracted blocks, with the
+at each corner to DC sweeps and .ac runs of the extracted core, with the
 input stage always biased by lna_bias and its wells by lna_wellbias (design
 note *Behavioural model*). ``make two-tone`` runs the whole amplifier on
 transistors at tt and fast_hot, with two tones at 3.98 and 4.02 GHz, one
-run for each power from -40 to -25 dBm a tone. It was run on 2026-12-24
-against the layouts of the CI run above, and gave -11.38 dBm at tt and
--10.02 dBm at fast_hot, 1.3 dB and 0.6 dB below the model. Read the model's
-IIP3 with about 1.5 dB of margin until that gap is traced. Four earlier
-runs of ``make two-tone`` failed, and each failure and its fix is recorded
-in the design note *Transistor two-tone run*.
+run for each power from -40 to -25 dBm a tone. It was run on 2026-12-24 on
+the layouts of the clean-clone run of commit 96f84f5, with the five blocks
+extracted apart, and gave -11.38 dBm at tt and -10.02 dBm at fast_hot, 1.3
+dB and 0.6 dB below that run's model (-10.08 and -9.41 dBm). It was not
+run on the drawn core as one cell. Read the model's IIP3 with about 1.5 dB
+of margin until that gap is traced. Four earlier runs of ``make two-tone``
+failed, and each failure and its fix is recorded in the design note
+*Transistor two-tone run*.
 
 The model's parameters at each corner, written by the model bench into its
 run folder (``goodwake_lna.CORNER.model``):
@@ -286,37 +290,37 @@ run folder (``goodwake_lna.CORNER.model``):
      - slow_cold
      - fast_hot
    * - rin (ohm)
-     - 47.8
-     - 40.4
-     - 52.3
+     - 48.1
+     - 40.3
+     - 52.8
    * - ladder, gate over RFIN
      - 0.88
-     - 1.15
+     - 1.16
      - 0.70
    * - gain1, cubic1 (1/V²)
-     - -7.64, -30.7
-     - -4.62, -59.0
-     - -9.86, -27.7
+     - -7.77, -27.7
+     - -4.57, -54.5
+     - -10.2, -29.7
    * - gain2, cubic2 (1/V²)
-     - -4.78, -4.75
-     - -4.20, -3.33
-     - -3.59, -3.65
+     - -4.89, -4.77
+     - -4.19, -3.31
+     - -3.65, -3.61
    * - gain3, cubic3 (1/V²)
-     - 0.969, -0.471
-     - 0.987, -0.800
-     - 0.946, -0.306
+     - 0.972, -0.469
+     - 0.989, -0.786
+     - 0.949, -0.307
    * - pole1, pole2
-     - 2.77 GHz, 2.77 GHz
+     - 2.68 GHz, 2.68 GHz
      - 3.34 GHz, 3.34 GHz
-     - 3.24 GHz, 3.24 GHz
+     - 3.04 GHz, 3.14 GHz
    * - rout (ohm)
+     - 36.6
+     - 35.1
      - 36.5
-     - 35.0
-     - 36.4
    * - tau_bias, tau_wells
-     - 3.5 ns, 16.2 ns
-     - 4.6 ns, 13.2 ns
-     - 2.4 ns, 0.4 ns
+     - 3.6 ns, 17.9 ns
+     - 4.7 ns, 13.6 ns
+     - 2.6 ns, 23.5 ns
 
 Each stage's gain is held at its simulated value at 4 GHz, and the two
 poles follow the slope of the whole cascade over the band, so the model is
@@ -325,11 +329,15 @@ not meant for use below 3 GHz.
 Well bias
 ---------
 
-At tt the loop holds the n-well 78 mV and the p-well 102 mV forward. At
-slow_cold both wells rest on their clamps at about 0.44 V, and at fast_hot
-both rest on their rails. The loop's phase margin, with the loop broken at
-the comparator's output, is judged at typical process wherever both wells
-are inside their range (extracted):
+In the amplifier's own wake run, 100 ns after EN rises, the loop holds the
+n-well 119 mV and the p-well 140 mV forward at tt. At slow_cold both wells
+rest on their clamps (443 and 436 mV), and at fast_hot both sit near their
+rails (19 and 12 mV). The loop's phase margin, with the loop broken at the
+comparator's output, is judged at typical process wherever both wells are
+inside their range. The loop-gain bench builds the loop from the blocks'
+schematics, because the drawn core joins the two ends of the break, and it
+calls a well clamped once its clamp carries more than half of its driver's
+current.
 
 .. list-table::
    :header-rows: 1
@@ -339,30 +347,36 @@ are inside their range (extracted):
      - 1.2 V
    * - -40 C
      - on the clamps
-     - 60.3 deg
+     - 83.3 deg
    * - -30 C
-     - 117.4 deg
-     - 66.5 deg
+     - n-well clamp at 59%, no margin (open)
+     - 86.9 deg
    * - 27 C
-     - 73.8 deg
-     - 99.6 deg
+     - 98.8 deg
+     - 109.5 deg
    * - 60 C
-     - 91.1 deg
-     - 157.7 deg
+     - 105.9 deg
+     - 156.7 deg
    * - 105 C
-     - 124.9 deg
+     - 131.4 deg
      - n-well on its rail
 
-The forward bias above comes from the wellbias_block bench of
-``signoff/lna_wellbias.toml`` in the same CI run (78 and 102 mV at tt, 436
-and 444 mV at slow_cold, 1 and 3 mV at fast_hot, extracted).
+At -30 C and 1.14 V the n-well clamp carries 59% of its driver's current
+at 350 mV of forward bias, so the project's row well_loop_margin is open
+there (``signoff/pending``). Its other five conditions are met.
+
+The wellbias_block bench of ``signoff/lna_wellbias.toml``, which closes the
+loop through the input stage's schematic on an ideal supply, gives the
+p-well 104, 433 and 7 mV forward at tt, slow_cold and fast_hot in the same
+run (extracted lna_wellbias).
 
 Crossings
 ---------
 
 ``make crossings`` runs the shortest bench of each block at the crossings
-of the ranges, outside CI, with all five blocks extracted. It was run on
-2026-12-24 (design note *Crossings of the ranges*).
+of the ranges, outside CI, the whole-amplifier benches on the drawn core
+and the block benches on their schematics. It was run on 2026-12-24 on
+commit f4ead18 (design note *Crossings of the ranges*).
 
 .. list-table::
    :header-rows: 1
@@ -372,38 +386,40 @@ of the ranges, outside CI, with all five blocks extracted. It was run on
      - ff, 105 C, 1.14 V, bcs
      - ss, 105 C, 1.32 V, wcs
    * - S21, least over the band
-     - 11.25 dB
+     - 11.16 dB
      - 11.01 dB
-     - 10.76 dB
+     - 10.77 dB
    * - S11, most over the band
-     - -17.47 dB
-     - -16.96 dB
-     - -19.53 dB
+     - -17.17 dB
+     - -17.24 dB
+     - -19.55 dB
    * - least mu
      - 1.20
      - 1.24
      - 1.25
    * - noise figure at 4 GHz
-     - 4.13 dB
-     - 4.75 dB
-     - 4.81 dB
+     - 4.15 dB
+     - 4.74 dB
+     - 4.79 dB
    * - power-down current
-     - 0.07 µA
-     - 2.85 µA
-     - 0.21 µA
+     - 0.015 µA
+     - 3.27 µA
+     - 0.14 µA
    * - start-up from a discharged state
-     - 17.3 ns
-     - 26.3 ns
-     - 51.4 ns
+     - 17.6 ns
+     - 26.7 ns
+     - 47.4 ns
    * - wake-up, and wells settled
-     - not run
-     - not run
-     - 14.3 ns, 50.6 ns
+     - 13.75 ns, 17.9 ns
+     - 17.0 ns, 27.3 ns
+     - 14.5 ns, 47.8 ns
 
 At ss, 105 C and 1.32 V, start-up and the wells' settling miss their 40 ns.
-VPW returns its last 10 mV to its 16 mV rest through its 8 kohm pull-back
-and 2.4 pF well capacitor, while the output is within 1 dB at 14.3 ns. Both
-are listed in ``signoff/pending``.
+The loop holds VPW about 24 mV above VSS there, where its driver carries
+little current and settles the well slowly, while the output is within
+1 dB at 14.5 ns. A stronger pull-back settles it but leaves the loop dead
+at tt, 60 C and 1.2 V, so the crossing is listed in ``signoff/pending``
+with three recorded attempts.
 
 Area
 ----
@@ -416,7 +432,7 @@ Area
      - Area
    * - lna_input
      - 150.8 x 54.0 µm
-     - 8141 µm²
+     - 8142 µm²
    * - lna_gain
      - 37.5 x 34.9 µm
      - 1308 µm²
@@ -427,23 +443,26 @@ Area
      - 224.1 x 82.4 µm
      - 18468 µm²
    * - lna_wellbias
-     - 89.6 x 115.9 µm
-     - 10379 µm²
+     - 89.1 x 115.2 µm
+     - 10256 µm²
    * - lna_core, the five blocks wired
-     - 417.1 x 173.3 µm
-     - 72294 µm²
+     - 401.1 x 173.3 µm
+     - 69521 µm²
 
-The core's area is 72294 µm², 1.51 times the 47819 µm² of its blocks.
-lna_core and each block pass the kit's DRC deck, the project's own LU.b and
-wide-metal spacing check, and LVS in their own configurations
-(``signoff/lna_core.toml``, ``signoff/lna_input.toml`` and the like). The
-coils, the pad and the ESD clamps are outside the core.
+The core's area is 69521 µm², 1.46 times the 47697 µm² of its blocks, and
+its extraction holds 1553 fF of wiring capacitance. lna_core and each block
+pass the kit's DRC deck, the project's own LU.b and wide-metal spacing
+check, and LVS in their own configurations (``signoff/lna_core.toml``,
+``signoff/lna_input.toml`` and the like). The coils, the pad and the ESD
+clamps are outside the core.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the CI run above, and the
-two-tone plot also from ``make two-tone``.
+The plots are drawn by ``make plots`` from the CI run above. The two-tone
+plot is the earlier one, from the clean-clone run of commit 96f84f5 and
+``make two-tone`` on that layout, because the transistor two-tone run was
+not repeated on the drawn core.
 
 .. image:: plots/sparam.png
 
@@ -473,7 +492,7 @@ fast_hot (crosses). Right, the transistors' output spectrum at tt and
 
 .. image:: plots/core.png
 
-lna_core drawn as one layout, 417.1 x 173.3 µm. The large squares are the
+lna_core drawn as one layout, 401.1 x 173.3 µm. The large squares are the
 MIM capacitors of the DC block, the supply decoupling, the buffer's drain
 bypass and the well capacitors.
 
@@ -487,8 +506,10 @@ Power-down
 
 With EN low, every path from VDD to VSS holds two off devices in series,
 and both wells return to their rails. At fast_hot the gain stage's branch
-carries 0.37 µA of the 3.06 µA, and the rest is the input stage's header,
-the buffer, the bias block and the well-bias block.
+carries 0.56 µA of the 3.64 µA, and the rest is the input stage's header,
+the buffer, the bias block and the well-bias block. The current peaks
+about 200 ns after EN falls and is flat from about 1 µs, so the bench runs
+2 µs and reads the last 10 ns.
 
 Release run
 -----------
@@ -498,8 +519,8 @@ clean clone of commit 12e83f0 on 2026-12-24, and ended in SIGNOFF FAIL. The
 spec check passed with 18 of 18 rows, and the faults check failed on
 ``well_drivers_exchanged`` alone, the listed miss below, which a release
 does not accept. That commit simulated lna_core with the estimated wire
-loads that it held before it was drawn. Its figures differ from those above
-by at most 0.23 dB in S21 and 1.0 dB in S11.
+loads that it held before it was drawn. It was not run again on the drawn
+core as one cell, and a release would now fail on the open items below too.
 
 Open items
 ----------
@@ -512,18 +533,21 @@ Every row of the specification is met. These items stay open in
 
    * - Item
      - State
-   * - planted fault well_drivers_exchanged
-     - listed miss: it patches the schematic of lna_wellbias, which no
-       bench simulates since the block was drawn
-   * - wiring between the blocks in the benches
-     - the benches run the five blocks from their own extractions, joined
-       by lna_core's schematic, so the 1.6 pF of drawn wiring (1.7 to 4.8 fF
-       on each RF net) is signed off in lna_core's configuration but not in
-       those figures. One S21 run at slow_cold with lna_core extracted as
-       one gave 11.02 dB against 11.08 dB.
-   * - isolbox junctions
-     - simulated at their drawn sizes in goodwake_lna, because Magic
-       extracts no isolbox (a limit of the tools)
+   * - well-loop margin at tt, -30 C, 1.14 V
+     - the n-well clamp carries 59% of its driver's current there, so the
+       loop-gain bench gives no margin; the row's other five conditions are
+       met (section *Well bias*)
+   * - planted faults well_drivers_exchanged and input_wells_on_rails
+     - listed misses: they patch the schematics of lna_wellbias and
+       lna_core, which no bench simulates since the core is extracted, and
+       signoff then refuses the core's netlist as no extraction of the
+       patched schematic
+   * - well junctions
+     - simulated at their drawn sizes from the core's own netlist, but
+       signoff's lvs refuses a schematic with the kit's isolbox and its
+       netlist check refuses the kit's n-well diode, so lna_core's LVS
+       leaves the isolboxes out and each n-well enters as its zero-bias
+       capacitance (a limit of the tool)
    * - start-up and well settling at ss, 105 C, 1.32 V
-     - 51.4 ns and 50.6 ns against the project's 40 ns, outside the signoff
-       corners (section *Crossings*)
+     - 47.4 ns and 47.8 ns against the project's 40 ns, outside the signoff
+       corners, after three recorded attempts (section *Crossings*)

@@ -271,7 +271,10 @@ case are the reviewers' hand calculations unless a simulation is named.
        at 105 C the clamps hold the wells near 0.32 V.
      - medium
      - Take each clamp's current beside its driver's, and call the well
-       clamped once the clamp carries more than half.
+       clamped once the clamp carries more than half. The new test found
+       one condition of the row well_loop_margin, tt at -30 C and 1.14 V,
+       where the n-well clamp carries 59% at 350 mV, so that run gives no
+       margin and the row stays open in ``signoff/pending``.
      - The rows well_loop_margin, well_loop_margin_cold and
        well_loop_margin_hot, and
        ``test_hot_clamp_is_caught_below_the_cold_clamp_voltage``.

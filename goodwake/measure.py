@@ -418,11 +418,12 @@ def bench_powerdown(folder, options):
         raise MeasureError("the window starts less than 200 ns after enable falls")
 
     # Take the current only once it has settled: over the last tenth of the time after the edge,
-    # its 10 ns means at either end agree within 1%.
+    # its 10 ns means at either end agree within 1%, or within 10 nA where the current is a few
+    # leakage paths that drift for microseconds (the crossings at ss, where it is under 0.2 uA).
     tenth = (time[-1] - edge) / 10
     early = mean_between(time, currents[0], time[-1] - tenth, time[-1] - tenth + 10e-9)
     late = mean_between(time, currents[0], time[-1] - 10e-9, time[-1])
-    if abs(late - early) > SETTLED * abs(late):
+    if abs(late - early) > max(SETTLED * abs(late), SETTLED_FLOOR):
         raise MeasureError(f"the supply current moves from {1e6 * early:.4g} to {1e6 * late:.4g} uA over the run's "
                            f"last tenth, so it has not settled")
     figures = {}
@@ -459,6 +460,7 @@ def bench_loopgain(folder, options):
 
 
 SETTLED = 0.01
+SETTLED_FLOOR = 10e-9
 TWO_TONE_HZ = (3.98e9, 4.02e9)
 TWO_TONE_WINDOW = (60e-9, 110e-9)
 

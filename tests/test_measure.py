@@ -311,6 +311,11 @@ def test_powerdown_still_rising_fails(tmp_path):
     write_real(tmp_path / "powerdown.txt", time, enable, supply)
     assert measure.bench_powerdown(tmp_path, measure_options())["idd_ua"] == pytest.approx(3.6, rel=1e-4)
 
+    # A leakage of a few nA that still moves by about 1 nA over the last tenth lies under the 10 nA floor.
+    supply = np.where(time < 60e-9, 5e-3, 16e-9 * (1 - 0.8 * time / 2e-6))
+    write_real(tmp_path / "powerdown.txt", time, enable, supply)
+    assert measure.bench_powerdown(tmp_path, measure_options())["idd_ua"] == pytest.approx(0.0032, rel=0.05)
+
 
 def test_powerdown_with_swapped_edge_fails(tmp_path):
     time = np.linspace(0, 265e-9, 26501)

@@ -78,7 +78,11 @@ had no buffer. NBIAS rose toward VDD, the comparator's reference with it,
 and the loop sat on its clamps (the n-well clamp carried 92 to 94% of its
 driver's current at every temperature). The bench now includes lna_buffer
 with its load, and the clamp test that found it is new too (row LR10 of the
-design review).
+design review). With the buffer in place, the same test still finds one
+condition of the row well_loop_margin clamped: at tt, -30 C and 1.14 V the
+n-well clamp carries 59% of its driver's current at 350 mV. The old bound
+of 0.42 V would pass it (the earlier design was not run against the new
+test). That run now gives no margin, and the row is open in ``signoff/pending``.
 
 The sizing bench read the input stage and the gain stage from their block
 subcircuits, which a flat extraction of lna_core does not have. It first

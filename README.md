@@ -14,25 +14,25 @@ EN, IREF ── lna_bias: enable inverters, reference mirror, cascode gate, star
 
 ## Results
 
-Each figure below is from `signoff run` on the configurations in `signoff/`, run by `.ci/run` on a clean clone of commit 96f84f5 on 2026-12-24. The transistor figures are extracted: every block of the core (lna_input, lna_gain, lna_buffer, lna_bias and lna_wellbias) is simulated from its extracted layout, joined by the schematic of lna_core, with the coils, pad and ESD clamps as estimates on the test board. The IIP3 row is judged on the behavioural model, fitted at each corner to runs of those extracted blocks. The limits are the specification's.
+Each figure below is from `signoff run` on the configurations in `signoff/`, run by `.ci/run` on a clean clone of commit f4ead18 with an empty HOME on 2026-12-24 (21 minutes on 8 cores). The transistor figures are extracted: lna_core is simulated from its own extraction as one drawn cell, with the junctions of its isolated p-wells and n-wells added at their drawn sizes, inside goodwake_lna with its coils, pad and ESD clamps as estimates on the test board. The IIP3 row is judged on the behavioural model, fitted at each corner to runs of the extracted core. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.73 dB | 11.08 dB | 12.89 dB | extracted |
-| S21, ten mismatch samples | at least 10 dB | 12.47 to 12.98 dB | 11.03 to 11.12 dB | 12.69 to 13.04 dB | extracted |
-| S11, most over the band | at most -7 dB | -18.38 dB | -15.57 dB | -12.01 dB | extracted |
-| noise figure at 4 GHz | at most 5.5 dB | 3.91 dB | 3.96 dB | 4.18 dB | extracted |
-| wake-up | at most 40 ns | 12.5 ns | 15.0 ns | 18.5 ns | extracted |
-| active power | at most 16 mW, tt only | 14.67 mW | | | extracted |
-| power-down current | at most 5 µA, fast_hot only | | | 3.06 µA | extracted |
-| IIP3 at 4 GHz | at least -12 dBm | -10.08 dBm | -10.38 dBm | -9.41 dBm | model |
-| IIP3 at 4 GHz, `make two-tone` (record) | | -11.38 dBm | not run | -10.02 dBm | extracted |
-| model's S21 at 4 GHz against the transistors' | at most 1 dB apart | 0.17 dB | 0.05 dB | 0.34 dB | model |
-| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.14 dB | 13.39 dB | 15.03 dB | extracted |
-| least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.24 | extracted |
-| start-up from a discharged state | at most 40 ns | 23.9 ns | 18.9 ns | 26.8 ns | extracted |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.72 dB | 11.00 dB | 12.88 dB | extracted |
+| S21, ten mismatch samples | at least 10 dB | 12.42 to 13.08 dB | 10.89 to 11.03 dB | 12.70 to 13.06 dB | extracted |
+| S11, most over the band | at most -7 dB | -18.80 dB | -15.31 dB | -12.10 dB | extracted |
+| noise figure at 4 GHz | at most 5.5 dB | 3.90 dB | 3.97 dB | 4.17 dB | extracted |
+| wake-up | at most 40 ns | 12.75 ns | 15.0 ns | 18.25 ns | extracted |
+| active power | at most 16 mW, tt only | 14.63 mW | | | extracted |
+| power-down current | at most 5 µA, fast_hot only | | | 3.64 µA | extracted |
+| IIP3 at 4 GHz | at least -12 dBm | -10.03 dBm | -10.19 dBm | -9.44 dBm | model |
+| IIP3 at 4 GHz, `make two-tone` (record, earlier layout) | | -11.38 dBm | not run | -10.02 dBm | extracted blocks, commit 96f84f5 |
+| model's S21 at 4 GHz against the transistors' | at most 1 dB apart | 0.15 dB | 0.07 dB | 0.33 dB | model |
+| tone gain at 4 GHz, -40 dBm | at least 10 dB | 15.14 dB | 13.32 dB | 15.03 dB | extracted |
+| least mu, 0.1 to 20 GHz | at least 1 | 1.21 | 1.19 | 1.24 | extracted |
+| start-up from a discharged state | at most 40 ns | 28.2 ns | 19.1 ns | 27.2 ns | extracted |
 
-Every row is met. lna_core is drawn as one layout of 72,294 µm², which passes DRC and LVS in its own configuration. The open items (a listed miss among the planted faults, the drawn wiring between blocks, which the benches do not simulate, the isolbox junctions, and two settling rows at one crossing of the ranges) are listed with their reasons in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the model's parameters, the crossings, the areas and the plots.
+Every row of the specification is met. lna_core is drawn as one layout of 69,521 µm², which passes DRC and LVS in its own configuration, as does each of its five blocks. `make two-tone` was not run on the drawn core, so its record is that of the earlier layout, with the five blocks extracted apart. The open items are listed with their reasons in `signoff/pending`, which CI prints: one condition of the project's well-loop margin row, where the loop-gain bench now finds the n-well on its clamp, two planted faults that patch schematics no bench simulates, the tool's limits on the well junctions, and the settling of the wells at one crossing of the ranges. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the model's parameters, the crossings, the areas and the plots.
 
 ## Ports
 
@@ -89,7 +89,7 @@ The script first simulates the whole core from 50 ohm and reads the forward bias
 | noise of Rf and channels | the DC block in the source impedance, the drain noise of inverter and load |
 | Cin at 5 GHz | gate, overlap and drain junction capacitance, the extracted wiring, Cgd through the stage's gain, and the gate coil into the gain stage's gate on VX |
 
-Note that the kit enlarges the gate charge and overlap of a schematic device (pre_layout=1), so the tables take pre_layout from the netlist that is simulated. The closed forms leave out the gate-induced noise and the delay of gm. You should expect Cin 15 to 23 percent below ngspice (`make sizing` on 2026-12-24, extracted blocks), where the simulated gain falls faster with frequency than the two-node model's. The design note *Input capacitance in the sizing script* gives the figures. No row reads the bench's figures, so CI runs it only through `tests/test_sizing.py` at tt.
+Note that the kit enlarges the gate charge and overlap of a schematic device (pre_layout=1), so the tables take pre_layout from the netlist that is simulated. The closed forms leave out the gate-induced noise and the delay of gm. You should expect Cin 15 to 24 percent below ngspice (347, 342 and 374 fF against 429, 403 and 490 fF at tt, slow_cold and fast_hot, `make sizing` on 2026-12-24 on the extracted core of commit f4ead18), where the simulated gain falls faster with frequency than the two-node model's. The design note *Input capacitance in the sizing script* gives the figures. No row reads the bench's figures, so CI runs it only through `tests/test_sizing.py` at tt.
 
 ## Files
 
