@@ -13,7 +13,8 @@ follower drive the mixer and a 50 ohm test port.
 Unless another run is named, every figure below comes from ``signoff run``
 on each configuration in ``signoff/``, run by ``.ci/run`` on a clean clone
 of commit f4ead18 with an empty HOME on 2026-12-24 (21 minutes on 8
-cores). Each figure is marked with its source:
+cores). The same run of commit 71ae2ce, the last that changed a bench or a
+measurement, gave every figure equal. Each figure is marked with its source:
 
 - **extracted**: transistors, with lna_core simulated from its own
   extraction (capacitance only) as one drawn cell, the junctions of its

@@ -14,7 +14,7 @@ EN, IREF ── lna_bias: enable inverters, reference mirror, cascode gate, star
 
 ## Results
 
-Each figure below is from `signoff run` on the configurations in `signoff/`, run by `.ci/run` on a clean clone of commit f4ead18 with an empty HOME on 2026-12-24 (21 minutes on 8 cores). The transistor figures are extracted: lna_core is simulated from its own extraction as one drawn cell, with the junctions of its isolated p-wells and n-wells added at their drawn sizes, inside goodwake_lna with its coils, pad and ESD clamps as estimates on the test board. The IIP3 row is judged on the behavioural model, fitted at each corner to runs of the extracted core. The limits are the specification's.
+Each figure below is from `signoff run` on the configurations in `signoff/`, run by `.ci/run` on a clean clone of commit f4ead18 with an empty HOME on 2026-12-24 (21 minutes on 8 cores), and equal in every figure in the same run of commit 71ae2ce, the last that changed a bench or a measurement. The transistor figures are extracted: lna_core is simulated from its own extraction as one drawn cell, with the junctions of its isolated p-wells and n-wells added at their drawn sizes, inside goodwake_lna with its coils, pad and ESD clamps as estimates on the test board. The IIP3 row is judged on the behavioural model, fitted at each corner to runs of the extracted core. The limits are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
