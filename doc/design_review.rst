@@ -244,7 +244,7 @@ case are the reviewers' hand calculations unless a simulation is named.
      - One file a block under ``goodwake/layout/``, one helper for each
        repeated pattern (MIM arrays, ties, resistor heads, rail joins, GDS
        writing), fixed tracks in lna_wellbias, and the pictures in
-       ``goodwake/plots.py``. The package is 1,269 lines. PCells are cached
+       ``goodwake/plots.py``. The package is 1,236 lines. PCells are cached
        by their parameters, so the whole core draws in seconds.
      - DRC and LVS of every block and of lna_core in their own
        configurations, ``tests/test_layout.py``, and ``duplicates``.

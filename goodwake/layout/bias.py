@@ -2,8 +2,8 @@
 
 import sys
 
-from .common import (M2, M3, M4, M5, NWELL, RAIL_HIGH, RAIL_LOW, TM1, TRACK_PITCH, TRACK_WIDTH, mim_array, mos_row,
-                     refuse_shorts, resistor, start_block, tie, write_block)
+from .common import (M2, M3, M4, M5, NWELL, RAIL_HIGH, RAIL_LOW, TM1, TRACK_PITCH, TRACK_WIDTH, Block, mim_array,
+                     mos_row, refuse_shorts, resistor, tie)
 
 # lna_bias sizes, equal to its schematic
 BIAS = {
@@ -49,7 +49,7 @@ PORTS = {"EN", "ENB", "ENI", "NBIAS", "VCAS"}
 
 
 def build_bias(out_folder):
-    block, started = start_block("lna_bias", out_folder)
+    block = Block("lna_bias", out_folder)
     nmos_y, pmos_y, tap_y, well_tap_y, left_edge = 0.0, 14.0, -2.0, 19.0, -8.0
     channel_y = nmos_y + 5.0 + 0.475 + 0.45
     tracks = {net: (channel_y + index * TRACK_PITCH, channel_y + index * TRACK_PITCH + TRACK_WIDTH)
@@ -161,7 +161,7 @@ def build_bias(out_folder):
         block.metal(TM1, x0 - 1.1, landing_y, x0 + 1.4, cap_y + 2.0)
 
     # check the stubs and tracks for shorts
-    refuse_shorts(shapes, "lna_bias", "stubs or tracks")
+    refuse_shorts(shapes, "lna_bias")
 
     # place the decoupling units on one VSS plate, joined to the caps' plates
     decap, units_left, array_bottom = BIAS["decap"], array_left + 2.5, -2.5
@@ -179,4 +179,4 @@ def build_bias(out_folder):
     block.label(M3, "VSS", left_edge + 0.1, tap_y + 0.11, left_edge + 2.0, tap_y + 0.89)
     block.label(M3, "VDD", pmos_left + 0.1, well_tap_y + 0.11, pmos_left + 2.0, well_tap_y + 0.89)
 
-    return write_block(block, out_folder / "lna_bias.gds", started)
+    return block.write(out_folder / "lna_bias.gds")

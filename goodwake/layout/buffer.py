@@ -1,13 +1,12 @@
 """Layout of lna_buffer"""
 
-from .common import (M2, M3, M4, M5, RAIL_HIGH, RAIL_LOW, Row, TM1, finger_width, mim_array, mos_row, resistor,
-                     start_block, tie, upper_header_row, write_block)
+from .common import (M2, M3, M4, M5, RAIL_HIGH, RAIL_LOW, TM1, Block, Row, finger_width, mim_array, mos_row,
+                     resistor, tie, upper_header_row)
 
 # lna_buffer sizes, equal to its schematic except where noted
 BUFFER = {
     "stopper": dict(w=6.0, l=0.5), "header": dict(w=160.0, ng=40, l=0.13), "follower": dict(w=320.0, ng=80, l=0.13),
-    # Mim.g allows at most 5625 um2 in one MIM, so the 82 um square is drawn
-    # as four 41 um units in parallel.
+    # Mim.g allows at most 5625 um2 in one MIM, so the 82 um square is drawn as four 41 um units in parallel.
     "bypass": dict(side=41.0, rows=2, columns=2),
     "pulldown": dict(w=8.0, ng=2, l=0.13),
     # The reference diode is one more finger at the right end of the sink.
@@ -16,21 +15,20 @@ BUFFER = {
 
 
 def build_buffer(out_folder):
-    block, started = start_block("lna_buffer", out_folder)
+    block = Block("lna_buffer", out_folder)
     stopper, bypass, sink, header = BUFFER["stopper"], BUFFER["bypass"], BUFFER["sink"], BUFFER["header"]
     sink_y, follower_y, header_low_y, header_high_y = 0.0, 5.4, 11.0, 16.66   # header rows share a poly bar
     well_tap_y = header_high_y + 5.0
 
-    # Place the sink, the diode at its right end and a dummy on each side. The
-    # diode's drain and the dummy beyond it are NBIAS, so the sink's rails stop
-    # short of their strips, which join the gate bar on Metal2.
+    # Place the sink, the diode at its right end and a dummy on each side. The diode's drain and the dummy beyond it are
+    # NBIAS, so the sink's rails stop short of their strips, which join the gate bar on Metal2.
     block.device("sink", "nmos", w=f"{finger_width(sink) * (sink['ng'] + 3):.3f}u", l=f"{sink['l']}u",
                  ng=sink["ng"] + 3)
     row_sink = Row(block, sink_y, "VSS", "RFOUT", sink["l"])
     row_sink.rails["NBIAS"] = RAIL_LOW
     strips = ["VSS"] + ["VSS", "RFOUT"] * (sink["ng"] // 2) + ["VSS", "NBIAS", "NBIAS"]
-    nbias_bar = row_sink.mos("sink", 0.0, sink["ng"] + 1, finger_width(sink), "VSS", "RFOUT", "NBIAS",
-                             "bottom", dummies=1, strip_nets=strips)
+    nbias_bar = row_sink.mos("sink", 0.0, sink["ng"] + 1, finger_width(sink), "VSS", "RFOUT", "bottom",
+                             dummies=1, strip_nets=strips)
     vss_end, nbias_x = 0.35 + (len(strips) - 3) * row_sink.pitch, (len(strips) - 2) * row_sink.pitch - 0.45
     row_sink.rail("VSS", 0.0, vss_end)
     row_sink.rail("RFOUT", 0.0, vss_end - row_sink.pitch)
@@ -96,4 +94,4 @@ def build_buffer(out_folder):
         low, high = row.rail_span(net)
         block.label(M3, net, 0.0, low, 2.0, high, port=net in ("VDD", "VSS"))
 
-    return write_block(block, out_folder / "lna_buffer.gds", started)
+    return block.write(out_folder / "lna_buffer.gds")

@@ -5,7 +5,6 @@ import json
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import gdstk
@@ -50,10 +49,10 @@ def snap(value):
 
 # top cell with its drawing helpers
 class Block:
-    def __init__(self, name, pcell_folder):
+    def __init__(self, name, out_folder):
         self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
-        self.pcell_folder = pcell_folder
+        self.pcell_folder = out_folder / "pcells" / name
         self.devices = {}
 
     # generate one PCell in KLayout, or reuse one made with the same name or parameters
@@ -86,9 +85,8 @@ class Block:
         self.devices[name] = cell
         return cell
 
-    def place(self, name, x, y, rotation=0.0, x_reflection=False):
-        self.cell.add(gdstk.Reference(self.devices[name], (snap(x), snap(y)),
-                                      rotation=rotation, x_reflection=x_reflection))
+    def place(self, name, x, y):
+        self.cell.add(gdstk.Reference(self.devices[name], (snap(x), snap(y))))
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -136,6 +134,13 @@ class Block:
         self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer,
                                   texttype=PIN_DATATYPE if port else TEXT_DATATYPE))
 
+    # write the GDS and print its size
+    def write(self, out):
+        self.library.write_gds(str(out))
+        (left, bottom), (right, top) = self.cell.bounding_box()
+        print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um", flush=True)
+        return out
+
 
 # Row of MOS PCells with one finger width, its rails and its gate bars. y is the
 # lower edge of the active of the row's 5 um fingers; rails are Metal2 under Metal3.
@@ -160,7 +165,7 @@ class Row:
 
     # Place one MOS PCell and tie its strips to the rails. Fingers under 5 um
     # end at the gate side of the row, next to the channel.
-    def mos(self, name, x, fingers, finger_w, source, drain, gate, gate_side, dummies=0, strip_nets=None):
+    def mos(self, name, x, fingers, finger_w, source, drain, gate_side, dummies=0, strip_nets=None):
         offset = 5.0 - finger_w if gate_side == "top" else 0.0
         self.block.place(name, x, self.y + offset)
         bottom, top = self.y + offset, self.y + offset + finger_w
@@ -231,31 +236,13 @@ def finger_width(device):
     return round(device["w"] / device["ng"], 3)
 
 
-# start a block and its PCell folder, and return it with its start time
-def start_block(name, out_folder):
-    started = time.time()
-    block = Block(name, out_folder / "pcells" / name)
-    block.pcell_folder.mkdir(parents=True, exist_ok=True)
-    print("placing and wiring", flush=True)
-    return block, started
-
-
-# write the GDS and print its size
-def write_block(block, out, started):
-    block.library.write_gds(str(out))
-    (left, bottom), (right, top) = block.cell.bounding_box()
-    print(f"wrote {out}: {right - left:.1f} x {top - bottom:.1f} um, "
-          f"{(right - left) * (top - bottom):.0f} um2, {time.time() - started:.0f} s", flush=True)
-    return out
-
-
 # Place one MOS PCell in a row of its own with its rails, and tie a diode's gate to
 # the rail beside its bar. The source rail is the lower one unless rails says otherwise.
 def mos_row(block, name, kind, device, x, y, source, drain, gate, side, rails=None):
     low, high = rails or (source, drain)
     block.device(name, kind, w=f"{device['w']}u", l=f"{device['l']}u", ng=device["ng"])
     row = Row(block, y, low, high, device["l"])
-    bar = row.mos(name, x, device["ng"], finger_width(device), source, drain, gate, side)
+    bar = row.mos(name, x, device["ng"], finger_width(device), source, drain, side)
     row.draw_rails()
     if gate == (high if side == "top" else low):
         near = y + (RAIL_HIGH[1] - 0.1 if side == "top" else RAIL_LOW[0] + 0.1)
@@ -318,15 +305,15 @@ def isolated_well(block, row_right, row_y, well_bottom, well_top, cut_inset, not
     return inner_left, inner_right, pwell_tap_y
 
 
-# stop the build if shapes of different nets on one layer lie closer than space
-def refuse_shorts(shapes, cell, what, space=0.25):
+# stop the build if shapes of different nets on one layer lie within 0.25 um
+def refuse_shorts(shapes, cell):
     shorts = [(first, second) for index, first in enumerate(shapes) for second in shapes[index + 1:]
               if first[0] == second[0] and first[5] != second[5]
-              and all(first[k] < second[k + 2] + space and second[k] < first[k + 2] + space for k in (1, 2))]
+              and all(first[k] < second[k + 2] + 0.25 and second[k] < first[k + 2] + 0.25 for k in (1, 2))]
     for first, second in shorts:
         print(f"  {first[5]} and {second[5]} touch on {METALS[first[0]]} near x {first[1]:.2f} um")
     if shorts:
-        sys.exit(f"{cell}: {len(shorts)} {what} of different nets touch")
+        sys.exit(f"{cell}: {len(shorts)} shapes of different nets touch")
 
 
 # place MIM units on one Metal5 plate and join their top plates with TopMetal1 bridges

@@ -2,26 +2,21 @@
 
 import math
 import sys
-import time
 
 import gdstk
 
-from .common import Block, M1, M2, M3, M4, M5, PIN_DATATYPE, TM1, refuse_shorts, write_block
+from .common import Block, M1, M2, M3, M4, M5, PIN_DATATYPE, TM1, refuse_shorts
 
 # blocks of lna_core: origin (um), rotation (degrees) and mirroring across the x axis
 # The bias block is turned half a turn to face its ports to the trunks. The buffer is
 # mirrored to hang its bypass plate beside the well-bias block onto the VSS strap.
 CORE_BLOCKS = {
-    "lna_input": ((0.0, 0.0), 0, False),
-    "lna_gain": ((43.5, 0.0), 0, False),
-    "lna_buffer": ((97.0, 37.48), 0, True),
-    "lna_bias": ((-13.0, -17.5), 180, False),
-    "lna_wellbias": ((10.0, -84.0), 0, False),
+    "lna_input": ((0.0, 0.0), 0, False), "lna_gain": ((43.5, 0.0), 0, False), "lna_buffer": ((97.0, 37.48), 0, True),
+    "lna_bias": ((-13.0, -17.5), 180, False), "lna_wellbias": ((10.0, -84.0), 0, False),
 }
 
 # port label centres of the drawn blocks, in block coordinates
-# The core wiring lands on the shapes under these labels, so a block whose
-# ports have moved stops the build.
+# The core wiring lands on the shapes under these labels, so a block whose ports have moved stops the build.
 CORE_BLOCK_PORTS = {
     "lna_input": {"RFI": (-115.75, -9.475), "VX": (1.0, 18.05), "ENI": (-2.5, -0.33), "ENB": (-2.5, 29.53),
                   "VNW": (2.2, 6.16), "VPW": (2.0, 7.8), "VDD": (1.0, 33.56), "VSS": (1.0, 1.3),
@@ -49,11 +44,9 @@ CORE_STUBS = [("lna_input", "ENI", -3.5), ("lna_input", "ENB", -4.5), ("lna_gain
 CORE_DROPS = [("VNW", "lna_input", -2.5, 9.4, 0.5), ("VPW", "lna_input", 18.3, 8.22, 0.5),
               ("VPW", "lna_gain", 22.0, 15.18, 0.5), ("VNW", "lna_gain", 17.72, 16.76, 0.45)]
 
-# Stacks and plain wires from the lowest metal to the highest, in a block's own
-# um or in the core's (None). The VX pad sits on the end of its rail, because
-# TRIP continues on the same track. The VSS strap runs onto the buffer's bypass
-# plate, which is VSS on Metal5. The well-bias VDD plate is reached on Metal5,
-# because its TopMetal1 is the VNW plate above it.
+# Stacks and plain wires from the lowest metal to the highest, in a block's own um or in the core's (None). The VX pad
+# sits on the end of its rail, because TRIP continues on the same track. The VSS strap runs onto the buffer's bypass
+# plate, which is VSS on Metal5. The well-bias VDD plate is reached on Metal5 under its VNW plate on TopMetal1.
 CORE_STACKS = [
     (M1, M4, "VNW", "lna_input", (-2.7, 8.6, -2.0, 9.4)), (M1, M1, "VNW", "lna_input", (-2.7, 8.7, -1.28, 9.3)),
     (M1, M4, "VPW", "lna_input", (18.3, 7.38, 19.8, 8.22)), (M2, M2, "VPW", "lna_gain", (0.5, 14.34, 22.6, 15.18)),
@@ -107,8 +100,8 @@ def core_box(name, x0, y0, x1, y1):
     return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
 
+# copy a drawn block into the core library without its labels and pin shapes
 def add_block_cell(library, path, name):
-    """Copy a drawn block into the core library without its labels and pin shapes."""
     source = gdstk.read_gds(str(path))
     top = source[name]
     for cell in source.cells:
@@ -126,10 +119,8 @@ def add_block_cell(library, path, name):
 
 def build_core(out_folder):
     from . import BUILDERS
-    started = time.time()
-    block = Block("lna_core", None)
-    shapes = []
-    columns = {}
+    block = Block("lna_core", out_folder)
+    shapes, columns = [], {}
 
     def pad(low, high, net, x0, y0, x1, y1):
         for level in range(low, high + 1):
@@ -138,7 +129,6 @@ def build_core(out_folder):
         block.vias(low, high, x0, y0, x1, y1)
 
     # place the drawn blocks, drawing any that are missing
-    print("placing the blocks", flush=True)
     for name, ((x, y), rotation, mirrored) in CORE_BLOCKS.items():
         path = out_folder / f"{name}.gds"
         if not path.exists():
@@ -148,7 +138,6 @@ def build_core(out_folder):
         block.cell.add(gdstk.Reference(cell, (x, y), rotation=math.radians(rotation), x_reflection=mirrored))
 
     # draw the stacks and plain wires
-    print("wiring", flush=True)
     for low, high, net, name, box in CORE_STACKS:
         pad(low, high, net, *core_box(name, *box))
     block.vias(M1, M2, *core_box("lna_gain", 0.5, 14.34, 16.0, 15.18))
@@ -190,11 +179,10 @@ def build_core(out_folder):
         pad(M4, M4, net, x0, bottom, x0 + 0.5, y + 0.15)
 
     # check the core wiring for shorts before labelling
-    refuse_shorts(shapes, "lna_core", "wires")
+    refuse_shorts(shapes, "lna_core")
 
     # label the ports
-    print("labelling", flush=True)
     for level, net, name, box in CORE_LABELS:
         block.label(level, net, *core_box(name, *box))
 
-    return write_block(block, out_folder / "lna_core.gds", started)
+    return block.write(out_folder / "lna_core.gds")

@@ -1,32 +1,26 @@
 """Layout of lna_gain"""
 
-from .common import (M1, M2, M3, M4, RAIL_HIGH, RAIL_LOW, isolated_well, mos_row, resistor, start_block, tie,
-                     write_block)
+from .common import Block, M1, M2, M3, M4, RAIL_HIGH, RAIL_LOW, isolated_well, mos_row, resistor, tie
 
 # lna_gain sizes, equal to its schematic except where noted
 GAIN = {
-    "footer": dict(w=320.0, ng=64, l=0.13),
-    "common": dict(w=120.0, ng=24, l=0.3),
+    "footer": dict(w=320.0, ng=64, l=0.13), "common": dict(w=120.0, ng=24, l=0.3),
     "cascode": dict(w=200.0, ng=40, l=0.3),
-    # Drawn at the kit's least rppd length of 0.5 um (Rppd.e) and widened to
-    # 78 um to keep about 2.5 ohm, in three parallel parts.
-    "degen": dict(w=78.0, l=0.5, parts=3),
-    "load": dict(w=4.0, l=0.5),
+    # At the kit's least rppd length of 0.5 um (Rppd.e), widened to 78 um for about 2.5 ohm, in three parallel parts.
+    "degen": dict(w=78.0, l=0.5, parts=3), "load": dict(w=4.0, l=0.5),
 }
 
 
 def build_gain(out_folder):
-    block, started = start_block("lna_gain", out_folder)
+    block = Block("lna_gain", out_folder)
     degen, load = GAIN["degen"], GAIN["load"]
     part_w, length, load_w = degen["w"] / degen["parts"], degen["l"], load["w"]
 
     # stack the rows from the footer up
     degen_y = [6.2 + index * 2.1 for index in range(degen["parts"])]
     well_bottom = degen_y[-1] + 1.11 + 1.1 + 1.05   # inner edge of the isolbox
-    common_y = well_bottom + 2.6
-    well_top = common_y + 5.0 + 0.8
-    cascode_y = well_top + 1.05 + 1.0
-    load_y = cascode_y + 6.6
+    common_y, well_top = well_bottom + 2.6, well_bottom + 8.4
+    cascode_y, load_y = well_top + 2.05, well_top + 8.65
 
     # place the rows and bring their gates out to the left
     rows = {}
@@ -84,4 +78,4 @@ def build_gain(out_folder):
     block.vias(M3, M4, left + 0.1, tap_y + 0.11, left + 0.9, tap_y + 0.89)
     block.stack(M1, M4, left + 0.1, top_tap_y + 0.11, left + 0.9, top_tap_y + 0.89)
 
-    return write_block(block, out_folder / "lna_gain.gds", started)
+    return block.write(out_folder / "lna_gain.gds")

@@ -2,8 +2,8 @@
 
 import itertools
 
-from .common import (GATE_METAL, M1, M2, M3, M4, M5, NWELL, PSD, RAIL_HIGH, RAIL_LOW, Row, TM1, isolated_well,
-                     mim_array, mos_row, resistor, start_block, tie, upper_header_row, write_block)
+from .common import (GATE_METAL, M1, M2, M3, M4, M5, NWELL, PSD, RAIL_HIGH, RAIL_LOW, TM1, Block, Row, isolated_well,
+                     mim_array, mos_row, resistor, tie, upper_header_row)
 
 # lna_input sizes, equal to its schematic
 DCBLOCK = dict(side=25.8, rows=2, columns=4)
@@ -62,7 +62,7 @@ def draw_fingers(row, name, kind, width, strips, gates):
 
 
 def build_input(out_folder):
-    block, started = start_block("lna_input", out_folder)
+    block = Block("lna_input", out_folder)
 
     # stack the rows from the footer up
     well_bottom = 5.0 + 1.7                    # inner edge of the isolbox, above the footer
@@ -148,4 +148,4 @@ def build_input(out_folder):
     block.label(M3, "SENSED", spans["compare"][0], nmos_y + 2.7, spans["compare"][1], nmos_y + 4.7)
     block.label(M2, "TRIP", *trip, port=False)
 
-    return write_block(block, out_folder / "lna_input.gds", started)
+    return block.write(out_folder / "lna_input.gds")

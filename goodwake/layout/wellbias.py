@@ -1,7 +1,7 @@
 """Layout of lna_wellbias"""
 
-from .common import (M1, M2, M3, M4, M5, NWELL, RAIL_HIGH, TM1, TRACK_PITCH, TRACK_WIDTH, isolated_well, mim_array,
-                     mos_row, refuse_shorts, resistor, start_block, tie, write_block)
+from .common import (M1, M2, M3, M4, M5, NWELL, RAIL_HIGH, TM1, TRACK_PITCH, TRACK_WIDTH, Block, isolated_well,
+                     mim_array, mos_row, refuse_shorts, resistor, tie)
 
 # rows by well, left to right: w (um), fingers, l (um), low rail, high rail, gate, stubs (low, high, gate)
 # The n-well clamp's 10 um fingers and the p-well limit's 7.5 um finger are drawn as
@@ -34,7 +34,7 @@ PORTS = ["NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW"]
 
 
 def build_wellbias(out_folder):
-    block, started = start_block("lna_wellbias", out_folder)
+    block = Block("lna_wellbias", out_folder)
     nmos_y, channel_y = 0.0, 5.925
     pmos_y = channel_y + max(TRACKS.values()) * TRACK_PITCH + TRACK_WIDTH + 0.925
     tap_y, well_tap_y, well_top = nmos_y - 2.0, pmos_y + 5.9, nmos_y + 5.8
@@ -150,6 +150,6 @@ def build_wellbias(out_folder):
             block.label(M3, net, min(xs), low, min(xs) + 1.0, high, port=net in PORTS)
     block.label(M3, "VSS", tap_left + 0.1, tap_y + 0.11, tap_left + 2.0, tap_y + 0.89)
     block.label(M3, "VDD", vdd_left + 0.1, well_tap_y + 0.11, vdd_left + 2.0, well_tap_y + 0.89)
-    refuse_shorts(shapes, "lna_wellbias", "stubs or tracks")
+    refuse_shorts(shapes, "lna_wellbias")
 
-    return write_block(block, out_folder / "lna_wellbias.gds", started)
+    return block.write(out_folder / "lna_wellbias.gds")
