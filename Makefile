@@ -6,7 +6,7 @@ CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := sparam noise startup wake powerdown loopgain input_block buffer_block bias_block
 SIZING_CORNERS := tt slow_cold fast_hot
 
-.PHONY: setup check test layout signoff sizing plots crossings model two-tone clean
+.PHONY: setup check test layout signoff sizing plots crossings model two-tone two-tone-crossings clean
 
 # Install the Python packages
 setup:
@@ -69,6 +69,15 @@ two-tone: layout
 	signoff sim signoff/goodwake_lna.toml two_tone --corner tt,fast_hot --samples 0 --at power=-40,-35,-30,-25 \
 	  -j 8 --out build/two_tone 2>&1 | tee build/two_tone.log
 	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone/spec/two_tone | tee -a build/two_tone.log
+
+# Run the same two-tone bench at the cold, high-supply crossings, where the gain is highest, outside CI
+two-tone-crossings: layout
+	@mkdir -p build
+	signoff sim $(CROSSINGS) two_tone --corner ff_cold_high,tt_cold --samples 0 --at power=-40,-35,-30,-25 \
+	  -j 8 --out build/two_tone_crossings 2>&1 | tee build/two_tone_crossings.log
+	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone_crossings/spec/two_tone | tee -a build/two_tone_crossings.log
+	signoff sim $(CROSSINGS) model --corner ff_cold_high,tt_cold --samples 0 -j 2 --out build/model_crossings 2>&1 \
+	  | tee -a build/two_tone_crossings.log
 
 clean:
 	rm -rf build

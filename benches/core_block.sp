@@ -9,8 +9,8 @@ iref ref_supply iref dc 100u
 
 * enabled, with both coils and the ports at 50 ohm
 ven en 0 {vdd}
-Xgate vx vg coil l=1.4n
-Xpeak vdd peak coil l=3.5n
+Xgate vx vg coil l=2.4n
+Xpeak vdd peak coil l=2.8n
 rsource rfi 0 50
 cout rfout port2 20p
 rload port2 0 50

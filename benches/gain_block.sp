@@ -4,7 +4,11 @@ lna_gain transconductance at 4 GHz
 vsupply vdd 0 {vdd}
 venable eni 0 {vdd}
 vpeak vdd peak dc 0
-xdut vg gout peak vcas eni 0 vdd 0 lna_gain
+xdut vg gout peak vcas eni 0 nbias 0 vdd vdd 0 lna_gain
+
+* reference diode on the bench's own 100 uA, as the buffer's diode in lna_core
+iref vdd nbias dc 100u
+xdiode nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 
 * gate at the inverter's trip point, with 1 V of AC
 vgate vg 0 dc {vg} ac 1

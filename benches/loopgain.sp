@@ -18,9 +18,9 @@ ven en 0 dc {vdd}
 Xbias en iref nbias vcas enb eni vdd 0 lna_bias
 Xwellbias nbias eni enb compare drive sensed vnw vpw vdd 0 lna_wellbias
 Xinput rfi vx eni enb vnw vpw vdd 0 sensed lna_input
-Xgate vx vg coil l=1.4n
-Xgain vg gout peak vcas eni vpw vnw 0 lna_gain
-Xpeak vdd peak coil l=3.5n
+Xgate vx vg coil l=2.4n
+Xgain vg gout peak vcas eni enb nbias vpw vnw vdd 0 lna_gain
+Xpeak vdd peak coil l=2.8n
 Xbuffer gout rfout nbias enb vdd 0 lna_buffer
 rsource rfi 0 50
 cmixer rfout 0 150f
@@ -29,7 +29,7 @@ rload port2 0 50
 
 * well junctions as in lna_core, which make layout holds to the drawn wells
 Xisolbox_input vpw vnw 0 isolbox l=27.02u w=10.5u
-Xisolbox_gain vpw vnw 0 isolbox l=20.32u w=10.5u
+Xisolbox_gain vpw vnw 0 isolbox l=31.12u w=10.5u
 Xisolbox_wellbias vpw vnw 0 isolbox l=12.16u w=15.5u
 Xnwell_input vnw 0 ddnwpsub l=35.8u w=6.02u
 Xnwell_wellbias vnw 0 ddnwpsub l=34.4u w=16.84u

@@ -10,8 +10,8 @@ rload port2 0 50
 * The inverter's gate is probed by its name in the extracted core (xinput_gate), so this deck
 * does not run with --schematic.
 .control
-save en xdut.xcore.xinput_gate xdut.xcore.nbias xdut.xcore.vcas xdut.vnw xdut.vpw
+save en xdut.xcore.xinput_gate xdut.xcore.nbias xdut.xcore.vcas xdut.vnw xdut.vpw xdut.xcore.xgain_footg
 tran 20p 115n 0 20p uic
-wrdata startup.txt v(en) v(xdut.xcore.xinput_gate) v(xdut.xcore.nbias) v(xdut.xcore.vcas) v(xdut.vnw) v(xdut.vpw)
+wrdata startup.txt v(en) v(xdut.xcore.xinput_gate) v(xdut.xcore.nbias) v(xdut.xcore.vcas) v(xdut.vnw) v(xdut.vpw) v(xdut.xcore.xgain_footg)
 .endc
 .end

@@ -4,9 +4,9 @@ Xmatch RFIN RFI VDD VSS lna_match
 Xcore RFI RFOUT PEAK VX VG EN IREF VDD VSS VNW VPW lna_core
 
 * series peaking coil from the inverter to the gain stage gate
-* Keep the coil at or under 1.4 nH. At 1.6 nH mu with 1.5 nH supply wires falls to 0.93 at fast_hot.
-Xgate VX VG coil l=1.4n                            $ about 10 GHz with the gate, makes up the drawn wiring at VX and GOUT
+* The gain stage's stopper holds mu with 1.5 nH supply wires at this coil. Without it 2.2 nH gave 0.95.
+Xgate VX VG coil l=2.4n                            $ about 7 GHz with the gate, lifts the band's upper end
 
 * shunt-peaking coil of the gain stage
-Xpeak VDD PEAK coil l=3.5n                         $ tunes the 0.35 pF on GOUT near 5 GHz, where the TIA has fallen; 4 nH pulls mu to 1.05
+Xpeak VDD PEAK coil l=2.8n                         $ flattens the band against the gate coil, 3.5 nH tilts it up at 3 GHz
 .ends goodwake_lna

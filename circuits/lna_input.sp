@@ -19,6 +19,12 @@ Xfeedback VX GATE VSS rppd w=2u l=2.8u b=0 $ 400 ohm at typ, 2 um wide for match
 Xheader VDD_SWITCHED ENB VDD VDD sg13_lv_pmos w=520u l=0.13u ng=104 $ 14 mV drop at 3.6 mA
 Xfooter VSS_SWITCHED ENI VSS VSS sg13_lv_nmos w=170u l=0.13u ng=34 $ 13 mV drop at 3.6 mA
 
+* switched supply decoupling
+* Decouple the inverter's own rail. The output stage's current bounces VDD through the bond wires and the
+* header, and that bounce reaches the input as distortion, most at fast process, 1.32 V and -40 C.
+Xdecap1 VDD_SWITCHED VSS cap_cmim w=60u l=60u $ two units, about 11 pF
+Xdecap2 VDD_SWITCHED VSS cap_cmim w=60u l=60u
+
 * main inverter
 Xinverter_pmos VX GATE VDD_SWITCHED VNW sg13_lv_pmos w=270u l=0.13u ng=54 $ Wp/Wn 1.5 keeps the trip point in 0.55 to 0.65 V
 Xinverter_nmos VX GATE VSS_SWITCHED VPW sg13_lv_nmos w=180u l=0.13u ng=36 $ 3.5 mA and 68 mS at tt, minimum L for Cin

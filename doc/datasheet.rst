@@ -45,7 +45,8 @@ Ports
      - enable, CMOS level of VDD, high is on
    * - IREF
      - input
-     - 100 µA reference current sunk by the IP
+     - 100 µA reference current sunk by the IP; keep the pin's capacitance
+       small (section *Bonding and biasing*)
    * - VDD, VSS
      - supply
      - 1.14 to 1.32 V, -40 to 105 C
@@ -84,7 +85,13 @@ The figures assume this bonding, which the test board models:
 Neighbouring wires couple with k of 0.3 and the next but one with 0.1, so
 the pads are spaced one apart to keep each wire coupled only to the next
 but one. Both RF ports return to board ground. Supply IREF as 100 µA from a
-supply of its own. Hold EN low for at least 1 µs before you count a
+supply of its own. Drive it from a high-impedance current source with as
+little capacitance at the pin as you can, and with no bypass capacitor.
+IREF is held near VSS while EN is low, and at each wake-up the reference
+current charges the pin's capacitance, which lengthens the wake-up. The
+wake-up figures are taken with no capacitance at IREF, and a few picofarads
+at the pin, such as a board trace to a bench source, make the wake-up at
+fast_hot fail its 40 ns. Hold EN low for at least 1 µs before you count a
 power-down current, because it peaks about 200 ns after EN falls.
 
 Operating conditions

@@ -393,8 +393,8 @@ def bench_wake(folder, options):
 
 
 def bench_startup(folder, options):
-    time, (enable, trip, nbias, vcas, nwell, pwell) = read_columns(folder / "startup.txt", 6)
-    lines = {"trip point": trip, "NBIAS": nbias, "VCAS": vcas, "VNW": nwell, "VPW": pwell}
+    time, (enable, trip, nbias, vcas, nwell, pwell, footer) = read_columns(folder / "startup.txt", 7)
+    lines = {"trip point": trip, "NBIAS": nbias, "VCAS": vcas, "VNW": nwell, "VPW": pwell, "FOOTG": footer}
     return {"settle_ns": 1e9 * settle_time(time, enable, lines, options.supply)}
 
 

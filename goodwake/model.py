@@ -39,6 +39,14 @@ WINDOW_S = (10e-9, 60e-9)
 STEP_S = 1e-12
 PROBE_BELOW_DB = (30, 25, 20, 15)
 
+# The gain stage's cubic term is read at 4 GHz from two tones injected at VG, with VG at a sixteenth of
+# the stage's intercept budget. The tones and both products fall on whole periods of the 25 ns window, so
+# no line leaks into another. The run starts the amplifier from power-down as the board does, and its
+# bias loops have settled by 35 ns. A 5 ps step gives 50 points a period.
+STAGE_TONES_HZ = (3.96e9, 4.0e9)
+STAGE_TONE_WINDOW_S = (35e-9, 60e-9)
+STAGE_TONE_STEP_S = 5e-12
+
 SETTLE_EDGE_S = 5e-9
 SETTLE_STOP_S = 100e-9
 WORKERS = 4
@@ -181,15 +189,28 @@ def input_sweep_deck(run, centre):
 
 
 def gain_sweep_deck(run, centre):
-    # Drive the gain stage's gate alone, with the gate coil left on the input stage.
-    upper = rewire((CIRCUITS / "goodwake_lna.sp").read_text(), "goodwake_lna", "Xcore", nets={"VG": "VG_SWEEP"},
-                   extra=("VG_SWEEP",), new_name="goodwake_lna_gain_sweep")
-    body = ("Xdut rfin rfout en iref vdd vss vg_sweep goodwake_lna_gain_sweep\n"
+    # Drive the gain stage's gate alone, with the gate coil left on the input stage. Hold the bias
+    # loop's replicas at the gate's operating level, because a loop that followed the sweep would
+    # flatten the transfer that the signal sees at 4 GHz.
+    core = split_net(run.netlist.read_text(), "lna_core", "vg", "VG_HOLD", "xgain_replica_gate",
+                     "lna_core_gain_sweep")
+    upper = core + rewire((CIRCUITS / "goodwake_lna.sp").read_text(), "goodwake_lna", "Xcore", nets={"VG": "VG_SWEEP"},
+                          cell="lna_core_gain_sweep", extra=("VG_SWEEP", "VG_HOLD"), new_name="goodwake_lna_gain_sweep")
+    body = ("Xdut rfin rfout en iref vdd vss vg_sweep vg_hold goodwake_lna_gain_sweep\n"
             "cmixer rfout vss 150f\ncblock rfout port2 20p\nrload port2 0 50\nrsource rfin 0 50\n"
-            "vsweep vg_sweep 0 dc 0\n")
+            f"vsweep vg_sweep 0 dc 0\nvhold vg_hold 0 dc {centre:.6g}\n")
     control = sweep_control("vsweep", centre - FIT_SPANS[1], centre + FIT_SPANS[1], ["vg_sweep", "xdut.xcore.gout"],
                             "sweep.txt")
     return transistor_deck("gain stage sweep", run, body, control, upper=upper)
+
+
+def gain_tone_deck(run, current):
+    """Two tones of `current` amperes each injected at VG, on the operating point of the enabled amplifier."""
+    body = AMPLIFIER + "rsource rfin 0 50\n" + "".join(
+        f"itone{index} 0 xdut.vg dc 0 sin(0 {current:.6g} {frequency:g})\n" for index, frequency in enumerate(STAGE_TONES_HZ))
+    control = (f"save xdut.vg xdut.xcore.gout\ntran {STAGE_TONE_STEP_S:g} {STAGE_TONE_WINDOW_S[1]:g} 0 {STAGE_TONE_STEP_S:g}\n"
+               "wrdata tone.txt v(xdut.vg) v(xdut.xcore.gout)")
+    return transistor_deck("gain stage two-tone", run, body, control)
 
 
 def split_net(text, name, net, new_net, beside, new_name):
@@ -273,6 +294,39 @@ def fit_cubic(volts, output, centre):
     return float(a1), float(a3 / a1)
 
 
+def tone_phasors(time, value, frequencies, start, stop):
+    """Complex amplitude of each frequency over a window that holds a whole number of its periods"""
+    for frequency in frequencies:
+        periods = frequency * (stop - start)
+        if abs(periods - round(periods)) > 1e-6:
+            raise ModelError(f"the window holds {periods:.4f} periods of {frequency:.6g} Hz, not a whole number")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 16 or not np.all(np.isfinite(value)) or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ModelError("the two-tone record is short, not a number or shorter than its window")
+    points = 16 * int(math.ceil(max(frequencies) * (stop - start)))
+    grid = start + np.arange(points) * ((stop - start) / points)
+    samples = np.interp(grid, time, value)
+    samples -= samples.mean()
+    return [2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid)) for frequency in frequencies]
+
+
+def fit_tone_cubic(time, drive, output):
+    """Cubic coefficient (1/V^2) of y = g (x + c x^3) from two tones at x and the products at y.
+    The products already present at x pass through the stage's gain and are taken off first."""
+    low, high, below, above = measure.third_order_products(*STAGE_TONES_HZ)
+    start, stop = STAGE_TONE_WINDOW_S
+    x_low, x_high, x_below, x_above = tone_phasors(time, drive, (low, high, below, above), start, stop)
+    y_low, y_high, y_below, y_above = tone_phasors(time, output, (low, high, below, above), start, stop)
+    gain = (y_low / x_low + y_high / x_high) / 2
+    estimates = [(y_below - gain * x_below) / (0.75 * gain * x_low ** 2 * np.conj(x_high)),
+                 (y_above - gain * x_above) / (0.75 * gain * x_high ** 2 * np.conj(x_low))]
+    cubic = complex(np.mean(estimates))
+    if not math.isfinite(abs(cubic)) or abs(cubic.imag) > abs(cubic.real):
+        raise ModelError(f"the gain stage's products do not follow a cubic term ({cubic:.3g} 1/V^2)")
+    return cubic.real
+
+
 def settle_tau(time, enable, line, supply):
     """Time from the enable edge until `line` has covered 1 - 1/e of its way to its final value."""
     edge = measure.rising_edge(time, enable, supply)
@@ -322,7 +376,8 @@ def characterise(folder, run):
         noise_figure = measure.noise_figure_db(float(at_centre(noise_frequency, input_noise)[0]), SOURCE_OHMS)
 
         # gain stage and follower, from their injected currents
-        frequency, (vg_injected, gout) = measure.read_complex(runs["gain"] / "gain.txt", 2)
+        frequency_gain, (vg_injected, gout) = measure.read_complex(runs["gain"] / "gain.txt", 2)
+        frequency = frequency_gain
         stage2 = gout / vg_injected
         frequency, (gout_injected, rfout_injected) = measure.read_complex(runs["buffer"] / "buffer.txt", 2)
         stage3 = rfout_injected / gout_injected
@@ -341,9 +396,17 @@ def characterise(folder, run):
         _, (gate_swept, vx_swept) = measure.read_columns(runs["input_sweep"] / "sweep.txt", 2, least_rows=8)
         slope1, cubic1 = fit_cubic(gate_swept, vx_swept, level["gate"])
         _, (vg_swept, gout_swept) = measure.read_columns(runs["gain_sweep"] / "sweep.txt", 2, least_rows=8)
-        slope2, cubic2 = fit_cubic(vg_swept, gout_swept, level["vg"])
+        slope2, cubic2_dc = fit_cubic(vg_swept, gout_swept, level["vg"])
         _, (gout_forced, rfout_swept) = measure.read_columns(runs["buffer_sweep"] / "sweep.txt", 2, least_rows=8)
         slope3, cubic3 = fit_cubic(gout_forced, rfout_swept, level["gout"])
+
+        # The footer's channel degenerates the gain stage, and the capacitance on its drain bypasses
+        # that at 4 GHz, so the stage's cubic term is read from two tones at VG rather than from DC.
+        impedance = abs(at_centre(frequency_gain, vg_injected)[0])
+        tone_run = run_all(folder, {"gain_tone": gain_tone_deck(run, FIT_SPANS[1] / impedance)},
+                           {"gain_tone": ["tone.txt"]})["gain_tone"]
+        time_s, (vg_toned, gout_toned) = measure.read_columns(tone_run / "tone.txt", 2)
+        cubic2 = fit_tone_cubic(time_s, vg_toned, gout_toned)
 
         # bias settling
         time_s, (enable, nbias, vcas, nwell, pwell) = measure.read_columns(runs["settle"] / "settle.txt", 5)
@@ -377,7 +440,7 @@ def characterise(folder, run):
         "nf_transistors_db": noise_figure,
         "zin_real_ohm": zin.real,
         "zin_imag_ohm": zin.imag,
-        "slope1": slope1, "slope2": slope2, "slope3": slope3,
+        "slope1": slope1, "slope2": slope2, "slope3": slope3, "cubic2_dc": cubic2_dc,
     }
     return parameters, figures
 

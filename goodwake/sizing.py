@@ -20,6 +20,7 @@ CIN_HZ = 5e9
 MIXER_FARAD = 150e-15
 TEST_BLOCK_FARAD = 20e-12
 IREF = 100e-6
+GAIN_GATE = "xgain_gate"
 
 # gm/ID tables
 # Each unit device is drawn as two fingers sharing their drain, as in the layout, so that its drain
@@ -562,23 +563,26 @@ def bench_lines(run, bench, drive):
 
 
 def gain_stage(netlist):
-    """Devices of the gain stage in the flat extracted core: its inner nets, its gate VG and its load to PEAK."""
+    """Devices of the gain stage in the flat extracted core, those on its inner nets and its load to PEAK,
+    the common device's gates, which sit behind the stopper from VG, and the extracted wiring on both ends
+    of the stopper"""
     core = read_subckt(netlist, "lna_core")
     peak, vg = core.ports[2], core.ports[4]
     devices = [inst for inst in core.instances if inst.cell != "c" and (
-        any(net.startswith("xgain_") for net in inst.nets) or peak in inst.nets[:2]
-        or (inst.cell == "sg13_lv_nmos" and inst.nets[1] == vg))]
-    gates = [inst.name for inst in devices if inst.cell == "sg13_lv_nmos" and inst.nets[1] == vg]
+        any(net.startswith("xgain_") for net in inst.nets) or peak in inst.nets[:2])]
+    gates = [inst.name for inst in devices if inst.cell == "sg13_lv_nmos" and inst.nets[1] == GAIN_GATE]
     if not gates:
-        raise SizingError(f"{core.where}: no NMOS gate on {vg} in lna_core")
-    return [inst.name for inst in devices], gates
+        raise SizingError(f"{core.where}: no NMOS gate on {GAIN_GATE}, the stopper's end away from {vg}, in lna_core")
+    wiring = sum(spice_number(inst.params["value"], inst.where) for inst in core.instances
+                 if inst.cell == "c" and set(inst.nets) & {vg, GAIN_GATE})
+    return [inst.name for inst in devices], gates, wiring
 
 
 def run_corner(run):
     # Read the input and gain stages from the core's flat extraction, where every device sits in lna_core.
     bench = read_bench()
     stage = read_input_stage(run.netlist, "lna_core", "rfi", "vx")
-    gain_devices, gain_nmos = gain_stage(run.netlist)
+    gain_devices, gain_nmos, gain_wiring = gain_stage(run.netlist)
     prefix = bench.core_prefix
     gain_gates = [f"@n.{prefix}.{name}.nsg13_lv_nmos[{opvar}]" for name in gain_nmos for opvar in ("cgg", "cgsol", "cgdol")]
     run.folder.mkdir(parents=True, exist_ok=True)
@@ -688,7 +692,7 @@ def run_corner(run):
     # closed forms
     source = SOURCE_OHM + dcblock
     c_out = point["c_out"] + bench.wire_vx
-    c_load = c_gain_gate + bench.wire_vg
+    c_load = c_gain_gate + bench.wire_vg + gain_wiring
     y_load = {hertz: equations.series_load(coil[hertz], c_load, hertz) for hertz in coil}
     two_node = (point["gm"], point["rl"], rf, point["c_gate"], point["c_bridge"], c_out)
     closed = dict(

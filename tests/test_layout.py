@@ -10,7 +10,7 @@ from goodwake import layout, rules
 # lna_core comes last, so that it is drawn from the blocks drawn before it
 BLOCKS = {
     "lna_input": (layout.build_input, {"RFI", "VX", "ENI", "ENB", "VNW", "VPW", "VDD", "VSS", "SENSED"}),
-    "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "VPW", "VNW", "VSS"}),
+    "lna_gain": (layout.build_gain, {"VG", "GOUT", "PEAK", "VCAS", "ENI", "ENB", "NBIAS", "VPW", "VNW", "VDD", "VSS"}),
     "lna_buffer": (layout.build_buffer, {"GOUT", "RFOUT", "NBIAS", "ENB", "VDD", "VSS"}),
     "lna_bias": (layout.build_bias, {"EN", "IREF", "NBIAS", "VCAS", "ENB", "ENI", "VDD", "VSS"}),
     "lna_wellbias": (layout.build_wellbias, {"NBIAS", "ENI", "ENB", "COMPARE", "DRIVE", "SENSED", "VNW", "VPW",

@@ -48,6 +48,37 @@ def test_cubic_fails_on_short_or_garbled_sweep():
         model.fit_cubic(volts, output, 0.5)
 
 
+def stage_tones(cubic, delay=0.0, products_at_input=0.0):
+    time = np.linspace(0, model.STAGE_TONE_WINDOW_S[1], 120001)
+    low, high = model.STAGE_TONES_HZ
+    drive = 0.05 * np.cos(2 * np.pi * low * time + 0.3) + 0.05 * np.cos(2 * np.pi * high * time + 1.1)
+    drive += products_at_input * np.cos(2 * np.pi * (2 * low - high) * time)
+    shifted = np.interp(time - delay, time, drive)
+    output = 1.1 - 1.7 * (shifted + cubic * shifted ** 3)
+    return time, 0.6 + drive, output
+
+
+@pytest.mark.parametrize("cubic", [-4.0, 3.0])
+def test_cubic_from_two_tones_keeps_its_sign(cubic):
+    time, drive, output = stage_tones(cubic, delay=30e-12)
+    found = model.fit_tone_cubic(time, drive, output)
+    print(f"cubic {cubic:.2f} 1/V^2 read from two tones as {found:.3f}")
+    assert found == pytest.approx(cubic, rel=0.05)
+
+
+def test_cubic_from_two_tones_leaves_out_products_at_its_input():
+    time, drive, output = stage_tones(-4.0, products_at_input=2e-4)
+    found = model.fit_tone_cubic(time, drive, output)
+    print(f"with 0.2 mV of product at the input, the cubic reads {found:.3f} 1/V^2")
+    assert found == pytest.approx(-4.0, rel=0.05)
+
+
+def test_two_tone_window_must_hold_whole_periods():
+    time = np.linspace(0, 60e-9, 60001)
+    with pytest.raises(ModelError, match="whole number"):
+        model.tone_phasors(time, np.cos(2 * np.pi * 4e9 * time), [3.98e9], 35e-9, 60e-9)
+
+
 def enable_and_line(tau, falling=False):
     time = np.linspace(0, 100e-9, 5001)
     ramp = np.clip((time - 5e-9) / 200e-12, 0, 1)

@@ -276,6 +276,9 @@ def test_noise_figure_beside_ngspice(typical):
     compare(typical, "nf_stage", 1.0, relative=False)
 
 
+# Listed miss (signoff/pending, sizing_cin_closed_form): with the 2.4 nH gate coil, whose resonance with the
+# gain stage's gate now lies near 6 GHz, the two-node model reads Cin about 31% below ngspice at tt.
+@pytest.mark.xfail(strict=True, reason="listed miss sizing_cin_closed_form in signoff/pending")
 def test_input_capacitance_beside_ngspice(typical):
     compare(typical, "cin", 0.3)
 

@@ -22,7 +22,8 @@ CORE_BLOCK_PORTS = {
                   "VNW": (2.2, 6.16), "VPW": (2.0, 7.8), "VDD": (1.0, 33.56), "VSS": (1.0, 1.3),
                   "SENSED": (20.585, 13.0)},
     "lna_gain": {"VG": (-2.5, 15.93), "VCAS": (-2.5, 29.44), "ENI": (-2.5, -0.33), "GOUT": (1.0, 27.81),
-                 "PEAK": (18.42, 32.09), "VPW": (2.0, 14.76), "VNW": (17.945, 18.76), "VSS": (1.0, 1.3)},
+                 "PEAK": (18.42, 32.09), "VPW": (2.0, 14.76), "VNW": (17.945, 18.76), "VSS": (1.0, 1.3),
+                 "ENB": (31.25, -2.0), "NBIAS": (32.65, -2.0), "VDD": (3.0, 36.3)},
     "lna_buffer": {"GOUT": (-10.5, 9.67), "RFOUT": (1.0, 5.2), "NBIAS": (-2.5, -0.33), "ENB": (-2.5, 16.33),
                    "VDD": (1.0, 20.36), "VSS": (1.0, 1.3)},
     "lna_bias": {"EN": (-7.5, 8.875), "ENB": (-7.5, 8.175), "ENI": (-7.5, 9.575), "NBIAS": (-7.5, 6.075),
@@ -39,10 +40,11 @@ CORE_BUS = {"ENI": -5.0, "VCAS": -6.2, "VPW": -7.4, "VNW": -8.6, "NBIAS": -9.8, 
 CORE_WIRE = 0.5
 # Metal2 stubs taken out to their trunk or to a drop at x in the core
 CORE_STUBS = [("lna_input", "ENI", -3.5), ("lna_input", "ENB", -4.5), ("lna_gain", "ENI", 37.4),
-              ("lna_gain", "VCAS", 36.0), ("lna_buffer", "NBIAS", 83.5), ("lna_buffer", "ENB", 82.0)]
+              ("lna_gain", "VCAS", 36.0), ("lna_buffer", "NBIAS", 84.6), ("lna_buffer", "ENB", 82.0)]
 # Metal4 drops to the bus: net, block, x, y of the upper end and width
 CORE_DROPS = [("VNW", "lna_input", -2.5, 9.4, 0.5), ("VPW", "lna_input", 18.3, 8.22, 0.5),
-              ("VPW", "lna_gain", 22.0, 15.18, 0.5), ("VNW", "lna_gain", 17.72, 16.76, 0.45)]
+              ("VPW", "lna_gain", 22.0, 15.18, 0.5), ("VNW", "lna_gain", 17.72, 16.76, 0.45),
+              ("ENB", "lna_gain", 31.0, -2.0, 0.5), ("NBIAS", "lna_gain", 32.4, -2.0, 0.5)]
 
 # Stacks and plain wires from the lowest metal to the highest, in a block's own um or in the core's (None). The VX pad
 # sits on the end of its rail, because TRIP continues on the same track. The VSS strap runs onto the buffer's bypass
@@ -62,14 +64,15 @@ CORE_STACKS = [
     (M2, M2, "VG", "lna_gain", (-10.5, 15.78, -2.1, 16.08)), (M3, M3, "GOUT", None, (70.8, 27.31, 87.5, 28.31)),
     (M2, M3, "GOUT", "lna_buffer", (-11.0, 9.14, -10.1, 10.04)),
     (M3, M3, "RFOUT", "lna_buffer", (61.0, 5.2, 75.0, 7.7)), (M4, M5, "PEAK", "lna_gain", (16.54, 31.44, 20.3, 32.74)),
-    (M5, M5, "VSS", None, (-8.6, -3.5, 88.0, 8.0)), (M3, M5, "VSS", "lna_input", (1.0, -1.85, 16.5, -0.65)),
+    (M5, M5, "VSS", None, (-8.6, -3.5, 88.0, 8.0)),
     (M3, M5, "VSS", "lna_gain", (-2.5, -1.85, 16.8, -0.65)), (M3, M5, "VSS", "lna_gain", (19.0, -1.85, 21.3, -0.65)),
-    (M3, M5, "VSS", "lna_gain", (23.3, -1.85, 32.5, -0.65)), (M3, M5, "VSS", "lna_bias", (-7.8, -1.85, -4.4, -1.15)),
+    (M3, M5, "VSS", "lna_gain", (23.3, -1.85, 30.4, -0.65)), (M3, M3, "VSS", "lna_gain", (30.4, -1.85, 32.5, -0.65)), (M3, M5, "VSS", "lna_bias", (-7.8, -1.85, -4.4, -1.15)),
     (M5, M5, "VSS", None, (-8.6, -16.35, -5.6, 8.0)), (M3, M5, "VSS", "lna_wellbias", (12.6, -1.89, 22.0, -1.11)),
     (M5, M5, "VSS", "lna_wellbias", (12.6, -1.89, 22.0, 81.5)), (M3, M5, "VSS", "lna_buffer", (1.0, -1.8, 20.0, 2.2)),
     (M5, M5, "VSS", "lna_buffer", (-2.5, -1.8, 1.0, 2.2)), (M5, M5, "VSS", "lna_buffer", (-2.5, -1.8, -0.5, 27.0)),
     (M4, TM1, "VDD", "lna_input", (1.0, 34.0, 25.8, 36.5)), (M3, TM1, "VDD", "lna_buffer", (1.0, 19.5, 19.5, 22.4)),
     (M3, TM1, "VDD", "lna_bias", (2.0, 16.75, 7.5, 18.65)), (M5, TM1, "VDD", "lna_wellbias", (26.0, 62.0, 30.4, 68.0)),
+    (M5, TM1, "VDD", "lna_gain", (0.5, 35.0, 25.5, 37.6)),
     (M5, M5, "VDD", "lna_wellbias", (26.0, 62.0, 32.6, 68.0)), (TM1, TM1, "VDD", None, (1.0, 34.8, 116.5, 37.8)),
     (TM1, TM1, "VDD", None, (98.0, 15.08, 116.5, 37.8)), (TM1, TM1, "VDD", None, (3.0, -36.15, 6.0, 37.8)),
     (TM1, TM1, "VDD", None, (-20.5, -36.15, 6.0, -34.25)), (TM1, TM1, "VDD", None, (3.0, -22.0, 40.4, -16.0)),

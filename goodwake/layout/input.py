@@ -7,6 +7,7 @@ from .common import (GATE_METAL, M1, M2, M3, M4, M5, NWELL, PSD, RAIL_HIGH, RAIL
 
 # lna_input sizes, equal to its schematic
 DCBLOCK = dict(side=25.8, rows=2, columns=4)
+DECAP = dict(side=60.0, rows=1, columns=2)
 FEEDBACK = dict(w=2.0, l=2.8)
 HEADER = dict(w=520.0, ng=104, l=0.13)     # in two rows
 FOOTER = dict(w=170.0, ng=34, l=0.13)
@@ -90,7 +91,7 @@ def build_input(out_folder):
     # tie the substrate, and merge the switched supplies into plates
     tie(block, "substrate_tap", "ptap1", 0.0, row_footer.right, -2.0)
     block.metal(M3, 0.0, -1.89, row_footer.right, RAIL_LOW[1])
-    block.metals(M2, M3, 0.0, pmos_y + RAIL_HIGH[0], row_low.right, header_low_y + RAIL_LOW[1])
+    block.metals(M2, M3, 0.0, pmos_y + RAIL_HIGH[0], row_p.right, header_low_y + RAIL_LOW[1])
     block.metals(M2, M3, 0.0, RAIL_HIGH[0], row_footer.right, nmos_y + RAIL_LOW[1])
 
     # draw the isolbox and the n-well on VNW
@@ -133,6 +134,20 @@ def build_input(out_folder):
     block.metal(TM1, array_right - 14.0, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)
     block.stack(M2, TM1, stack_x, channel[0] - 1.0, stack_x + 2.5, channel[1] + 1.0)
     block.metal(M2, stack_x, channel[0], resistor_x + 2.0, channel[1])
+
+    # place the decoupling units above the header, and bring VSS up the trunk field to their Metal5 plate
+    unit, rows, columns = DECAP["side"], DECAP["rows"], DECAP["columns"]
+    decap_left, decap_bottom = 33.0 - columns * (unit + 1.2), 43.2
+    mim_array(block, "decap", unit, rows, columns, decap_left, decap_bottom)
+    block.stack(M3, M5, 0.0, -1.85, 16.5, -0.65)
+    block.metal(M5, -5.7, -1.85, 0.4, decap_bottom + 1.0)
+
+    # take VDD_SWITCHED up the right end to the top plates
+    # Keep the column 0.6 um above the core's VX pad and right of its VDD stack, which are on Metal4 too.
+    block.vias(M3, M4, 27.4, 19.65, 32.0, header_low_y + RAIL_LOW[1])
+    block.metal(M4, 27.4, 19.65, 32.0, decap_bottom - 0.6)
+    block.stack(M4, TM1, 27.4, 39.5, 32.0, decap_bottom - 0.6)
+    block.metal(TM1, 27.4, 39.5, 32.0, decap_bottom + 1.2)
 
     # label the ports and inner nets
     print("labelling", flush=True)

@@ -41,7 +41,7 @@ Every row of the specification is met. lna_core is drawn as one layout of 69,521
 | RFIN | input | 50 ohm RF input at the package end of the bond wire |
 | RFOUT | output | drives the mixer (150 fF) and, on the test chip, a 50 ohm port through a 20 pF DC block |
 | EN | input | enable, CMOS level, high is on |
-| IREF | input | 100 µA reference current sunk by the IP |
+| IREF | input | 100 µA reference current sunk by the IP; keep the pin's capacitance small, see the datasheet |
 | VDD, VSS | supply | 1.14 to 1.32 V, -40 to 105 C |
 
 The figures assume three VDD pads bonded one pad apart to the package, and eight VSS pads down-bonded one pad apart to a grounded exposed paddle, as modelled in `benches/board.inc`.
