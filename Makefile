@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/crossings.toml
-CROSSING_BENCHES := sparam noise startup wake powerdown loopgain input_block buffer_block bias_block
+CROSSING_BENCHES := sparam noise startup wake powerdown loopgain input_block buffer_block bias_block model
 SIZING_CORNERS := tt slow_cold fast_hot
 
 .PHONY: setup check test layout signoff sizing plots crossings model two-tone two-tone-crossings clean

@@ -5,7 +5,8 @@ The plan was reviewed twice before the first circuit was built, and again
 when the input stage's wells were given a forward-bias loop (rows RV1 to
 RV3), each time by reading and hand calculation against the specification.
 The drawn core was then reviewed against the plan's *Layout* section and the
-sign-off files (rows LR1 to LR11).
+sign-off files (rows LR1 to LR11), and against runs at the crossings of the
+ranges and the documents (rows LR12 and LR13).
 The table keeps each fault
 that held, the fix, and the test or run that covers it now. A row marked
 pending names the open item in ``signoff/pending``. The figures of a failing
@@ -286,3 +287,13 @@ case are the reviewers' hand calculations unless a simulation is named.
        install make through apt, with sudo only where it is there and
        needed, and the Python packages, then run their job.
      - ``.ci/run``, which runs ``./run.sh check`` with an empty HOME.
+   * - LR12
+     - Gain followed supply and temperature; hot, low-supply crossings missed S21 and noise figure, cold, high-supply ones IIP3 and mu.
+     - high
+     - Constant-gm loop on the gain stage's footer.
+     - Crossing rows, ``make two-tone-crossings``.
+   * - LR13
+     - Capacitance at IREF lengthens wake-up; the documents were silent.
+     - medium
+     - The datasheet and README ask for a small pin capacitance.
+     - The datasheet's *Bonding and biasing*.

@@ -2,12 +2,14 @@ Crossings of the ranges
 =======================
 
 The signoff corners pair slow process with low supply and cold, and fast
-process with high supply and hot. The crossings below pair them the other
-way, and ``make crossings`` runs the shortest bench of each block there on
+process with high supply and hot. The crossings below pair them otherwise,
+and ``make crossings`` runs the shortest bench of each block there on
 ``signoff/crossings/crossings.toml``, outside CI. The whole-amplifier
 benches run on the drawn core's extraction, and the block benches on the
 blocks' schematics. The junctions bench probes devices by name, so it runs
-on the schematic.
+on the schematic. The last five crossings were added once the gain was
+seen to follow the supply and the temperature (design note *Gain held over
+supply and temperature*).
 
 .. list-table::
    :header-rows: 1
@@ -32,84 +34,115 @@ on the schematic.
      - 1.32 V
      - 105 C
      - wcs
+   * - ss_hot_low
+     - ss
+     - 1.14 V
+     - 105 C
+     - wcs
+   * - tt_hot_low
+     - tt
+     - 1.14 V
+     - 105 C
+     - typical
+   * - ff_cold_high
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - tt_cold
+     - tt
+     - 1.2 V
+     - -40 C
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
 
 Results
 -------
 
+The whole amplifier's figures at each crossing are in the datasheet's
+section *Crossings*. The block benches gave these, from ``make crossings``
+on commit 8c903c1 on 2026-12-25.
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench and figure
-     - ss_cold_bcs
-     - ff_hot_low
-     - ss_hot_high
-   * - sparam, S21 least over the band
-     - 11.16 dB
-     - 11.01 dB
-     - 10.77 dB
-   * - sparam, S11 most over the band
-     - -17.17 dB
-     - -17.24 dB
-     - -19.55 dB
-   * - sparam, least mu
-     - 1.20
-     - 1.24
-     - 1.25
-   * - noise figure at 4 GHz, and most over the band
-     - 4.15 dB, 4.34 dB
-     - 4.74 dB, 4.90 dB
-     - 4.79 dB, 4.99 dB
-   * - startup, settle_ns
-     - 17.6 ns
-     - 26.7 ns
-     - 47.4 ns (misses)
-   * - wake, wake_ns and wells_ns
-     - 13.75 ns, 17.9 ns
-     - 17.0 ns, 27.3 ns
-     - 14.5 ns, 47.8 ns (wells miss)
-   * - powerdown, supply current
-     - 0.015 µA
-     - 3.27 µA
-     - 0.14 µA
-   * - input_block, trip point and input resistance at 4 GHz (schematic)
-     - 0.558 V, 44.5 ohm
-     - 0.565 V, 20.9 ohm
-     - 0.636 V, 24.0 ohm
-   * - buffer_block, gain at 4 GHz and current (schematic)
+   * - Crossing
+     - input_block, trip point and input resistance at 4 GHz
+     - buffer_block, gain at 4 GHz and current
+     - bias_block, settling
+     - junctions, forward bias of VNW and VPW
+     - loopgain, phase margin
+   * - ss_cold_bcs
+     - 0.558 V, 43.5 ohm
      - -4.28 dB, 3.74 mA
-     - -4.82 dB, 3.96 mA
-     - -4.86 dB, 3.81 mA
-   * - bias_block, bias_settle_ns (schematic)
      - 11.1 ns
-     - 24.8 ns
-     - 28.1 ns
-   * - junctions, forward bias of VNW and VPW (schematic)
      - 433 mV, 433 mV
-     - 7 mV, 14 mV
-     - 13 mV, 22 mV
-   * - loopgain
      - n-well on its clamp
+   * - ff_hot_low
+     - 0.565 V, 20.4 ohm
+     - -4.82 dB, 3.96 mA
+     - 24.8 ns
+     - 7 mV, 14 mV
      - n-well on its rail
+   * - ss_hot_high
+     - 0.636 V, 23.1 ohm
+     - -4.86 dB, 3.81 mA
+     - 28.1 ns
+     - 13 mV, 22 mV
      - n-well on its rail
+   * - ss_hot_low
+     - 0.553 V, 32.2 ohm
+     - -4.93 dB, 3.79 mA
+     - 25.3 ns
+     - 323 mV, 332 mV
+     - n-well clamp at 71%
+   * - tt_hot_low
+     - 0.558 V, 24.8 ohm
+     - -4.91 dB, 3.88 mA
+     - 25.4 ns
+     - 97 mV, 121 mV
+     - 131.2 deg
+   * - ff_cold_high
+     - 0.653 V, 16.0 ohm
+     - -4.31 dB, 3.93 mA
+     - 6.2 ns
+     - 0 mV, 0 mV
+     - n-well on its rail
+   * - tt_cold
+     - 0.593 V, 24.2 ohm
+     - -4.38 dB, 3.83 mA
+     - 11.8 ns
+     - 247 mV, 272 mV
+     - 83.7 deg
+   * - ss_cold_high
+     - 0.645 V, 24.0 ohm
+     - -4.28 dB, 3.75 mA
+     - 11.5 ns
+     - 232 mV, 271 mV
+     - 83.5 deg
 
-Every block works at every crossing. The specification's rows hold there,
-and the wake-up row, run at ss_hot_high as the slowest case, is 14.5 ns.
-Two of the project's settling rows miss at ss_hot_high: start-up from a
-discharged state takes 47.4 ns and the wells settle in 47.8 ns, against
-40 ns for each (``signoff sim signoff/crossings/crossings.toml startup wake
---corner ss_hot_high --samples 0`` on the drawn core, 2026-12-24, and the
-same figures again in ``make crossings`` on commit f4ead18). The crossings configuration holds both as rows
-(startup_crossings and well_settling_crossings). VPW is the last line. The
-loop holds it about 24 mV above VSS there, so its p-well driver carries
-only about 3 µA into the 8 kohm pull-back, and its gm, and with it the
-loop's speed, is lowest. The output envelope is within 1 dB of its final
-value long before, at 14.5 ns.
+Every block works at every crossing, and the specification's rows hold
+there. The loop can be broken only where both wells sit inside their
+range, as intended, and its margin is held by the well_loop_margin rows at
+typical process. The project's start-up and well-settling rows miss their
+40 ns at three crossings: 53.9 ns and 54.8 ns at ss_hot_high, 41.2 ns and
+43.4 ns at tt_hot_low, and 40.6 ns and 43.7 ns at ss_cold_high. The last
+line is VPW at ss_hot_high and ss_cold_high and VNW at tt_hot_low. The
+crossings configuration holds both as rows (startup_crossings and
+well_settling_crossings), and the gain stage's FOOTG is among the start-up
+bench's lines, settled by 35.2 ns at every crossing. The output envelope is
+within 1 dB of its final value at 20.0 ns or sooner.
 
 Settling at ss_hot_high
 -----------------------
 
-Three attempts were made to settle the wells at ss_hot_high within 40 ns.
-Each was run with ``signoff sim`` on 2026-12-24, the schematic runs with
+Three attempts were made to settle the wells at ss_hot_high within 40 ns,
+on the earlier core, where that crossing read 47.4 ns and 47.8 ns. Each
+was run with ``signoff sim`` on 2026-12-24, the schematic runs with
 ``--schematic``.
 
 .. list-table::
@@ -159,20 +192,17 @@ Well junctions when hot
 
 At ss_hot_high the loop rests on its rails, so the input stage's wells are
 not forward-biased at 105 C and 1.32 V. The largest forward bias at 105 C
-comes at low supply: at ss, 105 C and 1.14 V the wells sit at 323 mV and
-333 mV, and the source junctions of the inverter, its load and the gain
-stage's common-source device carry 5.0 nA (NMOS) and 65 nA (PMOS), well
-under the 1 µA of the architecture. At 1.2 V they carry 0.6 nA and 17 nA.
+comes at low supply: at ss_hot_low the wells sit at 323 mV and 332 mV, and
+the source junctions of the inverter, its load and the gain stage's
+common-source device carry 5.3 nA (NMOS) and 67.5 nA (PMOS), well under
+the 1 µA of the architecture. On the earlier layout, at 1.2 V, they
+carried 0.6 nA and 17 nA.
 The kit's diode models leave out bipolar action, so no run shows a
 parasitic collector current.
 
-The figures were made on 2026-12-24 by ``make crossings`` and ``signoff sim
-signoff/crossings/crossings.toml BENCH --samples 0`` on the drawn core of
-commit f4ead18 (the block benches on the blocks' schematics, with the
-include of their own circuit that was added to those decks then), and the
-hot junction figures above by ``signoff sim signoff/crossings/crossings.toml
-junctions --schematic --samples 0 --corner ss_hot_high --at vdd=1.14,1.2``
-on the earlier layout. The first ``make crossings`` stopped after the
+The figures at 1.2 V were made by ``signoff sim
+signoff/crossings/crossings.toml junctions --schematic --samples 0 --corner
+ss_hot_high --at vdd=1.14,1.2`` on the earlier layout, on 2026-12-24. The first ``make crossings`` stopped after the
 startup bench, because a missed row ended its loop, and the block benches
 failed, because their decks named their block without including it. The
 target now runs every bench and fails at the end, and the decks include

@@ -16,18 +16,23 @@ pass to fail there.
      - the ENI and ENB labels of lna_input placed from the wrong bars
      - LVS of lna_input
      - caught
+   * - gain_beta_short
+     - the beta resistor of the gain stage's bias loop drawn 12 µm long
+       instead of 15 µm in the layout script
+     - LVS of lna_gain
+     - caught
    * - core_wells_on_rails
      - the core's VNW and VPW pins wired to VDD and VSS in goodwake_lna
-     - s21_band (5.26 dB at slow_cold in a trial run)
+     - s21_band (6.39 dB at slow_cold)
      - caught
    * - isolbox_terminals_exchanged
      - the isolated p-well and ring terminals of the input stage's isolbox
        exchanged in lna_core's junction lines
-     - powerdown_current (415.6 µA at fast_hot in a trial run)
+     - powerdown_current (416.6 µA at fast_hot)
      - caught
    * - gate_coil_digits
-     - the gate coil written as 4.1 nH instead of 1.4 nH in goodwake_lna
-     - iip3, from the model
+     - the gate coil written as 4.2 nH instead of 2.4 nH in goodwake_lna
+     - iip3, from the model (-13.11, -12.90 and -12.28 dBm)
      - caught
    * - input_wells_on_rails
      - the input stage's well ports wired to VDD and VSS in lna_core
@@ -47,17 +52,19 @@ bias now are made where the benches see them: at the level above the core
 to the core's extraction (isolbox_terminals_exchanged, whose [[fault]]
 entry rebuilds that netlist with ``python3 -m goodwake.wells``).
 
-The trial figures of the two new faults are from ``signoff sim
-signoff/goodwake_lna.toml sparam --corner slow_cold`` and ``signoff sim
-signoff/goodwake_lna.toml powerdown --corner fast_hot`` on patched copies of
-the project with the drawn core extracted, 2026-12-24. The caught and missed
-verdicts are those of the clean-clone sign-off run of the datasheet.
+The figures and verdicts are those of the faults check in ``make signoff``
+on commit 8c903c1, 2026-12-25, the run that the datasheet names.
 
-The gate coil fault is aimed at the model. With 4.1 nH the coil resonates
-with the gain stage's gate near 4 GHz, S21 at 4 GHz rises by about 2 to 4
-dB, and the gain stage and the follower see more swing than their linear
-range takes. The model bench, fitted again to the patched circuit, then
-gives its IIP3 about 3.5 dB lower (-13.55, -13.03 and -13.04 dBm at tt,
-slow_cold and fast_hot in a trial run on the five extracted blocks before
-the core was extracted as one). The model's S21 followed the patched
-transistors within 0.25 dB, so row model_s21 does not see this slip.
+The gate coil fault is aimed at the model. With 4.2 nH the coil resonates
+with the gain stage's gate inside the band rather than above it, S21 at
+4 GHz rises by 2.1 to 2.9 dB, and the gain stage and the follower see
+more swing than their linear range takes. The model bench, fitted again to
+the patched circuit, then gives its IIP3 at tt, slow_cold and fast_hot as
+-13.11, -12.90 and -12.28 dBm, from -11.00, -11.34 and -9.42 dBm. The
+model's S21 followed the patched transistors within 0.48 dB, so row
+model_s21 does not see this slip.
+
+The gain stage's bias loop sets its gm from the beta resistor alone, so a
+resistor drawn at the wrong length moves the gain at every corner. LVS
+compares the resistor's length, and the fault gain_beta_short is caught
+there, in ``signoff/lna_gain.toml``.

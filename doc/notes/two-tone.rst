@@ -15,35 +15,47 @@ where the slopes of 1 and 3 hold.
 
    * - Corner
      - Transistors
-     - Model, in the same CI run's build
+     - Model
    * - tt
-     - -11.38 dBm
-     - -10.08 dBm
+     - -10.69 dBm
+     - -11.00 dBm
    * - fast_hot
-     - -10.02 dBm
-     - -9.41 dBm
+     - -9.88 dBm
+     - -9.42 dBm
+   * - ff, 1.32 V, -40 C (``make two-tone-crossings``)
+     - -11.66 dBm
+     - -10.93 dBm
+   * - tt, 1.2 V, -40 C (``make two-tone-crossings``)
+     - -11.26 dBm
+     - -11.46 dBm
 
-The model reads 1.3 dB high at tt and 0.6 dB high at fast_hot. Both
-transistor figures meet the specification's -12 dBm, with 0.6 dB to spare
-at tt. At tt the tones rise by only 0.85 dB a decibel from -30 to -25 dBm,
-so the fit uses the three lower powers there, and at fast_hot it uses all
-four. The transistor figures
-are from ``make two-tone`` as it stands, run on 2026-12-24 against the
-layouts of the clean-clone CI run that the datasheet names. The model
-figures are from that CI run.
+The transistor figures at tt and fast_hot are from ``make two-tone`` on
+commit 487b9a4, and those at the crossings from ``make two-tone-crossings``
+on the same commit, both on 2026-12-25 on the drawn core's extraction. The
+model figures at tt and fast_hot are from ``make signoff`` on commit
+8c903c1, and those at the crossings from the model bench of ``make
+two-tone-crossings``. The model reads the gain stage's cubic term from two
+tones at VG (design note *Behavioural model*). It reads 0.31 dB below the
+transistors at tt, 0.46 dB above at fast_hot, 0.73 dB above at ff, 1.32 V,
+-40 C and 0.20 dB below at tt, -40 C. Every transistor figure meets the
+specification's -12 dBm, with the least margin, 0.34 dB, at ff, 1.32 V,
+-40 C, where the gain is highest.
 
-The model's cubic terms come from DC sweeps about each stage's operating
-point, so any nonlinearity that shows only at 4 GHz, such as that of the
-devices' capacitances or of the cascode's swing into the peaked load, is
-outside it. The cause of the gap was not traced further. Until it is, read
-the model's IIP3 with about 1.5 dB of margin.
+On the earlier layout, with the gain stage biased from the trip point and
+its cubic term read from a DC sweep, the model read 1.3 dB high at tt
+(-10.08 dBm against -11.38 dBm) and 0.6 dB high at fast_hot.
+
+The model's cubic terms of the input stage and the follower still come from
+DC sweeps about each stage's operating point, so any nonlinearity of those
+two stages that shows only at 4 GHz is outside it.
 
 Failed runs
 -----------
 
-Four runs of the bench came before the one above, all on 2026-12-24 with
-every block extracted, by ``signoff sim signoff/goodwake_lna.toml
-two_tone`` at tt and fast_hot as ``make two-tone`` stood at the time.
+Five runs of the bench failed before the ones above. The first four were
+on 2026-12-24 with every block extracted, by ``signoff sim
+signoff/goodwake_lna.toml two_tone`` at tt and fast_hot as ``make
+two-tone`` stood at the time, and the fifth on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -76,3 +88,10 @@ two_tone`` at tt and fast_hot as ``make two-tone`` stood at the time.
      - The first step of 1 ps failed at fast_hot and -35 dBm only. A plain
        ngspice run of that deck passed with a 0.5 ps first step, and with
        the tones delayed by 0.1 ns. The bench takes the 0.5 ps first step.
+   * - 5: the drawn core with the gain stage's bias loop, 2026-12-25
+     - ngspice stopped on its first step at -35 and -25 dBm
+     - all four powers ran
+     - At tt, -40 C the -25 dBm run stopped on its first step too. A
+       0.25 ps first step cured the -35 dBm run at tt but not the -25 dBm
+       one. Tones that start at 1 ns cured all three, and the bench now
+       starts them there.
