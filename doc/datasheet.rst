@@ -177,9 +177,9 @@ project's own.
      - extracted
    * - IIP3 at 4 GHz, two-tone
      - at least -12 dBm
-     - -11.00 dBm
-     - -11.34 dBm
-     - -9.42 dBm
+     - -10.94 dBm
+     - -11.46 dBm
+     - -9.61 dBm
      - model
    * - IIP3 at 4 GHz, two-tone, ``make two-tone``
      - none (record)
@@ -286,8 +286,8 @@ amplifier on transistors at tt and fast_hot, with two tones at 3.98 and
 two-tone-crossings`` runs the same bench at ff, 1.32 V, -40 C and at tt,
 -40 C. On commit 487b9a4 on 2026-12-25 they gave -10.69 dBm at tt,
 -9.88 dBm at fast_hot, -11.66 dBm at ff, 1.32 V, -40 C and -11.26 dBm at
-tt, -40 C, against the model's -11.00, -9.42, -10.93 and -11.46 dBm. The
-model reads at most 0.73 dB above the transistors, at the coldest crossing
+tt, -40 C, against the model's -10.94, -9.61, -10.94 and -11.46 dBm. The
+model reads at most 0.72 dB above the transistors, at the coldest crossing
 with fast process, so read its IIP3 with about 0.8 dB of margin. The design note *Transistor two-tone run* gives
 every run and its failures.
 
@@ -314,9 +314,9 @@ run folder (``goodwake_lna.CORNER.model``):
      - -4.05, -60.3
      - -8.14, -34.0
    * - gain2, cubic2 (1/V²)
-     - -2.38, -5.55
-     - -2.94, -6.08
-     - -1.60, -3.33
+     - -2.38, -5.41
+     - -2.94, -6.49
+     - -1.60, -3.53
    * - gain3, cubic3 (1/V²)
      - 0.931, -0.436
      - 0.967, -0.712
@@ -392,8 +392,8 @@ otherwise, outside CI, the whole-amplifier benches on the drawn core and
 the block benches on their schematics (design note *Crossings of the
 ranges*). These figures are from ``make crossings`` on commit 8c903c1 on
 2026-12-25, with its model bench run by ``signoff sim
-signoff/crossings/crossings.toml model`` on commit 487b9a4 (extracted, the
-IIP3 from the model).
+signoff/crossings/crossings.toml model`` with the model bench as it now
+stands (extracted, the IIP3 from the model).
 
 .. list-table::
    :header-rows: 1
@@ -409,37 +409,37 @@ IIP3 from the model).
      - -12.75 dB
      - 1.20
      - 4.00 dB
-     - -11.52 dBm
+     - -11.57 dBm
    * - ff, 105 C, 1.14 V, bcs
      - 11.85 dB
      - -12.79 dB
      - 1.25
      - 4.88 dB
-     - -11.22 dBm
+     - -11.26 dBm
    * - ss, 105 C, 1.32 V, wcs
      - 11.67 dB
      - -14.50 dB
      - 1.25
      - 4.87 dB
-     - -9.51 dBm
+     - -9.50 dBm
    * - ss, 105 C, 1.14 V, wcs
      - 10.33 dB
      - -12.66 dB
      - 1.24
      - 5.35 dB
-     - -10.35 dBm
+     - -10.46 dBm
    * - tt, 105 C, 1.14 V
      - 11.26 dB
      - -13.29 dB
      - 1.25
      - 5.06 dB
-     - -11.02 dBm
+     - -10.74 dBm
    * - ff, -40 C, 1.32 V, bcs
      - 14.04 dB
      - -9.83 dB
      - 1.21
      - 3.29 dB
-     - -10.93 dBm
+     - -10.94 dBm
    * - tt, -40 C, 1.2 V
      - 13.45 dB
      - -14.23 dB
@@ -451,13 +451,13 @@ IIP3 from the model).
      - -15.27 dB
      - 1.20
      - 3.32 dB
-     - -11.02 dBm
+     - -10.85 dBm
 
 Every binding row of the specification holds at every crossing. The least
 S21 is 10.33 dB, hot at low supply with slow process, and the noise figure
 there is 5.35 dB. Where the gain is highest, cold at high supply, ``make
 two-tone-crossings`` gives the transistor IIP3 beside the model's:
--11.66 dBm on transistors against -10.93 dBm from the model at ff,
+-11.66 dBm on transistors against -10.94 dBm from the model at ff,
 1.32 V, -40 C, and -11.26 dBm against -11.46 dBm at tt, -40 C.
 
 .. list-table::

@@ -40,11 +40,11 @@ STEP_S = 1e-12
 PROBE_BELOW_DB = (30, 25, 20, 15)
 
 # The gain stage's cubic term is read at 4 GHz from two tones injected at VG, with VG at a sixteenth of
-# the stage's intercept budget. The tones and both products fall on whole periods of the 25 ns window, so
-# no line leaks into another. The run starts the amplifier from power-down as the board does, and its
-# bias loops have settled by 35 ns. A 5 ps step gives 50 points a period.
-STAGE_TONES_HZ = (3.96e9, 4.0e9)
-STAGE_TONE_WINDOW_S = (35e-9, 60e-9)
+# the stage's intercept budget. The tones and both products fall on whole periods of the 12.5 ns window,
+# so no line leaks into another. The run holds EN high from its operating point, so that only the tones'
+# own settling comes before the window. A 5 ps step gives 50 points a period.
+STAGE_TONES_HZ = (3.92e9, 4.0e9)
+STAGE_TONE_WINDOW_S = (10e-9, 22.5e-9)
 STAGE_TONE_STEP_S = 5e-12
 
 SETTLE_EDGE_S = 5e-9
@@ -208,7 +208,8 @@ def gain_tone_deck(run, current):
     """Two tones of `current` amperes each injected at VG, on the operating point of the enabled amplifier."""
     body = AMPLIFIER + "rsource rfin 0 50\n" + "".join(
         f"itone{index} 0 xdut.vg dc 0 sin(0 {current:.6g} {frequency:g})\n" for index, frequency in enumerate(STAGE_TONES_HZ))
-    control = (f"save xdut.vg xdut.xcore.gout\ntran {STAGE_TONE_STEP_S:g} {STAGE_TONE_WINDOW_S[1]:g} 0 {STAGE_TONE_STEP_S:g}\n"
+    control = (f"alter @ven[pulse] = [ {run.vdd:g} {run.vdd:g} 0 2e-10 2e-10 1 1 ]\n"
+               f"save xdut.vg xdut.xcore.gout\ntran {STAGE_TONE_STEP_S:g} {STAGE_TONE_WINDOW_S[1]:g} 0 {STAGE_TONE_STEP_S:g}\n"
                "wrdata tone.txt v(xdut.vg) v(xdut.xcore.gout)")
     return transistor_deck("gain stage two-tone", run, body, control)
 
@@ -400,8 +401,8 @@ def characterise(folder, run):
         _, (gout_forced, rfout_swept) = measure.read_columns(runs["buffer_sweep"] / "sweep.txt", 2, least_rows=8)
         slope3, cubic3 = fit_cubic(gout_forced, rfout_swept, level["gout"])
 
-        # The footer's channel degenerates the gain stage, and the capacitance on its drain bypasses
-        # that at 4 GHz, so the stage's cubic term is read from two tones at VG rather than from DC.
+        # At DC the gain stage's load is RD alone, so a DC sweep misses the swing that the peaked load
+        # gives at 4 GHz. Read the stage's cubic term from two tones at VG instead.
         impedance = abs(at_centre(frequency_gain, vg_injected)[0])
         tone_run = run_all(folder, {"gain_tone": gain_tone_deck(run, FIT_SPANS[1] / impedance)},
                            {"gain_tone": ["tone.txt"]})["gain_tone"]

@@ -33,10 +33,11 @@ always biased by lna_bias and its wells by lna_wellbias:
    * - cubic1
      - DC sweep of the inverter's gate net through 50 ohm, reading VX
    * - cubic2
-     - transient with two tones (3.96 and 4.00 GHz) injected as currents
-       at VG, VG at a sixteenth of the stage's budget a tone, read from
-       the third-order products at GOUT over one beat period from 35 ns
-       (section *Gain stage at 4 GHz*)
+     - transient with two tones (3.92 and 4.00 GHz) injected as currents
+       at VG, VG at a sixteenth of the stage's budget a tone, EN held high
+       from the operating point, read from the third-order products at
+       GOUT over one beat period from 10 ns (section *Gain stage at
+       4 GHz*)
    * - cubic3
      - DC sweep of GOUT at the follower alone, with 50 ohm returned to
        RFOUT's own level, reading RFOUT
@@ -117,19 +118,25 @@ Once the gain stage took its bias loop (design note *Gain held over supply
 and temperature*), the DC sweep of VG no longer stood for the stage at
 4 GHz. The sweep holds the loop's replicas at VG's operating level, so the
 footer's channel degenerates the stage as it does at 4 GHz, but at DC the
-load is RD alone, and the stage's output swing is about a quarter of what
-the peaked load gives in the band. The DC fit read cubic2 as +0.11 /V² at
-ff, 1.32 V, -40 C and the model's IIP3 there as -6.0 dBm, against
--11.71 dBm from the transistors' two-tone run at -30 dBm a tone.
+load is RD alone, and the stage's gain is about a third of what the peaked
+load gives in the band. The DC fit read cubic2 as +0.11 /V² at ff, 1.32 V,
+-40 C and the model's IIP3 there as -6.0 dBm, against -11.71 dBm from the
+transistors' two-tone run at -30 dBm a tone (``signoff sim`` of the model
+and two_tone benches on the crossings configuration, extracted core,
+2026-12-25).
 
 The bench now injects two tones at VG and reads the stage's own
 third-order products at GOUT, less those that arrive at VG from the input
-stage. The tones sit at 3.96 and 4.00 GHz, so that both tones and both
-products fall on whole periods of the 25 ns window. A first version read
-3.98 and 4.02 GHz over 25 ns from 10 ns, and gave +35 to +57 /V². The
-amplifier was still waking up in that window, and its DC level leaked into
-the product bins, because the tones did not fit the window. Both faults are
-fixed, and the unit tests fit a known cubic term of either sign and refuse a
-window that holds no whole number of periods. The figures of this fit beside
-the transistors are in the design note *Transistor two-tone run*.
-
+stage. The tones sit at 3.92 and 4.00 GHz, so that both tones and both
+products fall on whole periods of the 12.5 ns window, and the run holds EN
+high from its operating point, so that it lasts 22.5 ns. A read of 3.96
+and 4.00 GHz from 35 to 60 ns after a wake-up from power-down gave the
+model's IIP3 within 0.2 dB of this one at tt, slow_cold and fast_hot, and
+simulated 60 ns. A first version read
+3.98 and 4.02 GHz over 25 ns, from 10 ns and then from 40 ns, and gave
++35 to +61 /V². The amplifier was still waking up in the first window, and
+in both the DC level leaked into the product bins, because the tones did
+not fit the window. Both faults are fixed, and the unit tests fit a known
+cubic term of either sign and refuse a window that holds no whole number
+of periods. The figures of this fit beside the transistors are in the
+design note *Transistor two-tone run*.

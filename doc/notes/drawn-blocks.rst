@@ -27,9 +27,10 @@ Source resistor under the kit's least length
 
 The gain stage's rppd source resistor was 48 µm wide and 0.2 µm long in the
 schematic. The kit's least rppd length is 0.5 µm (rule Rppd.e), and its PCell
-draws 0.5 µm without a word, so LVS refused the size. The resistor is now
-78 µm wide and 0.5 µm long, drawn as three parallel parts, which keeps it
-near 2.5 ohm.
+draws 0.5 µm without a word, so LVS refused the size. The resistor was then
+drawn 78 µm wide and 0.5 µm long, as three parallel parts, which kept it
+near 2.5 ohm. The gain stage's bias loop later took its place (design note
+*Gain held over supply and temperature*).
 
 Bypass larger than one MIM
 --------------------------

@@ -89,7 +89,8 @@ subcircuits, which a flat extraction of lna_core does not have. It first
 read the blocks' schematics instead, and signoff refused its figures
 ("never read $SIGNOFF_NETLIST"). It now reads both stages from the flat
 core: the inverter and load by their gate nets, the gain stage by its inner
-nets, its gate VG and its load to PEAK. Its finder of enable switches then
+nets and its load to PEAK, with the common device's gate now behind the
+stopper from VG. Its finder of enable switches then
 took the replica and the sense device for switches, because they share the
 inverter's switched rails. A switch is now a device whose far side is its
 own bulk, which is a supply.

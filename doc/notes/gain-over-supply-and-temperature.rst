@@ -14,15 +14,16 @@ Cause
 The common device's gate was VG, the inverter's trip point, and its source
 footer had its gate on ENI, so the stage's current was a width ratio of the
 inverter's current. The well loop regulates only the inverter's replica,
-and at 1.32 V both wells rest on their rails. Hot at low supply the stage
-lost 2.3 to 3.1 dB and the inverter about 1.5 dB, and cold at high supply
-it gained as much. The follower's output intercept stays near +4 to
-+5 dBm, so each added dB of gain came off the IIP3.
+and at 1.32 V both wells rest on their rails. Hot at low supply both
+stages lost gain, and cold at high supply both gained. The follower's
+output intercept moves little, so each added dB of gain came off the IIP3,
+and mu fell where S21 peaked.
 
 These figures are from the earlier core (commit c96150e), extracted,
 ``signoff sim signoff/crossings/crossings.toml sparam noise`` on
-2026-12-24 with the crossings added, and the transistor two-tone bench at
--30 dBm a tone, one run for each crossing.
+2026-12-24 with the crossings added, and a two-tone transient of the whole
+amplifier with tones at 3.95 and 4.05 GHz of -30 dBm each, one run for
+each crossing.
 
 .. list-table::
    :header-rows: 1

@@ -60,7 +60,9 @@ with the gain stage's gate inside the band rather than above it, S21 at
 4 GHz rises by 2.1 to 2.9 dB, and the gain stage and the follower see
 more swing than their linear range takes. The model bench, fitted again to
 the patched circuit, then gives its IIP3 at tt, slow_cold and fast_hot as
--13.11, -12.90 and -12.28 dBm, from -11.00, -11.34 and -9.42 dBm. The
+-13.11, -12.90 and -12.28 dBm, from -11.00, -11.34 and -9.42 dBm, in the
+make signoff run named above, before the model's two-tone read of the gain
+stage was shortened to 12.5 ns from an enabled start. The
 model's S21 followed the patched transistors within 0.48 dB, so row
 model_s21 does not see this slip.
 

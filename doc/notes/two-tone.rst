@@ -18,13 +18,13 @@ where the slopes of 1 and 3 hold.
      - Model
    * - tt
      - -10.69 dBm
-     - -11.00 dBm
+     - -10.94 dBm
    * - fast_hot
      - -9.88 dBm
-     - -9.42 dBm
+     - -9.61 dBm
    * - ff, 1.32 V, -40 C (``make two-tone-crossings``)
      - -11.66 dBm
-     - -10.93 dBm
+     - -10.94 dBm
    * - tt, 1.2 V, -40 C (``make two-tone-crossings``)
      - -11.26 dBm
      - -11.46 dBm
@@ -32,11 +32,10 @@ where the slopes of 1 and 3 hold.
 The transistor figures at tt and fast_hot are from ``make two-tone`` on
 commit 487b9a4, and those at the crossings from ``make two-tone-crossings``
 on the same commit, both on 2026-12-25 on the drawn core's extraction. The
-model figures at tt and fast_hot are from ``make signoff`` on commit
-8c903c1, and those at the crossings from the model bench of ``make
-two-tone-crossings``. The model reads the gain stage's cubic term from two
-tones at VG (design note *Behavioural model*). It reads 0.31 dB below the
-transistors at tt, 0.46 dB above at fast_hot, 0.73 dB above at ff, 1.32 V,
+model figures are from the model bench as it now stands, run with
+``signoff sim`` on the signoff and crossings configurations on 2026-12-25. The model reads the gain stage's cubic term from two
+tones at VG (design note *Behavioural model*). It reads 0.25 dB below the
+transistors at tt, 0.27 dB above at fast_hot, 0.72 dB above at ff, 1.32 V,
 -40 C and 0.20 dB below at tt, -40 C. Every transistor figure meets the
 specification's -12 dBm, with the least margin, 0.34 dB, at ff, 1.32 V,
 -40 C, where the gain is highest.
