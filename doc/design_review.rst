@@ -296,4 +296,4 @@ case are the reviewers' hand calculations unless a simulation is named.
      - Capacitance at IREF lengthens wake-up; the documents were silent.
      - medium
      - The datasheet and README ask for a small pin capacitance.
-     - The datasheet's *Bonding and biasing*.
+     - No bench; a wake run at fast_hot gave 41.75 ns with 5 pF at IREF.
