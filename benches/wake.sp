@@ -3,7 +3,8 @@ goodwake_lna wake
 .include board.inc
 
 * -40 dBm tone at 4 GHz, 6.32 mV EMF behind 50 ohm
-vsource source 0 dc 0 sin(0 6.3246m 4g)
+* Start the tone at 1 ns, well before EN rises. With the tone from 0 s the run at tt stopped on its first step.
+vsource source 0 dc 0 sin(0 6.3246m 4g 1n)
 rsource source rfin 50
 rload port2 0 50
 

@@ -11,3 +11,16 @@ figures then came from an amplifier that had been off for only 5 ns.
 The board now takes the DC value from the parameter ``en_dc``. The sparam
 and noise benches set it to VDD, and every transient sets it to 0, so each
 transient starts from the power-down operating point.
+
+First steps
+-----------
+
+A transient that starts from the power-down operating point can stop on
+its first step (``Timestep too small`` within the first picosecond), and
+which run stops depends on the netlist, the corner and the first step. On
+the core with the narrower footer of the design note *IIP3 at fast
+process, cold and low supply*, the wake and tone benches stopped at 77 fs
+at tt, on node vdd. The same deck ran with a first step of 0.2 ps or 2 ps
+but not 0.5 ps, and it ran with 1 ps once its tone started at 1 ns instead
+of 0 s. The wake, tone and two-tone benches now start their tones at 1 ns, so
+each tone is running well before EN rises at 5 ns.
