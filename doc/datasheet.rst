@@ -14,7 +14,7 @@ and temperature ranges.
 
 Unless another run is named, every figure below comes from ``signoff run``
 on each configuration in ``signoff/``, run by ``make signoff`` on commit
-8c903c1 on 2026-12-25. Each figure is marked with its source:
+557cb42 on 2026-12-25. Each figure is marked with its source:
 
 - **extracted**: transistors, with lna_core simulated from its own
   extraction (capacitance only) as one drawn cell, the junctions of its
@@ -141,31 +141,31 @@ project's own.
      - Source
    * - S21, least over 3.0 to 5.0 GHz
      - at least 10 dB
-     - 12.90 dB
+     - 12.55 dB
      - 12.89 dB
-     - 11.98 dB
+     - 11.12 dB
      - extracted
    * - S11, most over the band
      - at most -7 dB
-     - -14.12 dB
+     - -14.17 dB
      - -12.33 dB
-     - -11.22 dB
+     - -11.13 dB
      - extracted
    * - noise figure at 4 GHz, 290 K source
      - at most 5.5 dB
-     - 4.10 dB
+     - 4.16 dB
      - 3.87 dB
-     - 4.87 dB
+     - 5.15 dB
      - extracted
    * - wake-up to within 1 dB of a -40 dBm tone's 100 ns level
      - at most 40 ns
-     - 15.0 ns
-     - 17.5 ns
-     - 16.75 ns
+     - 14.5 ns
+     - 17.0 ns
+     - 15.5 ns
      - extracted
    * - active power, IREF counted
      - at most 16 mW at tt
-     - 14.72 mW
+     - 14.63 mW
      -
      -
      - extracted
@@ -173,43 +173,43 @@ project's own.
      - at most 5 µA at fast_hot
      -
      -
-     - 4.68 µA
+     - 4.57 µA
      - extracted
    * - IIP3 at 4 GHz, two-tone
      - at least -12 dBm
-     - -10.94 dBm
-     - -11.46 dBm
-     - -9.61 dBm
+     - -10.83 dBm
+     - -11.47 dBm
+     - -9.18 dBm
      - model
    * - IIP3 at 4 GHz, two-tone, ``make two-tone``
      - none (record)
-     - -10.69 dBm
+     - -10.44 dBm
      - not run
-     - -9.88 dBm
+     - -9.54 dBm
      - extracted
    * - model's S21 at 4 GHz against the transistors'
      - at most 1 dB apart
-     - 0.43 dB
+     - 0.42 dB
      - 0.28 dB
-     - 0.48 dB
+     - 0.47 dB
      - model and extracted
    * - gain of a -40 dBm tone at 4 GHz, EN raised through its pin
      - at least 10 dB
-     - 13.87 dB
+     - 13.50 dB
      - 13.86 dB
-     - 12.60 dB
+     - 11.78 dB
      - extracted
    * - least mu, 0.1 to 20 GHz
      - at least 1
      - 1.22
      - 1.19
-     - 1.25
+     - 1.26
      - extracted
    * - start-up from a discharged state
      - at most 40 ns
-     - 29.2 ns
-     - 32.9 ns
-     - 28.6 ns
+     - 28.9 ns
+     - 32.2 ns
+     - 28.3 ns
      - extracted
    * - least mu with every supply wire at 1.5 times its estimate
      - at least 1 (project)
@@ -219,30 +219,31 @@ project's own.
      - extracted
    * - wells within 10 mV of their 100 ns values after EN
      - at most 40 ns (project)
-     - 30.9 ns
+     - 30.7 ns
      - 20.0 ns
-     - 27.5 ns
+     - 26.8 ns
      - extracted
    * - noise figure at 4 GHz, stretch
      - at most 4 dB at tt
-     - 4.10 dB (missed)
+     - 4.16 dB (missed)
      -
      -
      - extracted
    * - S11 over the band, stretch
      - at most -10 dB at tt
-     - -14.12 dB
+     - -14.17 dB
      -
      -
      - extracted
 
-Every binding row of the specification is met, here and at the crossings
-of its ranges (section *Crossings*). The noise-figure stretch row, which
-gates nothing, is missed at tt by 0.10 dB (section *Open items*), and the
-S11 stretch row is met. Of the project's rows, the well-loop margin is open
+Every binding row of the specification is met here. At the crossings of
+its ranges each row judged on transistors holds, and the IIP3 row, judged
+on the model, misses by 0.05 dB at one crossing (section *Crossings*). The noise-figure stretch
+row, which gates nothing, is missed at tt by 0.16 dB (section *Open
+items*), and the S11 stretch row is met. Of the project's rows, the well-loop margin is open
 at one of its six conditions (section *Well bias*). The lna_core
 configuration adds one row of its own on the drawn core, its supply current
-at the operating point: 12.3 mA at tt, 9.50 mA at slow_cold and 20.7 mA at
+at the operating point: 12.2 mA at tt, 9.51 mA at slow_cold and 20.4 mA at
 fast_hot (bounds 8.4 to 23.4 mA). Most of the rise at fast_hot is the inverter's, whose
 self-biased trip-point current rises steeply with fast process and
 temperature.
@@ -261,17 +262,17 @@ corner (extracted).
      - Mean
      - Greatest
    * - tt
-     - 12.46 dB
-     - 12.92 dB
-     - 13.26 dB
+     - 11.94 dB
+     - 12.44 dB
+     - 13.08 dB
    * - slow_cold
-     - 12.58 dB
-     - 12.91 dB
-     - 13.22 dB
+     - 12.28 dB
+     - 12.76 dB
+     - 13.17 dB
    * - fast_hot
-     - 11.81 dB
-     - 11.99 dB
-     - 12.14 dB
+     - 10.71 dB
+     - 11.09 dB
+     - 11.57 dB
 
 IIP3
 ----
@@ -283,16 +284,19 @@ model*). The gain stage's cubic term comes from two tones injected at VG,
 and the other stages' from DC sweeps. ``make two-tone`` runs the whole
 amplifier on transistors at tt and fast_hot, with two tones at 3.98 and
 4.02 GHz, one run for each power from -40 to -25 dBm a tone, and ``make
-two-tone-crossings`` runs the same bench at ff, 1.32 V, -40 C and at tt,
--40 C. On commit 487b9a4 on 2026-12-25 they gave -10.69 dBm at tt,
--9.88 dBm at fast_hot, -11.66 dBm at ff, 1.32 V, -40 C and -11.26 dBm at
-tt, -40 C, against the model's -10.94, -9.61, -10.94 and -11.46 dBm. The
-model reads at most 0.72 dB above the transistors, at the coldest crossing
-with fast process, so read its IIP3 with about 0.8 dB of margin. The design note *Transistor two-tone run* gives
-every run and its failures.
+two-tone-crossings`` runs the same bench at ff with bcs passives, -40 C, at
+1.14 V and at 1.32 V, and at tt, 1.2 V, -40 C. On commit 557cb42 on
+2026-12-25 they gave -10.44 dBm at tt, -9.54 dBm at fast_hot, -11.77 dBm
+at ff, 1.14 V, -40 C, -11.05 dBm at ff, 1.32 V, -40 C and -10.90 dBm at
+tt, -40 C, against the model's -10.83, -9.18, -12.05, -10.08 and
+-11.25 dBm. The model reads from 0.28 dB below to 0.97 dB above the
+transistors at the cold crossings with fast process, so read its IIP3 with
+about 1 dB of margin. The design note *Transistor two-tone run* gives every
+run and its failures.
 
-The model's parameters at each corner, written by the model bench into its
-run folder (``goodwake_lna.CORNER.model``):
+The model's parameters at each corner, written by the model bench of ``make
+signoff`` on commit 557cb42 into its run folder
+(``goodwake_lna.CORNER.model``):
 
 .. list-table::
    :header-rows: 1
@@ -310,29 +314,29 @@ run folder (``goodwake_lna.CORNER.model``):
      - 1.25
      - 0.69
    * - gain1, cubic1 (1/V²)
-     - -5.98, -52.3
-     - -4.05, -60.3
-     - -8.14, -34.0
+     - -5.93, -56.5
+     - -4.05, -60.8
+     - -7.95, -38.4
    * - gain2, cubic2 (1/V²)
-     - -2.38, -5.41
+     - -2.26, -5.18
      - -2.94, -6.49
-     - -1.60, -3.53
+     - -1.44, -3.18
    * - gain3, cubic3 (1/V²)
-     - 0.931, -0.436
+     - 0.930, -0.433
      - 0.967, -0.712
-     - 0.900, -0.286
+     - 0.900, -0.283
    * - pole1, pole2
-     - 6.10 GHz, 6.10 GHz
+     - 6.30 GHz, 6.30 GHz
      - 5.73 GHz, 5.91 GHz
-     - 8.93 GHz, 8.93 GHz
+     - 10.13 GHz, 10.13 GHz
    * - rout (ohm)
-     - 33.2
+     - 32.9
      - 33.6
-     - 32.1
+     - 31.8
    * - tau_bias, tau_wells
-     - 3.4 ns, 19.0 ns
-     - 4.4 ns, 13.7 ns
-     - 2.3 ns, 0.28 ns
+     - 3.4 ns, 18.9 ns
+     - 4.4 ns, 13.8 ns
+     - 2.3 ns, 0.27 ns
 
 Each stage's gain is held at its simulated value at 4 GHz, and the two
 poles follow the slope of the whole cascade over the band, so the model is
@@ -387,13 +391,11 @@ Crossings
 
 The signoff corners pair slow process with low supply and cold, and fast
 process with high supply and hot. ``make crossings`` runs the shortest
-bench of each block at eight crossings of the ranges that pair them
+bench of each block at nine crossings of the ranges that pair them
 otherwise, outside CI, the whole-amplifier benches on the drawn core and
 the block benches on their schematics (design note *Crossings of the
-ranges*). These figures are from ``make crossings`` on commit 8c903c1 on
-2026-12-25, with its model bench run by ``signoff sim
-signoff/crossings/crossings.toml model`` with the model bench as it now
-stands (extracted, the IIP3 from the model).
+ranges*). These figures are from ``make crossings`` on commit 557cb42 on
+2026-12-25 (extracted, the IIP3 from the model).
 
 .. list-table::
    :header-rows: 1
@@ -405,60 +407,74 @@ stands (extracted, the IIP3 from the model).
      - noise figure at 4 GHz
      - IIP3 (model)
    * - ss, -40 C, 1.14 V, bcs
-     - 13.40 dB
-     - -12.75 dB
-     - 1.20
-     - 4.00 dB
-     - -11.57 dBm
-   * - ff, 105 C, 1.14 V, bcs
-     - 11.85 dB
+     - 13.30 dB
      - -12.79 dB
-     - 1.25
-     - 4.88 dB
-     - -11.26 dBm
-   * - ss, 105 C, 1.32 V, wcs
-     - 11.67 dB
-     - -14.50 dB
-     - 1.25
-     - 4.87 dB
-     - -9.50 dBm
-   * - ss, 105 C, 1.14 V, wcs
-     - 10.33 dB
-     - -12.66 dB
-     - 1.24
-     - 5.35 dB
-     - -10.46 dBm
-   * - tt, 105 C, 1.14 V
-     - 11.26 dB
-     - -13.29 dB
-     - 1.25
-     - 5.06 dB
-     - -10.74 dBm
-   * - ff, -40 C, 1.32 V, bcs
-     - 14.04 dB
-     - -9.83 dB
-     - 1.21
-     - 3.29 dB
-     - -10.94 dBm
-   * - tt, -40 C, 1.2 V
-     - 13.45 dB
-     - -14.23 dB
-     - 1.21
-     - 3.40 dB
-     - -11.46 dBm
-   * - ss, -40 C, 1.32 V, wcs
-     - 13.53 dB
-     - -15.27 dB
      - 1.20
-     - 3.32 dB
-     - -10.85 dBm
+     - 4.01 dB
+     - -11.42 dBm
+   * - ff, 105 C, 1.14 V, bcs
+     - 11.46 dB
+     - -12.83 dB
+     - 1.25
+     - 4.98 dB
+     - -11.12 dBm
+   * - ss, 105 C, 1.32 V, wcs
+     - 11.39 dB
+     - -14.57 dB
+     - 1.25
+     - 4.93 dB
+     - -9.45 dBm
+   * - ss, 105 C, 1.14 V, wcs
+     - 10.26 dB
+     - -12.68 dB
+     - 1.24
+     - 5.36 dB
+     - -10.45 dBm
+   * - tt, 105 C, 1.14 V
+     - 11.12 dB
+     - -13.33 dB
+     - 1.25
+     - 5.09 dB
+     - -10.69 dBm
+   * - ff, -40 C, 1.32 V, bcs
+     - 13.02 dB
+     - -9.89 dB
+     - 1.22
+     - 3.56 dB
+     - -10.08 dBm
+   * - ff, -40 C, 1.14 V, bcs
+     - 13.60 dB
+     - -13.12 dB
+     - 1.20
+     - 3.42 dB
+     - -12.05 dBm (misses)
+   * - tt, -40 C, 1.2 V
+     - 12.89 dB
+     - -14.28 dB
+     - 1.21
+     - 3.49 dB
+     - -11.25 dBm
+   * - ss, -40 C, 1.32 V, wcs
+     - 12.87 dB
+     - -15.34 dB
+     - 1.20
+     - 3.44 dB
+     - -10.63 dBm
 
-Every binding row of the specification holds at every crossing. The least
-S21 is 10.33 dB, hot at low supply with slow process, and the noise figure
-there is 5.35 dB. Where the gain is highest, cold at high supply, ``make
-two-tone-crossings`` gives the transistor IIP3 beside the model's:
--11.66 dBm on transistors against -10.94 dBm from the model at ff,
-1.32 V, -40 C, and -11.26 dBm against -11.46 dBm at tt, -40 C.
+Every binding row of the specification holds at every crossing, except the
+model's IIP3 at ff, 1.14 V, -40 C, which misses by 0.05 dB. The least S21
+is 10.26 dB, hot at low supply with slow process, and the noise figure
+there is 5.36 dB. Where the gain is highest, cold with fast or typical
+process, ``make two-tone-crossings`` gives the transistor IIP3 beside the
+model's: -11.77 dBm on transistors against -12.05 dBm from the model at
+ff, 1.14 V, -40 C, -11.05 dBm against -10.08 dBm at ff, 1.32 V, -40 C, and
+-10.90 dBm against -11.25 dBm at tt, 1.2 V, -40 C. One run of the same
+bench at -30 dBm a tone gave -11.32 dBm at ss, bcs, 1.14 V, -40 C and
+-11.10 dBm at tt, 1.14 V, -40 C (``signoff sim`` with ``--at power=-30``,
+the intercept from that power alone). The transistors meet the
+specification's -12 dBm at each of these, and the model's row at ff,
+1.14 V, -40 C is listed in ``signoff/pending`` (design note *IIP3 at fast
+process, cold and low supply*).
 
 .. list-table::
    :header-rows: 1
@@ -468,43 +484,50 @@ two-tone-crossings`` gives the transistor IIP3 beside the model's:
      - wells settled after EN
      - power-down current
    * - ss, -40 C, 1.14 V, bcs
-     - 31.2 ns
+     - 25.8 ns
      - 18.5 ns
-     - 0.031 µA
+     - 0.028 µA
    * - ff, 105 C, 1.14 V, bcs
-     - 36.1 ns
-     - 36.6 ns
-     - 4.37 µA
+     - 35.9 ns
+     - 36.3 ns
+     - 4.26 µA
    * - ss, 105 C, 1.32 V, wcs
-     - 53.9 ns (misses)
-     - 54.8 ns (misses)
-     - 0.24 µA
+     - 53.8 ns (misses)
+     - 54.6 ns (misses)
+     - 0.23 µA
    * - ss, 105 C, 1.14 V, wcs
-     - 29.0 ns
+     - 28.9 ns
      - 24.9 ns
-     - 0.26 µA
+     - 0.25 µA
    * - tt, 105 C, 1.14 V
-     - 41.2 ns (misses)
-     - 43.4 ns (misses)
-     - 1.05 µA
+     - 41.1 ns (misses)
+     - 43.2 ns (misses)
+     - 1.02 µA
    * - ff, -40 C, 1.32 V, bcs
+     - 16.2 ns
+     - 14.2 ns
+     - 0.085 µA
+   * - ff, -40 C, 1.14 V, bcs
      - 16.7 ns
-     - 14.7 ns
-     - 0.086 µA
+     - 15.2 ns
+     - 0.052 µA
    * - tt, -40 C, 1.2 V
      - 29.6 ns
-     - 30.5 ns
-     - 0.029 µA
+     - 30.4 ns
+     - 0.028 µA
    * - ss, -40 C, 1.32 V, wcs
-     - 40.6 ns (misses)
+     - 40.5 ns (misses)
      - 43.7 ns (misses)
      - 0.021 µA
 
-The wake-up row, a -40 dBm tone within 1 dB, is at most 20.0 ns at every
+The wake-up row, a -40 dBm tone within 1 dB, is at most 19.5 ns at every
 crossing. Start-up and the wells' settling miss the project's 40 ns at
 three crossings, where VPW or VNW rests near its rail and its driver
 carries little current. These are listed in ``signoff/pending`` with three
-recorded attempts, and wait for a revision of the well drivers.
+recorded attempts, and wait for a revision of the well drivers. At ss,
+105 C, 1.32 V the wake bench of ``make crossings`` ran out of its
+30 minutes, and its figures are from the same bench run alone by
+``signoff sim``.
 
 Area
 ----
@@ -535,7 +558,7 @@ Area
      - 94339 µm²
 
 The core's area is 94339 µm², 1.62 times the 58096 µm² of its blocks, and
-its extraction holds 1773 fF of wiring capacitance. The input stage's two
+its extraction holds 1762 fF of wiring capacitance. The input stage's two
 60 µm decoupling capacitors above its header set the core's height. lna_core and each block
 pass the kit's DRC deck, the project's own LU.b and wide-metal spacing
 check, and LVS in their own configurations (``signoff/lna_core.toml``,
@@ -546,7 +569,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` from the ``make signoff`` run above
-and from ``make two-tone`` on commit 487b9a4.
+and from ``make two-tone`` on commit 557cb42.
 
 .. image:: plots/sparam.png
 
@@ -590,7 +613,7 @@ Power-down
 
 With EN low, every path from VDD to VSS holds two off devices in series,
 and both wells return to their rails. At fast_hot the gain stage's branch
-carries 0.83 µA of the 4.68 µA, and the rest is the input stage's header,
+carries 0.71 µA of the 4.57 µA, and the rest is the input stage's header,
 the buffer, the bias block and the well-bias block. The current peaks
 about 200 ns after EN falls and is flat from about 1 µs, so the bench runs
 2 µs and reads the last 10 ns.
@@ -609,7 +632,9 @@ core as one cell, and a release would now fail on the open items below too.
 Open items
 ----------
 
-Every binding row of the specification is met. These items stay open in
+Every binding row of the specification is met at the signoff corners, and
+every row judged on transistors at the crossings of its ranges. These
+items stay open in
 ``signoff/pending``, which CI prints:
 
 .. list-table::
@@ -618,10 +643,16 @@ Every binding row of the specification is met. These items stay open in
    * - Item
      - State
    * - noise figure stretch at tt
-     - 4.10 dB against 4 dB. The gain stage's footer and gate stopper add
+     - 4.16 dB against 4 dB. The gain stage's footer and gate stopper add
        their noise, and the attempts that win it back raise the gain that
-       the IIP3 at ff, 1.32 V, -40 C has no room for (design note *Gain held
+       the IIP3 at ff and -40 C has no room for (design note *Gain held
        over supply and temperature*). The row gates nothing.
+   * - the model's IIP3 at ff with bcs passives, 1.14 V, -40 C
+     - -12.05 dBm against the specification's -12 dBm, where the transistor
+       two-tone bench gives -11.77 dBm. The model reads 0.28 dB below the
+       transistors there, because it takes the follower for the largest
+       source of the product (design note *IIP3 at fast process, cold and
+       low supply*). The row waits for a revision of the model's IIP3 fit.
    * - well-loop margin at tt, -30 C, 1.14 V
      - the n-well clamp carries 59% of its driver's current there, so the
        loop-gain bench gives no margin; the row's other five conditions are
@@ -638,11 +669,11 @@ Every binding row of the specification is met. These items stay open in
        leaves the isolboxes out and each n-well enters as its zero-bias
        capacitance (a limit of the tool)
    * - start-up and well settling at ss, 105 C, 1.32 V, and two more crossings
-     - 53.9 ns and 54.8 ns against the project's 40 ns, and 41.2 to
+     - 53.8 ns and 54.6 ns against the project's 40 ns, and 40.5 to
        43.7 ns at two more crossings, outside the signoff corners, after
        three recorded attempts (section *Crossings*)
    * - closed-form input capacitance of the sizing script
-     - 366.9 fF against 533.9 fF from ngspice at tt, 31% below, where its
+     - 366.7 fF against 530.2 fF from ngspice at tt, 31% below, where its
        test allows 30%; the 2.4 nH gate coil resonates with the gain
        stage's gate near 6 GHz, where the two-node model is too coarse.
        The test stays in as an expected failure.

@@ -9,7 +9,8 @@ benches run on the drawn core's extraction, and the block benches on the
 blocks' schematics. The junctions bench probes devices by name, so it runs
 on the schematic. The last five crossings were added once the gain was
 seen to follow the supply and the temperature (design note *Gain held over
-supply and temperature*).
+supply and temperature*), and ff_cold_low once its transistor IIP3 was seen
+to miss (design note *IIP3 at fast process, cold and low supply*).
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +50,11 @@ supply and temperature*).
      - 1.32 V
      - -40 C
      - bcs
+   * - ff_cold_low
+     - ff
+     - 1.14 V
+     - -40 C
+     - bcs
    * - tt_cold
      - tt
      - 1.2 V
@@ -65,7 +71,7 @@ Results
 
 The whole amplifier's figures at each crossing are in the datasheet's
 section *Crossings*. The block benches gave these, from ``make crossings``
-on commit 8c903c1 on 2026-12-25.
+on commit 557cb42 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +118,12 @@ on commit 8c903c1 on 2026-12-25.
      - 6.2 ns
      - 0 mV, 0 mV
      - n-well on its rail
+   * - ff_cold_low
+     - 0.568 V, 21.2 ohm
+     - -4.34 dB, 3.92 mA
+     - 10.8 ns
+     - 93 mV, 119 mV
+     - 107.0 deg
    * - tt_cold
      - 0.593 V, 24.2 ohm
      - -4.38 dB, 3.83 mA
@@ -126,16 +138,17 @@ on commit 8c903c1 on 2026-12-25.
      - 83.5 deg
 
 Every block works at every crossing, and the specification's rows hold
-there. The loop can be broken only where both wells sit inside their
-range, as intended, and its margin is held by the well_loop_margin rows at
-typical process. The project's start-up and well-settling rows miss their
-40 ns at three crossings: 53.9 ns and 54.8 ns at ss_hot_high, 41.2 ns and
-43.4 ns at tt_hot_low, and 40.6 ns and 43.7 ns at ss_cold_high. The last
-line is VPW at ss_hot_high and ss_cold_high and VNW at tt_hot_low. The
-crossings configuration holds both as rows (startup_crossings and
-well_settling_crossings), and the gain stage's FOOTG is among the start-up
-bench's lines, settled by 35.2 ns at every crossing. The output envelope is
-within 1 dB of its final value at 20.0 ns or sooner.
+there on transistors. The loop can be broken only where both wells sit
+inside their range, as intended, and its margin is held by the
+well_loop_margin rows at typical process. The project's start-up and
+well-settling rows miss their 40 ns at three crossings: 53.8 ns and
+54.6 ns at ss_hot_high, 41.1 ns and 43.2 ns at tt_hot_low, and 40.5 ns
+and 43.7 ns at ss_cold_high. The last line is VPW at ss_hot_high and
+ss_cold_high and VNW at tt_hot_low. The crossings configuration holds both
+as rows (startup_crossings and well_settling_crossings), and the gain
+stage's FOOTG is among the start-up bench's lines, settled by 37.5 ns at
+every crossing. The output envelope is within 1 dB of its final value at
+19.5 ns or sooner.
 
 Settling at ss_hot_high
 -----------------------

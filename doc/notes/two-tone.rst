@@ -17,28 +17,38 @@ where the slopes of 1 and 3 hold.
      - Transistors
      - Model
    * - tt
-     - -10.69 dBm
-     - -10.94 dBm
+     - -10.44 dBm
+     - -10.83 dBm
    * - fast_hot
-     - -9.88 dBm
-     - -9.61 dBm
-   * - ff, 1.32 V, -40 C (``make two-tone-crossings``)
-     - -11.66 dBm
-     - -10.94 dBm
+     - -9.54 dBm
+     - -9.18 dBm
+   * - ff, bcs, 1.14 V, -40 C (``make two-tone-crossings``)
+     - -11.77 dBm
+     - -12.05 dBm
+   * - ff, bcs, 1.32 V, -40 C (``make two-tone-crossings``)
+     - -11.05 dBm
+     - -10.08 dBm
    * - tt, 1.2 V, -40 C (``make two-tone-crossings``)
-     - -11.26 dBm
-     - -11.46 dBm
+     - -10.90 dBm
+     - -11.25 dBm
 
 The transistor figures at tt and fast_hot are from ``make two-tone`` on
-commit 487b9a4, and those at the crossings from ``make two-tone-crossings``
+commit 557cb42, and those at the crossings from ``make two-tone-crossings``
 on the same commit, both on 2026-12-25 on the drawn core's extraction. The
-model figures are from the model bench as it now stands, run with
-``signoff sim`` on the signoff and crossings configurations on 2026-12-25. The model reads the gain stage's cubic term from two
-tones at VG (design note *Behavioural model*). It reads 0.25 dB below the
-transistors at tt, 0.27 dB above at fast_hot, 0.72 dB above at ff, 1.32 V,
--40 C and 0.20 dB below at tt, -40 C. Every transistor figure meets the
-specification's -12 dBm, with the least margin, 0.34 dB, at ff, 1.32 V,
--40 C, where the gain is highest.
+model figures at the crossings are from the model run of ``make
+two-tone-crossings``, and those at tt and fast_hot from ``make signoff`` on
+the same commit. The model reads the gain stage's cubic term from two tones
+at VG (design note *Behavioural model*). It reads 0.39 dB below the transistors at tt, 0.36 dB above at
+fast_hot, 0.28 dB below the transistors at ff, 1.14 V, -40 C, 0.97 dB above
+at ff, 1.32 V, -40 C and 0.35 dB below at tt, -40 C. Every transistor
+figure meets the specification's -12 dBm, with the least margin, 0.23 dB,
+at ff, 1.14 V, -40 C, where the gain is highest. The model misses there by
+0.05 dB (design note *IIP3 at fast process, cold and low supply*).
+
+Before the gain stage's footer was narrowed (commit 487b9a4), the
+transistors gave -10.69 dBm at tt, -9.88 dBm at fast_hot, -11.66 dBm at ff,
+1.32 V, -40 C and -11.26 dBm at tt, -40 C, and the same bench gave
+-12.08 dBm at ff, 1.14 V, -40 C.
 
 On the earlier layout, with the gain stage biased from the trip point and
 its cubic term read from a DC sweep, the model read 1.3 dB high at tt
