@@ -71,13 +71,12 @@ two-tone: layout
 	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone/spec/two_tone | tee -a build/two_tone.log
 
 # Run the same two-tone bench at the cold crossings, where the gain is highest, outside CI
+# The model's IIP3 at these crossings comes from make crossings.
 two-tone-crossings: layout
 	@mkdir -p build
 	signoff sim $(CROSSINGS) two_tone --corner ff_cold_low,ff_cold_high,tt_cold --samples 0 --at power=-40,-35,-30,-25 \
 	  -j 8 --out build/two_tone_crossings 2>&1 | tee build/two_tone_crossings.log
 	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone_crossings/spec/two_tone | tee -a build/two_tone_crossings.log
-	signoff sim $(CROSSINGS) model --corner ff_cold_low,ff_cold_high,tt_cold --samples 0 -j 3 --out build/model_crossings 2>&1 \
-	  | tee -a build/two_tone_crossings.log
 
 clean:
 	rm -rf build

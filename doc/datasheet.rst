@@ -470,8 +470,8 @@ model's: -11.77 dBm on transistors against -12.05 dBm from the model at
 ff, 1.14 V, -40 C, -11.05 dBm against -10.08 dBm at ff, 1.32 V, -40 C, and
 -10.90 dBm against -11.25 dBm at tt, 1.2 V, -40 C. One run of the same
 bench at -30 dBm a tone gave -11.32 dBm at ss, bcs, 1.14 V, -40 C and
--11.10 dBm at tt, 1.14 V, -40 C (``signoff sim`` with ``--at power=-30``,
-the intercept from that power alone). The transistors meet the
+-11.10 dBm at tt, 1.14 V, -40 C (``signoff sim`` with ``--at power=-30`` on
+commit 557cb42, extracted, the intercept from that power alone). The transistors meet the
 specification's -12 dBm at each of these, and the model's row at ff,
 1.14 V, -40 C is listed in ``signoff/pending`` (design note *IIP3 at fast
 process, cold and low supply*).

@@ -14,11 +14,15 @@ resistor, the transistor two-tone IIP3 at ff with bcs passives, 1.14 V and
 -40 C was -12.08 dBm, below the specification's -12 dBm. The crossings
 configuration did not hold that crossing and ``make two-tone-crossings``
 ran only ff at 1.32 V, -40 C and tt at 1.2 V, -40 C, so nothing ran there.
-Once the crossing was added, the model read -12.23 dBm there.
+Once the crossing was added, the model bench (``signoff sim`` on that
+commit) read -12.23 dBm there. The transistor figure is from the bench of
+``make two-tone-crossings`` run on that commit's extraction.
 
-The loop holds the common device's gm only to within about 3 dB over the
-corners (24.5 mS at ss, wcs, 1.14 V, 105 C and 34.8 mS at ff, bcs, 1.14 V,
--40 C on the schematic), because the beta resistor follows its passives'
+The figures in this section are operating points and .ac runs of the
+schematic, and the shortened two-tone run below on the extracted core, all
+from ``signoff sim`` run folders of commit c28698c on 2026-12-25. The loop
+holds the common device's gm only to within about 3 dB over the corners
+(24.5 mS at ss, wcs, 1.14 V, 105 C and 34.8 mS at ff, bcs, 1.14 V, -40 C), because the beta resistor follows its passives'
 corner and the constant offset current takes a part of the bias that does
 not track gm. The footer's channel degenerates the stage by the room that
 the trip point leaves above the common device's VGS. At 1.14 V that room is
@@ -106,7 +110,8 @@ datasheet's sections *Performance* and *Crossings*.
 The model at this crossing
 --------------------------
 
-The behavioural model reads -12.05 dBm here, below the specification's
+From ``make crossings`` and ``make two-tone-crossings`` on commit 557cb42,
+the behavioural model reads -12.05 dBm here, below the specification's
 -12 dBm and 0.28 dB below the transistors, while at ff, 1.32 V, -40 C it
 reads 0.97 dB above them. Of its three stages it takes the follower's
 cubic term, from a DC sweep, for the largest contributor here. On the

@@ -35,9 +35,8 @@ where the slopes of 1 and 3 hold.
 The transistor figures at tt and fast_hot are from ``make two-tone`` on
 commit 557cb42, and those at the crossings from ``make two-tone-crossings``
 on the same commit, both on 2026-12-25 on the drawn core's extraction. The
-model figures at the crossings are from the model run of ``make
-two-tone-crossings``, and those at tt and fast_hot from ``make signoff`` on
-the same commit. The model reads the gain stage's cubic term from two tones
+model figures at the crossings are from ``make crossings``, and those at tt
+and fast_hot from ``make signoff``, both on the same commit. The model reads the gain stage's cubic term from two tones
 at VG (design note *Behavioural model*). It reads 0.39 dB below the transistors at tt, 0.36 dB above at
 fast_hot, 0.28 dB below the transistors at ff, 1.14 V, -40 C, 0.97 dB above
 at ff, 1.32 V, -40 C and 0.35 dB below at tt, -40 C. Every transistor

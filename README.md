@@ -79,7 +79,7 @@ On a fresh machine, as root or as a user with sudo, each of these commands insta
 | `make crossings` | runs the shortest benches and the model at nine crossings of the specification's ranges, outside CI, and holds the specification's binding rows there, with start-up and well settling to 40 ns |
 | `make model` | compiles the behavioural model into build/model with OpenVAF |
 | `make two-tone` | runs the whole amplifier's two-tone bench on transistors at tt and fast_hot, outside CI, and fits its IIP3 |
-| `make two-tone-crossings` | runs the same two-tone bench at ff with bcs passives, -40 C, at 1.14 V and 1.32 V, and at tt, 1.2 V, -40 C, the crossings where the gain is highest, with the model fitted there beside it |
+| `make two-tone-crossings` | runs the same two-tone bench at ff with bcs passives, -40 C, at 1.14 V and 1.32 V, and at tt, 1.2 V, -40 C, the crossings where the gain is highest; `make crossings` fits the model there |
 | `signoff sim signoff/goodwake_lna.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 ## Sizing
