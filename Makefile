@@ -74,7 +74,7 @@ two-tone: layout
 # The model's IIP3 at these crossings comes from make crossings.
 two-tone-crossings: layout
 	@mkdir -p build
-	signoff sim $(CROSSINGS) two_tone --corner ff_cold_low,ff_cold_high,tt_cold --samples 0 --at power=-40,-35,-30,-25 \
+	signoff sim $(CROSSINGS) two_tone --corner ff_cold_low,ff_cold_high,tt_cold,ss_cold_bcs_high,ss_cold_bcs_nom --samples 0 --at power=-40,-35,-30,-25 \
 	  -j 8 --out build/two_tone_crossings 2>&1 | tee build/two_tone_crossings.log
 	$(PYTHON) -m goodwake.measure two_tone_fit build/two_tone_crossings/spec/two_tone | tee -a build/two_tone_crossings.log
 

@@ -10,9 +10,7 @@ Xcascode GOUT VCAS MID VSS sg13_lv_nmos w=200u l=0.3u ng=40 $ low VGS holds MID 
 * footer, driven by the bias loop
 * The footer's source is left unbypassed. Its channel sets the stage's current and degenerates the stage
 * most where the devices are strongest, which takes up the input stage's own gain spread.
-* Keep the footer at twelve times footerA, against fourteen for the common device, so the stage's source
-* sits above the replica's. The added degeneration is largest at fast process, which holds its IIP3 cold.
-Xfooter SOURCE FOOTG VSS VSS sg13_lv_nmos w=481.6u l=0.13u ng=112 $ 4.3 um fingers, four for each of the common device's
+Xfooter SOURCE FOOTG VSS VSS sg13_lv_nmos w=560u l=0.13u ng=112 $ four fingers for each of the common device's
 
 * load
 * Keep RD small. The peaking coil sets the band gain, and RD only damps the tank and drops DC.
@@ -24,7 +22,7 @@ Xload PEAK GOUT VSS rppd w=4u l=0.5u b=0 $ about 50 ohm
 Xfilter VG REPLICA_GATE VSS rppd w=0.5u l=19u b=0 $ about 10 kohm, keeps the signal off the replicas
 XreplicaA SENSEA REPLICA_GATE SOURCEA VPW sg13_lv_nmos w=10u l=0.2u ng=2 $ a fourteenth of the common device
 XreplicaB SENSEB REPLICA_GATE SOURCEB VPW sg13_lv_nmos w=40u l=0.2u ng=8 $ four times A
-Xbeta SOURCEB FOOTB VSS rppd w=4u l=14u b=0 $ about 0.92 kohm, gives back the gain at slow process, hot, that the footer costs
+Xbeta SOURCEB FOOTB VSS rppd w=4u l=15u b=0 $ about 1 kohm, about 27 mS in the common device at tt
 XfooterA SOURCEA FOOTG VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ the footer's share of A, so A sits at the common device's source
 XfooterB FOOTB FOOTG VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ same as A's, both carry the same current
 XcascodeA FOOTG VCAS SENSEA VSS sg13_lv_nmos w=10u l=0.3u ng=2 $ holds A's drain at MID

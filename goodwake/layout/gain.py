@@ -9,7 +9,7 @@ from .common import (M1, M2, M3, M4, M5, NWELL, PSD, RAIL_HIGH, RAIL_LOW, Block,
 
 # lna_gain sizes, equal to its schematic
 GAIN = {
-    "footer": dict(w=481.6, ng=112, l=0.13), "common": dict(w=140.0, ng=28, l=0.2),
+    "footer": dict(w=560.0, ng=112, l=0.13), "common": dict(w=140.0, ng=28, l=0.2),
     "cascode": dict(w=200.0, ng=40, l=0.3), "replica_a": dict(w=10.0, ng=2, l=0.2),
     "replica_b": dict(w=40.0, ng=8, l=0.2), "footer_a": dict(w=40.0, ng=8, l=0.13),
     "footer_b": dict(w=40.0, ng=8, l=0.13), "cascode_a": dict(w=10.0, ng=2, l=0.3),
@@ -18,7 +18,7 @@ GAIN = {
     "mirror_b": dict(w=20.0, ng=4, l=1.0), "mirror_a": dict(w=20.0, ng=4, l=1.0),
     "offset_source": dict(w=22.0, ng=4, l=1.0), "offset_ref": dict(w=48.0, ng=8, l=1.0),
     "offset_off": dict(w=1.0, ng=1, l=0.13),
-    "stopper": dict(w=20.0, l=0.5), "filter": dict(w=0.5, l=19.0), "beta": dict(w=4.0, l=14.0),
+    "stopper": dict(w=20.0, l=0.5), "filter": dict(w=0.5, l=19.0), "beta": dict(w=4.0, l=15.0),
     "load": dict(w=4.0, l=0.5),
 }
 
@@ -50,10 +50,10 @@ def build_gain(out_folder):
     loop_y, mirror_y = 33.5, 41.2
 
     # place the footer in two rows on one FOOTG bar, footerB at the right end of the lower row
-    block.device("footer", "nmos", w="240.8u", l="0.13u", ng=56)
+    block.device("footer", "nmos", w="280.0u", l="0.13u", ng=56)
     low = Row(block, footer_y, "VSS", "SOURCE")
     low.rails["FOOTB"] = RAIL_HIGH
-    footg_bar = low.mos("footer", 0.0, 56, 4.3, "VSS", "SOURCE", "top")
+    footg_bar = low.mos("footer", 0.0, 56, 5.0, "VSS", "SOURCE", "top")
     footer_b_right, _ = place(low, "footer_b", "nmos", 29.36, "VSS", "FOOTB", "top")
     low.rail("VSS", 0.0, footer_b_right)
     low.rail("SOURCE", 0.0, 28.45)
