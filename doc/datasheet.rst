@@ -14,7 +14,7 @@ and temperature ranges.
 
 Unless another run is named, every figure below comes from ``signoff run``
 on each configuration in ``signoff/``, run by ``make signoff`` on commit
-557cb42 on 2026-12-25. Each figure is marked with its source:
+02d7753 on 2026-12-26. Each figure is marked with its source:
 
 - **extracted**: transistors, with lna_core simulated from its own
   extraction (capacitance only) as one drawn cell, the junctions of its
@@ -141,31 +141,31 @@ project's own.
      - Source
    * - S21, least over 3.0 to 5.0 GHz
      - at least 10 dB
-     - 12.55 dB
+     - 12.90 dB
      - 12.89 dB
-     - 11.12 dB
+     - 11.98 dB
      - extracted
    * - S11, most over the band
      - at most -7 dB
-     - -14.17 dB
+     - -14.12 dB
      - -12.33 dB
-     - -11.13 dB
+     - -11.22 dB
      - extracted
    * - noise figure at 4 GHz, 290 K source
      - at most 5.5 dB
-     - 4.16 dB
+     - 4.10 dB
      - 3.87 dB
-     - 5.15 dB
+     - 4.87 dB
      - extracted
    * - wake-up to within 1 dB of a -40 dBm tone's 100 ns level
      - at most 40 ns
-     - 14.5 ns
-     - 17.0 ns
-     - 15.5 ns
+     - 15.0 ns
+     - 17.5 ns
+     - 16.75 ns
      - extracted
    * - active power, IREF counted
      - at most 16 mW at tt
-     - 14.63 mW
+     - 14.72 mW
      -
      -
      - extracted
@@ -173,43 +173,43 @@ project's own.
      - at most 5 µA at fast_hot
      -
      -
-     - 4.57 µA
+     - 4.68 µA
      - extracted
    * - IIP3 at 4 GHz, two-tone
      - at least -12 dBm
-     - -10.83 dBm
-     - -11.47 dBm
-     - -9.18 dBm
+     - -10.94 dBm
+     - -11.46 dBm
+     - -9.61 dBm
      - model
    * - IIP3 at 4 GHz, two-tone, ``make two-tone``
      - none (record)
-     - -10.44 dBm
+     - -10.69 dBm
      - not run
-     - -9.54 dBm
+     - -9.88 dBm
      - extracted
    * - model's S21 at 4 GHz against the transistors'
      - at most 1 dB apart
-     - 0.42 dB
+     - 0.43 dB
      - 0.28 dB
-     - 0.47 dB
+     - 0.48 dB
      - model and extracted
    * - gain of a -40 dBm tone at 4 GHz, EN raised through its pin
      - at least 10 dB
-     - 13.50 dB
+     - 13.87 dB
      - 13.86 dB
-     - 11.78 dB
+     - 12.60 dB
      - extracted
    * - least mu, 0.1 to 20 GHz
      - at least 1
      - 1.22
      - 1.19
-     - 1.26
+     - 1.25
      - extracted
    * - start-up from a discharged state
      - at most 40 ns
-     - 28.9 ns
-     - 32.2 ns
-     - 28.3 ns
+     - 29.2 ns
+     - 32.9 ns
+     - 28.6 ns
      - extracted
    * - least mu with every supply wire at 1.5 times its estimate
      - at least 1 (project)
@@ -219,31 +219,32 @@ project's own.
      - extracted
    * - wells within 10 mV of their 100 ns values after EN
      - at most 40 ns (project)
-     - 30.7 ns
+     - 30.9 ns
      - 20.0 ns
-     - 26.8 ns
+     - 27.5 ns
      - extracted
    * - noise figure at 4 GHz, stretch
      - at most 4 dB at tt
-     - 4.16 dB (missed)
+     - 4.10 dB (missed)
      -
      -
      - extracted
    * - S11 over the band, stretch
      - at most -10 dB at tt
-     - -14.17 dB
+     - -14.12 dB
      -
      -
      - extracted
 
 Every binding row of the specification is met here. At the crossings of
-its ranges each row judged on transistors holds, and the IIP3 row, judged
-on the model, misses by 0.05 dB at one crossing (section *Crossings*). The noise-figure stretch
-row, which gates nothing, is missed at tt by 0.16 dB (section *Open
-items*), and the S11 stretch row is met. Of the project's rows, the well-loop margin is open
+its ranges S21, S11, the noise figure and mu hold, and the IIP3 misses at
+three cold crossings with bcs passives, both on the model, on which the row
+is judged, and on transistors (section *Crossings*). The noise-figure
+stretch row, which gates nothing, is missed at tt by 0.10 dB (section
+*Open items*), and the S11 stretch row is met. Of the project's rows, the well-loop margin is open
 at one of its six conditions (section *Well bias*). The lna_core
 configuration adds one row of its own on the drawn core, its supply current
-at the operating point: 12.2 mA at tt, 9.51 mA at slow_cold and 20.4 mA at
+at the operating point: 12.3 mA at tt, 9.50 mA at slow_cold and 20.7 mA at
 fast_hot (bounds 8.4 to 23.4 mA). Most of the rise at fast_hot is the inverter's, whose
 self-biased trip-point current rises steeply with fast process and
 temperature.
@@ -262,17 +263,17 @@ corner (extracted).
      - Mean
      - Greatest
    * - tt
-     - 11.94 dB
-     - 12.44 dB
-     - 13.08 dB
+     - 12.46 dB
+     - 12.92 dB
+     - 13.26 dB
    * - slow_cold
-     - 12.28 dB
-     - 12.76 dB
-     - 13.17 dB
+     - 12.58 dB
+     - 12.91 dB
+     - 13.22 dB
    * - fast_hot
-     - 10.71 dB
-     - 11.09 dB
-     - 11.57 dB
+     - 11.81 dB
+     - 11.99 dB
+     - 12.14 dB
 
 IIP3
 ----
@@ -285,17 +286,21 @@ and the other stages' from DC sweeps. ``make two-tone`` runs the whole
 amplifier on transistors at tt and fast_hot, with two tones at 3.98 and
 4.02 GHz, one run for each power from -40 to -25 dBm a tone, and ``make
 two-tone-crossings`` runs the same bench at ff with bcs passives, -40 C, at
-1.14 V and at 1.32 V, and at tt, 1.2 V, -40 C. On commit 557cb42 on
-2026-12-25 they gave -10.44 dBm at tt, -9.54 dBm at fast_hot, -11.77 dBm
-at ff, 1.14 V, -40 C, -11.05 dBm at ff, 1.32 V, -40 C and -10.90 dBm at
-tt, -40 C, against the model's -10.83, -9.18, -12.05, -10.08 and
--11.25 dBm. The model reads from 0.28 dB below to 0.97 dB above the
-transistors at the cold crossings with fast process, so read its IIP3 with
-about 1 dB of margin. The design note *Transistor two-tone run* gives every
+1.14 V and at 1.32 V, at tt, 1.2 V, -40 C, and at ss with bcs passives,
+-40 C, at 1.32 V and at 1.2 V. On commit 02d7753 on 2026-12-26 they gave
+-10.69 dBm at tt, -9.88 dBm at fast_hot, -12.08 dBm at ff, 1.14 V, -40 C,
+-11.66 dBm at ff, 1.32 V, -40 C, -11.26 dBm at tt, -40 C, -12.26 dBm at
+ss, 1.32 V, -40 C and -12.09 dBm at ss, 1.2 V, -40 C, against the model's
+-10.94, -9.61, -12.23, -10.94, -11.46, -12.21 and -12.26 dBm (extracted;
+the model's crossing figures from ``make crossings`` on the same commit).
+The model reads from 0.20 dB below to 0.72 dB above the transistors at the
+cold crossings, so read its IIP3 with about 1 dB of margin. The three
+misses are listed in ``signoff/pending`` (section *Crossings*). The design
+note *Transistor two-tone run* gives every
 run and its failures.
 
 The model's parameters at each corner, written by the model bench of ``make
-signoff`` on commit 557cb42 into its run folder
+signoff`` on commit 02d7753 into its run folder
 (``goodwake_lna.CORNER.model``):
 
 .. list-table::
@@ -314,29 +319,29 @@ signoff`` on commit 557cb42 into its run folder
      - 1.25
      - 0.69
    * - gain1, cubic1 (1/V²)
-     - -5.93, -56.5
-     - -4.05, -60.8
-     - -7.95, -38.4
+     - -5.98, -52.3
+     - -4.05, -60.3
+     - -8.14, -34.0
    * - gain2, cubic2 (1/V²)
-     - -2.26, -5.18
+     - -2.38, -5.41
      - -2.94, -6.49
-     - -1.44, -3.18
+     - -1.60, -3.53
    * - gain3, cubic3 (1/V²)
-     - 0.930, -0.433
+     - 0.931, -0.436
      - 0.967, -0.712
-     - 0.900, -0.283
+     - 0.900, -0.286
    * - pole1, pole2
-     - 6.30 GHz, 6.30 GHz
+     - 6.10 GHz, 6.10 GHz
      - 5.73 GHz, 5.91 GHz
-     - 10.13 GHz, 10.13 GHz
+     - 8.93 GHz, 8.93 GHz
    * - rout (ohm)
-     - 32.9
+     - 33.2
      - 33.6
-     - 31.8
+     - 32.1
    * - tau_bias, tau_wells
-     - 3.4 ns, 18.9 ns
-     - 4.4 ns, 13.8 ns
-     - 2.3 ns, 0.27 ns
+     - 3.4 ns, 19.0 ns
+     - 4.4 ns, 13.7 ns
+     - 2.3 ns, 0.28 ns
 
 Each stage's gain is held at its simulated value at 4 GHz, and the two
 poles follow the slope of the whole cascade over the band, so the model is
@@ -391,11 +396,12 @@ Crossings
 
 The signoff corners pair slow process with low supply and cold, and fast
 process with high supply and hot. ``make crossings`` runs the shortest
-bench of each block at nine crossings of the ranges that pair them
+bench of each block at thirteen crossings of the ranges that pair them
 otherwise, outside CI, the whole-amplifier benches on the drawn core and
 the block benches on their schematics (design note *Crossings of the
-ranges*). These figures are from ``make crossings`` on commit 557cb42 on
-2026-12-25 (extracted, the IIP3 from the model).
+ranges*). The last four pair fast transistors with wcs passives and slow
+transistors with bcs passives. These figures are from ``make crossings`` on
+commit 02d7753 on 2026-12-26 (extracted, the IIP3 from the model).
 
 .. list-table::
    :header-rows: 1
@@ -407,74 +413,103 @@ ranges*). These figures are from ``make crossings`` on commit 557cb42 on
      - noise figure at 4 GHz
      - IIP3 (model)
    * - ss, -40 C, 1.14 V, bcs
-     - 13.30 dB
-     - -12.79 dB
+     - 13.40 dB
+     - -12.75 dB
      - 1.20
-     - 4.01 dB
-     - -11.42 dBm
+     - 4.00 dB
+     - -11.57 dBm
    * - ff, 105 C, 1.14 V, bcs
-     - 11.46 dB
-     - -12.83 dB
+     - 11.85 dB
+     - -12.79 dB
      - 1.25
-     - 4.98 dB
-     - -11.12 dBm
+     - 4.88 dB
+     - -11.26 dBm
    * - ss, 105 C, 1.32 V, wcs
-     - 11.39 dB
-     - -14.57 dB
+     - 11.67 dB
+     - -14.50 dB
      - 1.25
-     - 4.93 dB
-     - -9.45 dBm
+     - 4.87 dB
+     - -9.50 dBm
    * - ss, 105 C, 1.14 V, wcs
-     - 10.26 dB
-     - -12.68 dB
+     - 10.33 dB
+     - -12.66 dB
      - 1.24
-     - 5.36 dB
-     - -10.45 dBm
+     - 5.35 dB
+     - -10.46 dBm
    * - tt, 105 C, 1.14 V
-     - 11.12 dB
-     - -13.33 dB
+     - 11.26 dB
+     - -13.29 dB
      - 1.25
-     - 5.09 dB
-     - -10.69 dBm
+     - 5.06 dB
+     - -10.74 dBm
    * - ff, -40 C, 1.32 V, bcs
-     - 13.02 dB
-     - -9.89 dB
-     - 1.22
-     - 3.56 dB
-     - -10.08 dBm
-   * - ff, -40 C, 1.14 V, bcs
-     - 13.60 dB
-     - -13.12 dB
-     - 1.20
-     - 3.42 dB
-     - -12.05 dBm (misses)
-   * - tt, -40 C, 1.2 V
-     - 12.89 dB
-     - -14.28 dB
+     - 14.04 dB
+     - -9.83 dB
      - 1.21
-     - 3.49 dB
-     - -11.25 dBm
-   * - ss, -40 C, 1.32 V, wcs
-     - 12.87 dB
-     - -15.34 dB
+     - 3.29 dB
+     - -10.94 dBm
+   * - ff, -40 C, 1.14 V, bcs
+     - 14.03 dB
+     - -13.11 dB
      - 1.20
-     - 3.44 dB
-     - -10.63 dBm
+     - 3.36 dB
+     - -12.23 dBm (misses)
+   * - tt, -40 C, 1.2 V
+     - 13.45 dB
+     - -14.23 dB
+     - 1.21
+     - 3.40 dB
+     - -11.46 dBm
+   * - ss, -40 C, 1.32 V, wcs
+     - 13.53 dB
+     - -15.27 dB
+     - 1.20
+     - 3.32 dB
+     - -10.85 dBm
+   * - ff, 105 C, 1.14 V, wcs
+     - 10.56 dB
+     - -13.78 dB
+     - 1.25
+     - 4.99 dB
+     - -10.19 dBm
+   * - ff, 105 C, 1.2 V, wcs
+     - 10.76 dB
+     - -13.46 dB
+     - 1.25
+     - 4.95 dB
+     - -9.53 dBm
+   * - ss, -40 C, 1.32 V, bcs
+     - 14.91 dB
+     - -14.05 dB
+     - 1.20
+     - 3.29 dB
+     - -12.21 dBm (misses)
+   * - ss, -40 C, 1.2 V, bcs
+     - 14.50 dB
+     - -14.17 dB
+     - 1.19
+     - 3.56 dB
+     - -12.26 dBm (misses)
 
-Every binding row of the specification holds at every crossing, except the
-model's IIP3 at ff, 1.14 V, -40 C, which misses by 0.05 dB. The least S21
-is 10.26 dB, hot at low supply with slow process, and the noise figure
-there is 5.36 dB. Where the gain is highest, cold with fast or typical
-process, ``make two-tone-crossings`` gives the transistor IIP3 beside the
-model's: -11.77 dBm on transistors against -12.05 dBm from the model at
-ff, 1.14 V, -40 C, -11.05 dBm against -10.08 dBm at ff, 1.32 V, -40 C, and
--10.90 dBm against -11.25 dBm at tt, 1.2 V, -40 C. One run of the same
-bench at -30 dBm a tone gave -11.32 dBm at ss, bcs, 1.14 V, -40 C and
--11.10 dBm at tt, 1.14 V, -40 C (``signoff sim`` with ``--at power=-30`` on
-commit 557cb42, extracted, the intercept from that power alone). The transistors meet the
-specification's -12 dBm at each of these, and the model's row at ff,
-1.14 V, -40 C is listed in ``signoff/pending`` (design note *IIP3 at fast
-process, cold and low supply*).
+S21, S11, mu and the noise figure hold at every crossing. The least S21 is
+10.33 dB, hot at low supply with slow process and wcs passives, where the
+noise figure is 5.35 dB, the worst of any crossing; fast transistors with
+wcs passives at 105 C and 1.14 V give 10.56 dB. The IIP3 misses the
+specification's -12 dBm at three cold crossings with bcs passives, where
+the gain is highest: ``make two-tone-crossings`` on the same commit gives
+-12.08 dBm on transistors against -12.23 dBm from the model at ff,
+1.14 V, -40 C, -12.26 against -12.21 dBm at ss, 1.32 V, -40 C, and -12.09
+against -12.26 dBm at ss, 1.2 V, -40 C. It also gives -11.66 dBm against
+-10.94 dBm at ff, 1.32 V, -40 C, and -11.26 dBm against -11.46 dBm at tt,
+1.2 V, -40 C. One run of the same bench at -30 dBm a tone gave
+-11.40 dBm at ss, bcs, 1.14 V, -40 C (``signoff sim`` with
+``--at power=-30`` on commit 02d7753, extracted, the intercept from that
+power alone). The gain stage's bias loop sets its gm from a resistor that follows the passives'
+corner, so crossing the passives against the transistors widens its gain
+spread at both ends. A narrower footer held the IIP3 at ff, 1.14 V, -40 C
+but took S21 below 10 dB at ff with wcs passives, 105 C, and S21, the
+amplifier's main job, was kept (design note *Passives against
+transistors*). The three IIP3 misses are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -484,50 +519,68 @@ process, cold and low supply*).
      - wells settled after EN
      - power-down current
    * - ss, -40 C, 1.14 V, bcs
-     - 25.8 ns
+     - 31.2 ns
      - 18.5 ns
-     - 0.028 µA
+     - 0.031 µA
    * - ff, 105 C, 1.14 V, bcs
-     - 35.9 ns
-     - 36.3 ns
-     - 4.26 µA
+     - 36.1 ns
+     - 36.6 ns
+     - 4.37 µA
    * - ss, 105 C, 1.32 V, wcs
-     - 53.8 ns (misses)
-     - 54.6 ns (misses)
-     - 0.23 µA
+     - 53.9 ns (misses)
+     - 54.8 ns (misses)
+     - 0.24 µA
    * - ss, 105 C, 1.14 V, wcs
-     - 28.9 ns
+     - 29.0 ns
      - 24.9 ns
-     - 0.25 µA
+     - 0.26 µA
    * - tt, 105 C, 1.14 V
-     - 41.1 ns (misses)
-     - 43.2 ns (misses)
-     - 1.02 µA
+     - 41.2 ns (misses)
+     - 43.4 ns (misses)
+     - 1.05 µA
    * - ff, -40 C, 1.32 V, bcs
-     - 16.2 ns
-     - 14.2 ns
-     - 0.085 µA
-   * - ff, -40 C, 1.14 V, bcs
      - 16.7 ns
-     - 15.2 ns
-     - 0.052 µA
+     - no value (the run stopped on its first step)
+     - 0.086 µA
+   * - ff, -40 C, 1.14 V, bcs
+     - 17.0 ns
+     - 15.7 ns
+     - 0.053 µA
    * - tt, -40 C, 1.2 V
      - 29.6 ns
-     - 30.4 ns
-     - 0.028 µA
+     - 30.5 ns
+     - 0.029 µA
    * - ss, -40 C, 1.32 V, wcs
-     - 40.5 ns (misses)
+     - 40.6 ns (misses)
      - 43.7 ns (misses)
      - 0.021 µA
+   * - ff, 105 C, 1.14 V, wcs
+     - 41.1 ns (misses)
+     - 42.1 ns (misses)
+     - 4.36 µA
+   * - ff, 105 C, 1.2 V, wcs
+     - 33.6 ns
+     - 34.3 ns
+     - 4.45 µA
+   * - ss, -40 C, 1.32 V, bcs
+     - 36.5 ns
+     - 38.2 ns
+     - 0.021 µA
+   * - ss, -40 C, 1.2 V, bcs
+     - 21.1 ns
+     - 17.7 ns
+     - 0.021 µA
 
-The wake-up row, a -40 dBm tone within 1 dB, is at most 19.5 ns at every
-crossing. Start-up and the wells' settling miss the project's 40 ns at
-three crossings, where VPW or VNW rests near its rail and its driver
-carries little current. These are listed in ``signoff/pending`` with three
-recorded attempts, and wait for a revision of the well drivers. At ss,
-105 C, 1.32 V the wake bench of ``make crossings`` ran out of its
-30 minutes, and its figures are from the same bench run alone by
-``signoff sim``.
+The wake-up row, a -40 dBm tone within 1 dB, is at most 20.0 ns at every
+crossing where the bench ran. Start-up and the wells' settling miss the
+project's 40 ns at four crossings, where VPW or VNW rests near its rail
+and its driver carries little current. These are listed in
+``signoff/pending`` with three recorded attempts, and wait for a revision
+of the well drivers. At ff, -40 C, 1.32 V the wake bench stopped on its
+first step (``Timestep too small`` at 3 fs, node vdd), so the crossings run
+has no wake-up or well-settling figure there; the same deck run by ngspice
+outside signoff with a first step of 0.5 ps or 2 ps gave 10.5 ns and
+14.7 ns. That run is listed in ``signoff/pending`` too.
 
 Area
 ----
@@ -558,7 +611,7 @@ Area
      - 94339 µm²
 
 The core's area is 94339 µm², 1.62 times the 58096 µm² of its blocks, and
-its extraction holds 1762 fF of wiring capacitance. The input stage's two
+its extraction holds 1773 fF of wiring capacitance. The input stage's two
 60 µm decoupling capacitors above its header set the core's height. lna_core and each block
 pass the kit's DRC deck, the project's own LU.b and wide-metal spacing
 check, and LVS in their own configurations (``signoff/lna_core.toml``,
@@ -569,7 +622,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` from the ``make signoff`` run above
-and from ``make two-tone`` on commit 557cb42.
+and from ``make two-tone`` on commit 02d7753.
 
 .. image:: plots/sparam.png
 
@@ -613,7 +666,7 @@ Power-down
 
 With EN low, every path from VDD to VSS holds two off devices in series,
 and both wells return to their rails. At fast_hot the gain stage's branch
-carries 0.71 µA of the 4.57 µA, and the rest is the input stage's header,
+carries 0.83 µA of the 4.68 µA, and the rest is the input stage's header,
 the buffer, the bias block and the well-bias block. The current peaks
 about 200 ns after EN falls and is flat from about 1 µs, so the bench runs
 2 µs and reads the last 10 ns.
@@ -632,10 +685,10 @@ core as one cell, and a release would now fail on the open items below too.
 Open items
 ----------
 
-Every binding row of the specification is met at the signoff corners, and
-every row judged on transistors at the crossings of its ranges. These
-items stay open in
-``signoff/pending``, which CI prints:
+Every binding row of the specification is met at the signoff corners. At
+the crossings of its ranges S21, S11, the noise figure and mu hold, and the
+IIP3 misses at three cold crossings with bcs passives. These items stay
+open in ``signoff/pending``, which CI prints:
 
 .. list-table::
    :header-rows: 1
@@ -643,16 +696,20 @@ items stay open in
    * - Item
      - State
    * - noise figure stretch at tt
-     - 4.16 dB against 4 dB. The gain stage's footer and gate stopper add
+     - 4.10 dB against 4 dB. The gain stage's footer and gate stopper add
        their noise, and the attempts that win it back raise the gain that
-       the IIP3 at ff and -40 C has no room for (design note *Gain held
-       over supply and temperature*). The row gates nothing.
-   * - the model's IIP3 at ff with bcs passives, 1.14 V, -40 C
-     - -12.05 dBm against the specification's -12 dBm, where the transistor
-       two-tone bench gives -11.77 dBm. The model reads 0.28 dB below the
-       transistors there, because it takes the follower for the largest
-       source of the product (design note *IIP3 at fast process, cold and
-       low supply*). The row waits for a revision of the model's IIP3 fit.
+       the IIP3 at the cold crossings has no room for (design note *Gain
+       held over supply and temperature*). The row gates nothing.
+   * - IIP3 at three cold crossings with bcs passives
+     - -12.08 dBm on transistors and -12.23 dBm from the model at ff,
+       1.14 V, -40 C, -12.26 and -12.21 dBm at ss, 1.32 V, -40 C, and
+       -12.09 and -12.26 dBm at ss, 1.2 V, -40 C, against the
+       specification's -12 dBm. The gain stage's gm follows the passives'
+       corner, and the narrower footer that held the first of these
+       (-11.77 dBm) cost S21 at ff with wcs passives, 105 C, so S21 was
+       kept after three recorded attempts (design note *Passives against
+       transistors*). The row waits for a gain-stage bias whose gm does
+       not follow the passives.
    * - well-loop margin at tt, -30 C, 1.14 V
      - the n-well clamp carries 59% of its driver's current there, so the
        loop-gain bench gives no margin; the row's other five conditions are
@@ -668,12 +725,16 @@ items stay open in
        netlist check refuses the kit's n-well diode, so lna_core's LVS
        leaves the isolboxes out and each n-well enters as its zero-bias
        capacitance (a limit of the tool)
-   * - start-up and well settling at ss, 105 C, 1.32 V, and two more crossings
-     - 53.8 ns and 54.6 ns against the project's 40 ns, and 40.5 to
-       43.7 ns at two more crossings, outside the signoff corners, after
+   * - start-up and well settling at ss, 105 C, 1.32 V, and three more crossings
+     - 53.9 ns and 54.8 ns against the project's 40 ns, and 40.6 to
+       43.7 ns at three more crossings, outside the signoff corners, after
        three recorded attempts (section *Crossings*)
+   * - the wake bench at ff, bcs, -40 C, 1.32 V
+     - stopped on its first step in ``make crossings``, so the crossing
+       has no wake-up or well-settling figure from the bench; the deck with
+       another first step gave 10.5 ns and 14.7 ns (section *Crossings*)
    * - closed-form input capacitance of the sizing script
-     - 366.7 fF against 530.2 fF from ngspice at tt, 31% below, where its
+     - 366.9 fF against 533.9 fF from ngspice at tt, 31% below, where its
        test allows 30%; the 2.4 nH gate coil resonates with the gain
        stage's gate near 6 GHz, where the two-node model is too coarse.
        The test stays in as an expected failure.

@@ -6,7 +6,7 @@ when the input stage's wells were given a forward-bias loop (rows RV1 to
 RV3), each time by reading and hand calculation against the specification.
 The drawn core was then reviewed against the plan's *Layout* section and the
 sign-off files (rows LR1 to LR11), and against runs at the crossings of the
-ranges and the documents (rows LR12 to LR14).
+ranges and the documents (rows LR12 to LR15).
 The table keeps each fault
 that held, the fix, and the test or run that covers it now. A row marked
 pending names the open item in ``signoff/pending``. The figures of a failing
@@ -300,5 +300,11 @@ case are the reviewers' hand calculations unless a simulation is named.
    * - LR14
      - Gain still rose at fast process and 1.14 V; transistor IIP3 at ff, 1.14 V, -40 C read -12.08 dBm, a crossing no run held.
      - high
-     - Footer at twelve times footerA, beta resistor 14 µm.
+     - Footer at twelve times footerA, beta resistor 14 µm; taken out again
+       under LR15. Pending crossing_iip3.
      - Crossing ff_cold_low, ``make two-tone-crossings``.
+   * - LR15
+     - Beta resistor follows the passives; the narrower footer gave S21 9.85 dB at ff, wcs, 1.14 V, 105 C, and ss, bcs, -40 C missed IIP3.
+     - high
+     - Gain stage of c28698c back; pending crossing_iip3.
+     - Four crossings of passives against transistors.

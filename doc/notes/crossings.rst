@@ -9,8 +9,11 @@ benches run on the drawn core's extraction, and the block benches on the
 blocks' schematics. The junctions bench probes devices by name, so it runs
 on the schematic. The last five crossings were added once the gain was
 seen to follow the supply and the temperature (design note *Gain held over
-supply and temperature*), and ff_cold_low once its transistor IIP3 was seen
-to miss (design note *IIP3 at fast process, cold and low supply*).
+supply and temperature*), ff_cold_low once its transistor IIP3 was seen
+to miss (design note *IIP3 at fast process, cold and low supply*), and the
+last four, which pair fast transistors with wcs passives and slow ones
+with bcs passives, once the gain stage's spread was seen to follow the
+passives (design note *Passives against transistors*).
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +68,33 @@ to miss (design note *IIP3 at fast process, cold and low supply*).
      - 1.32 V
      - -40 C
      - wcs
+   * - ff_hot_wcs_low
+     - ff
+     - 1.14 V
+     - 105 C
+     - wcs
+   * - ff_hot_wcs
+     - ff
+     - 1.2 V
+     - 105 C
+     - wcs
+   * - ss_cold_bcs_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ss_cold_bcs_nom
+     - ss
+     - 1.2 V
+     - -40 C
+     - bcs
 
 Results
 -------
 
 The whole amplifier's figures at each crossing are in the datasheet's
 section *Crossings*. The block benches gave these, from ``make crossings``
-on commit 557cb42 on 2026-12-25.
+on commit 02d7753 on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -136,19 +159,51 @@ on commit 557cb42 on 2026-12-25.
      - 11.5 ns
      - 232 mV, 271 mV
      - 83.5 deg
+   * - ff_hot_wcs_low
+     - 0.565 V, 19.5 ohm
+     - -4.85 dB, 3.96 mA
+     - 27.1 ns
+     - 8 mV, 16 mV
+     - n-well on its rail
+   * - ff_hot_wcs
+     - 0.593 V, 18.1 ohm
+     - -4.83 dB, 3.96 mA
+     - 28.1 ns
+     - 5 mV, 10 mV
+     - n-well on its rail
+   * - ss_cold_bcs_high
+     - 0.645 V, 24.8 ohm
+     - -4.25 dB, 3.75 mA
+     - 6.6 ns
+     - 229 mV, 267 mV
+     - 80.6 deg
+   * - ss_cold_bcs_nom
+     - 0.587 V, 34.7 ohm
+     - -4.27 dB, 3.74 mA
+     - 9.5 ns
+     - 434 mV, 437 mV
+     - n-well on its clamp
 
-Every block works at every crossing, and the specification's rows hold
-there on transistors. The loop can be broken only where both wells sit
-inside their range, as intended, and its margin is held by the
-well_loop_margin rows at typical process. The project's start-up and
-well-settling rows miss their 40 ns at three crossings: 53.8 ns and
-54.6 ns at ss_hot_high, 41.1 ns and 43.2 ns at tt_hot_low, and 40.5 ns
-and 43.7 ns at ss_cold_high. The last line is VPW at ss_hot_high and
-ss_cold_high and VNW at tt_hot_low. The crossings configuration holds both
-as rows (startup_crossings and well_settling_crossings), and the gain
-stage's FOOTG is among the start-up bench's lines, settled by 37.5 ns at
-every crossing. The output envelope is within 1 dB of its final value at
-19.5 ns or sooner.
+Every block works at every crossing. Of the specification's rows, S21,
+S11, the noise figure and mu hold there on transistors, and the IIP3 misses
+at ff_cold_low, ss_cold_bcs_high and ss_cold_bcs_nom, on transistors and
+on the model (datasheet section *Crossings*, design note *Passives against
+transistors*). The loop can be broken only where both wells sit inside
+their range, as intended, and its margin is held by the well_loop_margin
+rows at typical process. The project's start-up and well-settling rows miss
+their 40 ns at four crossings: 53.9 ns and 54.8 ns at ss_hot_high, 41.2 ns
+and 43.4 ns at tt_hot_low, 40.6 ns and 43.7 ns at ss_cold_high, and
+41.1 ns and 42.1 ns at ff_hot_wcs_low. The last line is VPW at
+ss_hot_high, ss_cold_high and ff_hot_wcs_low and VNW at tt_hot_low, read
+from the start-up runs' records. The crossings configuration holds both as
+rows (startup_crossings and well_settling_crossings), and the gain stage's
+FOOTG is among the start-up bench's lines, settled by 35.2 ns at every
+crossing. The output envelope is within 1 dB of its final value at 20.0 ns
+or sooner at every crossing where the wake bench ran. At ff_cold_high it
+stopped on its first step (``Timestep too small`` at 3 fs, node vdd); the
+same deck run by ngspice outside signoff with a first step of 0.5 ps or
+2 ps instead of 1 ps gave 10.5 ns and wells settled at 14.7 ns. That run
+is listed in ``signoff/pending``.
 
 Settling at ss_hot_high
 -----------------------

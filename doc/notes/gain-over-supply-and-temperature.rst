@@ -82,13 +82,11 @@ Fix
 The common device now sits behind a 10 ohm rppd stopper from VG. Its
 footer is driven by a beta-multiplier loop: two replicas of the common
 device in the same isolated p-well, at 1/14 and 4/14 of its width, with
-their gates on VG through a 10 kohm filter, footers and cascodes of the
-stage's kind, a 0.92 kohm rppd beta resistor and a PMOS mirror. The loop sets
+their gates on VG through a 10 kohm filter, footers and cascodes that copy
+the stage's, a 1 kohm rppd beta resistor and a PMOS mirror. The loop sets
 the replicas' gm from the beta resistor, and the footer's gate FOOTG
 carries it to the stage. The footer's channel is left unbypassed, so it
-degenerates the stage most where the devices are strongest. The stage's
-footer is twelve times footerA, against fourteen for the common device
-(design note *IIP3 at fast process, cold and low supply*). An offset of
+degenerates the stage most where the devices are strongest. An offset of
 about 90 µA from NBIAS into FOOTG leaves the loop no state at zero current,
 and holds part of the current steady with temperature. In power-down the
 mirror and the offset are held off and FOOTG is pulled to VSS.
@@ -108,10 +106,8 @@ Noise figure at tt
 The loop costs noise at tt. The footer's channel now adds its thermal
 noise as a degeneration resistor would, and the stopper adds its own, so
 the noise figure at 4 GHz at tt rose from 3.90 dB to 4.10 dB on the
-extracted core, above the specification's stretch of 4 dB. The narrower
-footer of the design note *IIP3 at fast process, cold and low supply* took
-it to 4.16 dB. The row gates nothing, and it is listed in
-``signoff/pending``. Each attempt below was
+extracted core, above the specification's stretch of 4 dB. The row gates
+nothing, and it is listed in ``signoff/pending``. Each attempt below was
 run on the extracted core with the stopper, the coils or the beta resistor
 changed in the core's netlist and in the schematic, with ``signoff sim`` of
 the noise, sparam_wires and sparam benches (2026-12-25).

@@ -1,10 +1,12 @@
 IIP3 at fast process, cold and low supply
 =========================================
 
-The gain stage's footer is drawn at twelve times the replica's footer,
-against fourteen for the common device, and the loop's beta resistor is
-14 µm long. This note keeps the fault that led there, the attempts and
-the fix.
+The gain stage's footer was once narrowed to twelve times the replica's
+footer, with a 14 µm beta resistor, to hold the transistor IIP3 at ff with
+bcs passives, 1.14 V, -40 C. That repair cost S21 where fast transistors
+meet wcs passives, hot, and it was taken out again (design note *Passives
+against transistors*). This note keeps the fault, the attempts and the
+repair as they were.
 
 Cause
 -----
@@ -90,27 +92,21 @@ kept.
      - -11.70 dBm with a 480 µm footer
      - kept, -11.77 dBm from ``make two-tone-crossings``
 
-Fix
----
+Fix, later taken out
+--------------------
 
-The footer now has 112 fingers of 4.3 µm (481.6 µm), twelve times footerA.
-The stage's source then sits above the replica's, and the added
-degeneration is largest at fast process and high supply, where the room
-above the common device's VGS is largest. The beta resistor, 1 µm shorter,
-gives back the gain at ss, 105 C, where the room is least. lna_gain is
-redrawn with the narrower footer fingers and the shorter resistor, and its
-planted LVS fault now draws the resistor 11 µm long.
-
-The crossings configuration now holds ff with bcs passives, 1.14 V, -40 C
-(ff_cold_low) with its S21, S11, noise-figure, mu and model-IIP3 rows, and
-``make two-tone-crossings`` runs the transistors there beside ff at
-1.32 V, -40 C and tt at 1.2 V, -40 C. The figures after the fix are in the
-datasheet's sections *Performance* and *Crossings*.
+The footer had 112 fingers of 4.3 µm (481.6 µm), twelve times footerA, and
+the beta resistor was 1 µm shorter. That moved the added degeneration to
+fast process and high supply, and it read -11.77 dBm at this crossing
+(``make two-tone-crossings`` on commit 557cb42). It also cut S21 at ff with
+wcs passives, 1.14 V, 105 C to 9.85 dB, so the 560 µm footer and the 15 µm
+beta resistor are back, and this crossing's transistor IIP3 is listed in
+``signoff/pending`` again.
 
 The model at this crossing
 --------------------------
 
-From ``make crossings`` and ``make two-tone-crossings`` on commit 557cb42,
+With the narrower footer, from ``make crossings`` and ``make two-tone-crossings`` on commit 557cb42,
 the behavioural model reads -12.05 dBm here, below the specification's
 -12 dBm and 0.28 dB below the transistors, while at ff, 1.32 V, -40 C it
 reads 0.97 dB above them. Of its three stages it takes the follower's

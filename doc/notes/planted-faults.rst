@@ -17,22 +17,22 @@ pass to fail there.
      - LVS of lna_input
      - caught
    * - gain_beta_short
-     - the beta resistor of the gain stage's bias loop drawn 11 µm long
-       instead of 14 µm in the layout script
+     - the beta resistor of the gain stage's bias loop drawn 12 µm long
+       instead of 15 µm in the layout script
      - LVS of lna_gain
      - caught
    * - core_wells_on_rails
      - the core's VNW and VPW pins wired to VDD and VSS in goodwake_lna
-     - s21_band (6.32 dB at slow_cold)
+     - s21_band (6.39 dB at slow_cold)
      - caught
    * - isolbox_terminals_exchanged
      - the isolated p-well and ring terminals of the input stage's isolbox
        exchanged in lna_core's junction lines
-     - powerdown_current (416.5 µA at fast_hot)
+     - powerdown_current (416.6 µA at fast_hot)
      - caught
    * - gate_coil_digits
      - the gate coil written as 4.2 nH instead of 2.4 nH in goodwake_lna
-     - iip3, from the model (-12.93, -13.01 and -12.04 dBm)
+     - iip3, from the model (-13.05, -13.00 and -12.48 dBm)
      - caught
    * - input_wells_on_rails
      - the input stage's well ports wired to VDD and VSS in lna_core
@@ -53,16 +53,16 @@ to the core's extraction (isolbox_terminals_exchanged, whose [[fault]]
 entry rebuilds that netlist with ``python3 -m goodwake.wells``).
 
 The figures and verdicts are those of the faults check in ``make signoff``
-on commit 557cb42, 2026-12-25, the run that the datasheet names.
+on commit 02d7753, 2026-12-26, the run that the datasheet names.
 
 The gate coil fault is aimed at the model. With 4.2 nH the coil resonates
 with the gain stage's gate inside the band rather than above it, S21 at
 4 GHz rises by 2.1 to 2.9 dB, and the gain stage and the follower see
 more swing than their linear range takes. The model bench, fitted again to
 the patched circuit, then gives its IIP3 at tt, slow_cold and fast_hot as
--12.93, -13.01 and -12.04 dBm, from -10.83, -11.47 and -9.18 dBm, in the
+-13.05, -13.00 and -12.48 dBm, from -10.94, -11.46 and -9.61 dBm, in the
 make signoff run named above. The model's S21 followed the patched
-transistors within 0.46 dB, so row model_s21 does not see this slip.
+transistors within 0.47 dB, so row model_s21 does not see this slip.
 
 The gain stage's bias loop sets its gm from the beta resistor alone, so a
 resistor drawn at the wrong length moves the gain at every corner. LVS

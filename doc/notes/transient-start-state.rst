@@ -24,3 +24,10 @@ at tt, on node vdd. The same deck ran with a first step of 0.2 ps or 2 ps
 but not 0.5 ps, and it ran with 1 ps once its tone started at 1 ns instead
 of 0 s. The wake, tone and two-tone benches now start their tones at 1 ns, so
 each tone is running well before EN rises at 5 ns.
+
+With the 560 µm footer back (design note *Passives against transistors*),
+the wake bench stopped on its first step once more, at ff with bcs
+passives, -40 C, 1.32 V in ``make crossings`` (3 fs, node vdd), while it
+ran at every signoff corner and the twelve other crossings. The same deck
+ran there with a first step of 0.5 ps or 2 ps. The bench keeps its 1 ps
+first step, and the failed run is listed in ``signoff/pending``.

@@ -17,37 +17,42 @@ where the slopes of 1 and 3 hold.
      - Transistors
      - Model
    * - tt
-     - -10.44 dBm
-     - -10.83 dBm
+     - -10.69 dBm
+     - -10.94 dBm
    * - fast_hot
-     - -9.54 dBm
-     - -9.18 dBm
+     - -9.88 dBm
+     - -9.61 dBm
    * - ff, bcs, 1.14 V, -40 C (``make two-tone-crossings``)
-     - -11.77 dBm
-     - -12.05 dBm
+     - -12.08 dBm (misses)
+     - -12.23 dBm (misses)
    * - ff, bcs, 1.32 V, -40 C (``make two-tone-crossings``)
-     - -11.05 dBm
-     - -10.08 dBm
+     - -11.66 dBm
+     - -10.94 dBm
    * - tt, 1.2 V, -40 C (``make two-tone-crossings``)
-     - -10.90 dBm
-     - -11.25 dBm
+     - -11.26 dBm
+     - -11.46 dBm
+   * - ss, bcs, 1.32 V, -40 C (``make two-tone-crossings``)
+     - -12.26 dBm (misses)
+     - -12.21 dBm (misses)
+   * - ss, bcs, 1.2 V, -40 C (``make two-tone-crossings``)
+     - -12.09 dBm (misses)
+     - -12.26 dBm (misses)
 
 The transistor figures at tt and fast_hot are from ``make two-tone`` on
-commit 557cb42, and those at the crossings from ``make two-tone-crossings``
-on the same commit, both on 2026-12-25 on the drawn core's extraction. The
+commit 02d7753, and those at the crossings from ``make two-tone-crossings``
+on the same commit, both on 2026-12-26 on the drawn core's extraction. The
 model figures at the crossings are from ``make crossings``, and those at tt
-and fast_hot from ``make signoff``, both on the same commit. The model reads the gain stage's cubic term from two tones
-at VG (design note *Behavioural model*). It reads 0.39 dB below the transistors at tt, 0.36 dB above at
-fast_hot, 0.28 dB below the transistors at ff, 1.14 V, -40 C, 0.97 dB above
-at ff, 1.32 V, -40 C and 0.35 dB below at tt, -40 C. Every transistor
-figure meets the specification's -12 dBm, with the least margin, 0.23 dB,
-at ff, 1.14 V, -40 C, where the gain is highest. The model misses there by
-0.05 dB (design note *IIP3 at fast process, cold and low supply*).
-
-Before the gain stage's footer was narrowed (commit 487b9a4), the
-transistors gave -10.69 dBm at tt, -9.88 dBm at fast_hot, -11.66 dBm at ff,
-1.32 V, -40 C and -11.26 dBm at tt, -40 C, and the same bench gave
--12.08 dBm at ff, 1.14 V, -40 C.
+and fast_hot from ``make signoff``, both on the same commit. The model
+reads the gain stage's cubic term from two tones at VG (design note
+*Behavioural model*). It reads 0.25 dB below the transistors at tt,
+0.27 dB above at fast_hot, 0.15 dB below at ff, 1.14 V, -40 C, 0.72 dB
+above at ff, 1.32 V, -40 C, 0.20 dB below at tt, -40 C, 0.05 dB above at
+ss, bcs, 1.32 V, -40 C and 0.17 dB below at ss, bcs, 1.2 V, -40 C. Three
+cold crossings with bcs passives miss the specification's -12 dBm on
+transistors and on the model; they are listed in ``signoff/pending``
+(design note *Passives against transistors*). With the gain stage's
+narrower footer of commit 557cb42 the transistors gave -11.77 dBm at ff,
+1.14 V, -40 C, but that footer cost S21 at ff with wcs passives, 105 C.
 
 On the earlier layout, with the gain stage biased from the trip point and
 its cubic term read from a DC sweep, the model read 1.3 dB high at tt
