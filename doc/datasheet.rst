@@ -285,18 +285,13 @@ model*). The gain stage's cubic term comes from two tones injected at VG,
 and the other stages' from DC sweeps. ``make two-tone`` runs the whole
 amplifier on transistors at tt and fast_hot, with two tones at 3.98 and
 4.02 GHz, one run for each power from -40 to -25 dBm a tone, and ``make
-two-tone-crossings`` runs the same bench at ff with bcs passives, -40 C, at
-1.14 V and at 1.32 V, at tt, 1.2 V, -40 C, and at ss with bcs passives,
--40 C, at 1.32 V and at 1.2 V. On commit 02d7753 on 2026-12-26 they gave
--10.69 dBm at tt, -9.88 dBm at fast_hot, -12.08 dBm at ff, 1.14 V, -40 C,
--11.66 dBm at ff, 1.32 V, -40 C, -11.26 dBm at tt, -40 C, -12.26 dBm at
-ss, 1.32 V, -40 C and -12.09 dBm at ss, 1.2 V, -40 C, against the model's
--10.94, -9.61, -12.23, -10.94, -11.46, -12.21 and -12.26 dBm (extracted;
-the model's crossing figures from ``make crossings`` on the same commit).
-The model reads from 0.20 dB below to 0.72 dB above the transistors at the
-cold crossings, so read its IIP3 with about 1 dB of margin. The three
-misses are listed in ``signoff/pending`` (section *Crossings*). The design
-note *Transistor two-tone run* gives every
+two-tone-crossings`` runs the same bench at five cold crossings, where the
+gain is highest. On commit 02d7753 on 2026-12-26 ``make two-tone`` gave
+-10.69 dBm at tt and -9.88 dBm at fast_hot (extracted), against the
+model's -10.94 and -9.61 dBm. The crossing figures, three of which miss,
+are in the section *Crossings*. The model reads from 0.20 dB below to
+0.72 dB above the transistors at the cold crossings, so read its IIP3 with
+about 1 dB of margin. The design note *Transistor two-tone run* gives every
 run and its failures.
 
 The model's parameters at each corner, written by the model bench of ``make
@@ -578,9 +573,9 @@ and its driver carries little current. These are listed in
 ``signoff/pending`` with three recorded attempts, and wait for a revision
 of the well drivers. At ff, -40 C, 1.32 V the wake bench stopped on its
 first step (``Timestep too small`` at 3 fs, node vdd), so the crossings run
-has no wake-up or well-settling figure there; the same deck run by ngspice
-outside signoff with a first step of 0.5 ps or 2 ps gave 10.5 ns and
-14.7 ns. That run is listed in ``signoff/pending`` too.
+has no wake-up or well-settling figure there; the same run's netlist, run by
+ngspice outside signoff with a first step of 0.5 ps or 2 ps, gave 10.5 ns
+and 14.7 ns (extracted). That run is listed in ``signoff/pending`` too.
 
 Area
 ----
@@ -701,15 +696,13 @@ open in ``signoff/pending``, which CI prints:
        the IIP3 at the cold crossings has no room for (design note *Gain
        held over supply and temperature*). The row gates nothing.
    * - IIP3 at three cold crossings with bcs passives
-     - -12.08 dBm on transistors and -12.23 dBm from the model at ff,
-       1.14 V, -40 C, -12.26 and -12.21 dBm at ss, 1.32 V, -40 C, and
-       -12.09 and -12.26 dBm at ss, 1.2 V, -40 C, against the
-       specification's -12 dBm. The gain stage's gm follows the passives'
-       corner, and the narrower footer that held the first of these
-       (-11.77 dBm) cost S21 at ff with wcs passives, 105 C, so S21 was
-       kept after three recorded attempts (design note *Passives against
-       transistors*). The row waits for a gain-stage bias whose gm does
-       not follow the passives.
+     - down to -12.26 dBm on transistors and -12.26 dBm from the model,
+       against the specification's -12 dBm (section *Crossings*). The gain
+       stage's gm follows the passives' corner, and the narrower footer
+       that held ff, 1.14 V, -40 C (-11.77 dBm) cost S21 at ff with wcs
+       passives, 105 C, so S21 was kept after three recorded attempts
+       (design note *Passives against transistors*). The row waits for a
+       gain-stage bias whose gm does not follow the passives.
    * - well-loop margin at tt, -30 C, 1.14 V
      - the n-well clamp carries 59% of its driver's current there, so the
        loop-gain bench gives no margin; the row's other five conditions are

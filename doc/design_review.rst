@@ -304,7 +304,7 @@ case are the reviewers' hand calculations unless a simulation is named.
        under LR15. Pending crossing_iip3.
      - Crossing ff_cold_low, ``make two-tone-crossings``.
    * - LR15
-     - Beta resistor follows the passives; the narrower footer gave S21 9.85 dB at ff, wcs, 1.14 V, 105 C, and ss, bcs, -40 C missed IIP3.
+     - Beta resistor follows the passives; narrower footer gave S21 9.85 dB at ff, wcs, 1.14 V, 105 C (``signoff sim``).
      - high
      - Gain stage of c28698c back; pending crossing_iip3.
-     - Four crossings of passives against transistors.
+     - Crossings ff_hot_wcs_low to ss_cold_bcs_nom, ``make two-tone-crossings``.

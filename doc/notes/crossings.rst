@@ -201,9 +201,9 @@ FOOTG is among the start-up bench's lines, settled by 35.2 ns at every
 crossing. The output envelope is within 1 dB of its final value at 20.0 ns
 or sooner at every crossing where the wake bench ran. At ff_cold_high it
 stopped on its first step (``Timestep too small`` at 3 fs, node vdd); the
-same deck run by ngspice outside signoff with a first step of 0.5 ps or
-2 ps instead of 1 ps gave 10.5 ns and wells settled at 14.7 ns. That run
-is listed in ``signoff/pending``.
+same run's netlist, run by ngspice outside signoff on 2026-12-26 with a
+first step of 0.5 ps or 2 ps instead of 1 ps, gave 10.5 ns and wells
+settled at 14.7 ns (extracted). That run is listed in ``signoff/pending``.
 
 Settling at ss_hot_high
 -----------------------

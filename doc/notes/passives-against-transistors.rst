@@ -15,7 +15,7 @@ wcs passives at 105 C and 1.14 V and 1.2 V (ff_hot_wcs_low, ff_hot_wcs), and
 slow transistors with bcs passives at -40 C and 1.32 V and 1.2 V
 (ss_cold_bcs_high, ss_cold_bcs_nom). With the narrower footer of commit
 9a0798f (481.6 µm, beta resistor 14 µm), ``signoff sim`` of the crossings
-configuration on the extracted core gave:
+configuration on the extracted core gave, on 2026-12-26:
 
 .. list-table::
    :header-rows: 1
@@ -122,26 +122,9 @@ fault (the beta resistor drawn 12 µm long). From ``make crossings`` and
 from the model), S21 holds at every crossing: 10.56 dB and 10.76 dB at ff
 with wcs passives, 105 C, 1.14 V and 1.2 V, and 10.33 dB at ss with wcs
 passives, 1.14 V, 105 C, the least. The IIP3 misses at three cold
-crossings with bcs passives, on transistors and on the model:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - IIP3, transistors
-     - IIP3, model
-   * - ff, bcs, 1.14 V, -40 C
-     - -12.08 dBm
-     - -12.23 dBm
-   * - ss, bcs, 1.32 V, -40 C
-     - -12.26 dBm
-     - -12.21 dBm
-   * - ss, bcs, 1.2 V, -40 C
-     - -12.09 dBm
-     - -12.26 dBm
-
-They are listed in ``signoff/pending`` with the best transistor figures of
-the attempts, and the datasheet's section *Crossings* gives every figure.
+crossings with bcs passives, on transistors and on the model, by up to
+0.26 dB (datasheet section *Crossings*). These misses are listed in
+``signoff/pending`` with the best transistor figures of the attempts.
 Holding both rows needs a gain-stage bias whose gm does not follow the
 passives' corner, which changes the bias loop's structure and is not made
 here.

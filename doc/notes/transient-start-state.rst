@@ -27,7 +27,9 @@ each tone is running well before EN rises at 5 ns.
 
 With the 560 µm footer back (design note *Passives against transistors*),
 the wake bench stopped on its first step once more, at ff with bcs
-passives, -40 C, 1.32 V in ``make crossings`` (3 fs, node vdd), while it
+passives, -40 C, 1.32 V in ``make crossings`` on commit 02d7753 on
+2026-12-26 (3 fs, node vdd, extracted core), while it
 ran at every signoff corner and the twelve other crossings. The same deck
-ran there with a first step of 0.5 ps or 2 ps. The bench keeps its 1 ps
+ran there with a first step of 0.5 ps or 2 ps, in plain ngspice runs of
+that run's netlist. The bench keeps its 1 ps
 first step, and the failed run is listed in ``signoff/pending``.

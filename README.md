@@ -34,7 +34,7 @@ Each figure below is from `signoff run` on the configurations in `signoff/`, run
 | start-up from a discharged state | at most 40 ns | 29.2 ns | 32.9 ns | 28.6 ns | extracted |
 | noise figure at 4 GHz, stretch | at most 4 dB, tt only | 4.10 dB (missed) | | | extracted |
 
-`make crossings` runs the specification's binding rows outside CI at thirteen crossings of its supply and temperature ranges with each process corner, four of which pair fast transistors with wcs passives and slow transistors with bcs passives (`signoff/crossings/crossings.toml`). On commit 02d7753 S21, S11, the noise figure and mu hold at every crossing: the least S21 over the band is 10.33 dB, at ss with wcs passives, 1.14 V and 105 C, where the noise figure is 5.35 dB, and fast transistors with wcs passives give 10.56 dB at 1.14 V and 105 C. The IIP3 does not hold at every crossing. The transistor two-tone bench (`make two-tone-crossings`) gives -12.08 dBm at ff with bcs passives, 1.14 V, -40 C, -12.26 dBm at ss with bcs passives, 1.32 V, -40 C and -12.09 dBm at the same crossing at 1.2 V, below the specification's -12 dBm, and the behavioural model, on which the row is judged, reads -12.23, -12.21 and -12.26 dBm there (`make crossings`). At ss with bcs passives, 1.14 V, -40 C one run of the same bench at -30 dBm a tone gives -11.40 dBm. The gain stage's bias loop sets its gm from a resistor that follows the passives' corner; a narrower footer held the IIP3 at ff, 1.14 V, -40 C but took S21 to 9.85 dB at ff with wcs passives, 1.14 V, 105 C, so S21, the amplifier's main job, was kept (design note *Passives against transistors*). Start-up and the wells' settling miss the project's 40 ns at four crossings, and the wake bench stopped on its first step at ff with bcs passives, 1.32 V, -40 C. Each of these misses is listed in `signoff/pending`, and the datasheet's section *Crossings* gives every figure.
+`make crossings` runs the specification's binding rows outside CI at thirteen crossings of its supply and temperature ranges with each process corner, four of which pair fast transistors with wcs passives and slow transistors with bcs passives (`signoff/crossings/crossings.toml`). On commit 02d7753 S21, S11, the noise figure and mu hold at every crossing: the least S21 over the band is 10.33 dB, at ss with wcs passives, 1.14 V and 105 C, where the noise figure is 5.35 dB, and fast transistors with wcs passives give 10.56 dB at 1.14 V and 105 C. The IIP3 does not hold at every crossing. The transistor two-tone bench (`make two-tone-crossings`) gives -12.08 dBm at ff with bcs passives, 1.14 V, -40 C, -12.26 dBm at ss with bcs passives, 1.32 V, -40 C and -12.09 dBm at the same crossing at 1.2 V, below the specification's -12 dBm, and the behavioural model, on which the row is judged, reads -12.23, -12.21 and -12.26 dBm there (`make crossings`). At ss with bcs passives, 1.14 V, -40 C one run of the same bench at -30 dBm a tone (`signoff sim` with `--at power=-30`, extracted) gives -11.40 dBm. The gain stage's bias loop sets its gm from a resistor that follows the passives' corner; a narrower footer held the IIP3 at ff, 1.14 V, -40 C but took S21 to 9.85 dB at ff with wcs passives, 1.14 V, 105 C, so S21, the amplifier's main job, was kept (design note *Passives against transistors*). Start-up and the wells' settling miss the project's 40 ns at four crossings, and the wake bench stopped on its first step at ff with bcs passives, 1.32 V, -40 C. Each of these misses is listed in `signoff/pending`, and the datasheet's section *Crossings* gives every figure.
 
 Every binding row of the specification is met at the signoff corners. The noise-figure stretch row, which gates nothing, is missed at 4.10 dB against 4 dB at tt, because the gain stage's bias loop adds the noise of its footer and gate stopper, and the only changes that win it back raise the gain that the IIP3 at the cold crossings has no room for. lna_core is drawn as one layout of 94,339 µm², which passes DRC and LVS in its own configuration, as does each of its five blocks. The open items are listed with their reasons in `signoff/pending`, which CI prints: the noise-figure stretch, one condition of the project's well-loop margin row, where the loop-gain bench finds the n-well on its clamp, two planted faults that patch schematics no bench simulates, the tool's limits on the well junctions, the settling of the wells at four crossings of the ranges and a wake run that stopped on its first step at one, the IIP3 at three cold crossings on transistors and on the model, the unbuilt I/Q mixer, and the sizing script's closed-form input capacitance, which now reads 31% below ngspice. The datasheet, `doc/datasheet.rst`, gives the bonding, the well bias, the model's parameters, the crossings, the areas and the plots.
 
