@@ -699,7 +699,8 @@ open in ``signoff/pending``, which CI prints:
      - down to -12.26 dBm on transistors and -12.26 dBm from the model,
        against the specification's -12 dBm (section *Crossings*). The gain
        stage's gm follows the passives' corner, and the narrower footer
-       that held ff, 1.14 V, -40 C (-11.77 dBm) cost S21 at ff with wcs
+       that held ff, 1.14 V, -40 C (-11.77 dBm, ``make two-tone-crossings``
+       on commit 557cb42, extracted) cost S21 at ff with wcs
        passives, 105 C, so S21 was kept after three recorded attempts
        (design note *Passives against transistors*). The row waits for a
        gain-stage bias whose gm does not follow the passives.
@@ -727,7 +728,8 @@ open in ``signoff/pending``, which CI prints:
        has no wake-up or well-settling figure from the bench; the deck with
        another first step gave 10.5 ns and 14.7 ns (section *Crossings*)
    * - closed-form input capacitance of the sizing script
-     - 366.9 fF against 533.9 fF from ngspice at tt, 31% below, where its
+     - 366.9 fF against 533.9 fF from ngspice at tt (``make sizing`` on
+       commit 02d7753, extracted), 31% below, where its
        test allows 30%; the 2.4 nH gate coil resonates with the gain
        stage's gate near 6 GHz, where the two-node model is too coarse.
        The test stays in as an expected failure.

@@ -27,7 +27,7 @@ Each figure below is from `signoff run` on the configurations in `signoff/`, run
 | active power | at most 16 mW, tt only | 14.72 mW | | | extracted |
 | power-down current | at most 5 µA, fast_hot only | | | 4.68 µA | extracted |
 | IIP3 at 4 GHz | at least -12 dBm | -10.94 dBm | -11.46 dBm | -9.61 dBm | model |
-| IIP3 at 4 GHz, `make two-tone` on commit 02d7753 (record) | | TT_TT | not run | TT_FH | extracted |
+| IIP3 at 4 GHz, `make two-tone` on commit 02d7753 (record) | | -10.69 dBm | not run | -9.88 dBm | extracted |
 | model's S21 at 4 GHz against the transistors' | at most 1 dB apart | 0.43 dB | 0.28 dB | 0.48 dB | model |
 | tone gain at 4 GHz, -40 dBm | at least 10 dB | 13.87 dB | 13.86 dB | 12.60 dB | extracted |
 | least mu, 0.1 to 20 GHz | at least 1 | 1.22 | 1.19 | 1.25 | extracted |
